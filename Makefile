@@ -1,0 +1,41 @@
+# rfcells: build every cell from its description, test, and sign off
+
+KIT := ihp-sg13g2
+KLAYOUT ?= klayout
+SIGNOFF ?= signoff
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+
+export PDK := $(KIT)
+export KLAYOUT_PATH := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
+
+DESIGNS := $(wildcard designs/*.toml)
+CELLS := $(basename $(notdir $(DESIGNS)))
+LAYOUT_SOURCES := $(wildcard rfcells/*.py rfcells/kit/*.py rfcells/cells/*.py) tools/build_cell.py
+CONFIGURATIONS := signoff/primitives.toml
+
+.PHONY: all build signoff test check clean
+
+all: build signoff
+
+build: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds build/netlist/%.spice &: designs/%.toml $(LAYOUT_SOURCES)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	$(KLAYOUT) -zz -r tools/build_cell.py -rd description=$< -rd build=build
+
+signoff: build
+	@for config in $(CONFIGURATIONS); do $(SIGNOFF) run $$config || exit 1; done
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --progress-bar off -e .
+	touch $@
+
+test: build $(VENV)/installed
+	$(PYTHON) -m pytest -q tests
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,284 @@
+=============
+Design review
+=============
+
+This table follows each finding of "Design review of the architecture" into
+the design. For every finding it gives the case that fails, how serious it is,
+what the design does about it and the test or run that shows the fix works.
+The findings came from hand arithmetic and small nodal solves with no
+simulation, so every number here stands until the run in the last column
+confirms it. The fixes refer to sections of "shuttle-rf-cells architecture".
+
+We keep the table with the code. A row names its covering test or run in the
+commit that lands it, and until then the entry says "not built yet" and names
+the part it belongs to. This first landing holds the kit module tests, the
+description reader tests, the netlister tests (finger counts and no ``m=``),
+the mirror hand check, the test cells ``nmos8``, ``pmos8`` and ``mirror1to4``
+with signoff's drc, lvs and pex, the mirror rows ``mirror_ratio`` and
+``mirror_mismatch``, and the fault ``netlist_drops_finger``, which must fail
+lvs. Of these only the mirror checks bear on a finding (R2).
+
+Findings of the design review
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 9 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covering test or run
+   * - R1
+     - If La is sized to cancel a 0.2 pF midpoint (13 to 25 nH), the drain
+       of M1 becomes a high-impedance node that swings about ten times the
+       gate. Feedback through Cgd1 pulls Re(Zin) down to 3 to 13 ohm and S11
+       to between -1.5 and -4 dB. Re(Zin) goes negative below about 1 GHz,
+       and M1 leaves saturation near -27 dBm input.
+     - serious
+     - M2 is made wide enough to put about 1 pF on the midpoint, so La is 4
+       to 5 nH. The sizing code solves Lg and Ls from the input admittance
+       of the whole first stage. The sizing study runs La at half, one and
+       two times its value and as a shunt branch. The specification carries
+       a stability row (mu from 0.1 to 10 GHz).
+     - The sizing study's report, not built yet. Rows ``s11_band``,
+       ``stability`` and ``p1db`` on the LNA's sp and p1db benches at every
+       corner, not built yet.
+   * - R2
+     - With a resistor-referenced mirror and a divider-biased buffer, the two
+       currents run at 1.23 and 1.30 times their tt value at ff_cold, and
+       IDD reaches 4.9 to 5.4 mA. At ss_hot they fall to 0.81 and 0.85
+       times, and S21 drops to about 10 dB.
+     - serious
+     - A constant-gm reference built from rppd biases M1 and M3 through
+       mirrors. M1 is sized from its measured gm/Id, 2.8 mA for 28 mS.
+     - The mirror hand check and the rows ``mirror_ratio`` and
+       ``mirror_mismatch`` on ``mirror1to4`` exist now and hold only the
+       mirror that the fix is built from. Rows ``idd``, ``s21``,
+       ``idd_mismatch`` and ``s21_mismatch`` on the LNA's op and sp benches
+       at every corner, not built yet.
+   * - R3
+     - The constant-gm reference can also rest at zero current, and an
+       operating point may settle there and hide it.
+     - serious
+     - A start-up circuit, and a supply-ramp transient at every corner with
+       its own specification row.
+     - Row ``startup`` on the LNA's startup bench at every corner, not built
+       yet. C4 below changes this bench.
+   * - R4
+     - Neither the corners nor the crossings held the IDD worst case (ff,
+       85 C, 1.26 V, fast passives) or the slow, -40 C, 1.14 V case.
+     - serious
+     - Both are added to the crossings.
+     - The crossings run at the corner review, not built yet. A crossing
+       that fails is kept as a corner or a pending row. C1 below widens this
+       run.
+   * - R5
+     - Only about 0.7 of the buffer's drain signal current reaches the load
+       through Ld2 and the output match, so a buffer biased at the bare peak
+       current compresses early. At ss_hot it needs 1.15 mA and gets
+       0.98 mA.
+     - serious
+     - The buffer is budgeted from its drain current. Its mirror sets at
+       least 1.3 times the peak at ss_hot, and the output match transforms
+       50 ohm to 600 to 700 ohm.
+     - The sizing study's budget table, not built yet. Row ``p1db`` on the
+       LNA's p1db bench at every corner, not built yet.
+   * - R6
+     - ngspice runs the source resistor at the corner's temperature. At
+       ss_hot a true 3.5 dB reads 3.0 dB, or a true 4.0 dB reads 3.48 dB.
+       Both NF runs carry the same error, so their comparison can't show it,
+       and the load's noise is counted as well.
+     - serious
+     - The source resistor is held at 290 K with ``dtemp``, or its noise is
+       rescaled to 290 K, because instance ``temp=`` in ngspice 45 gives the
+       wrong noise. The load resistor is noiseless.
+     - The noise post-processing test with one NF point at 85 C worked by
+       hand, and rows ``nf`` and ``nf_check`` on the LNA's noise bench, not
+       built yet.
+   * - R7
+     - The kit's LVS deck counts a spiral's turns as separate TopMetal2
+       pieces and derives d from that count. A one-piece spiral of our own
+       (4 turns, d 192 um) extracts as nr_r 1 with d 253 um and fails LVS.
+     - serious
+     - The spiral cell places the kit's inductor2 geometry. Three sizes go
+       through signoff's LVS.
+     - Signoff's lvs of the spiral test cells, not built yet.
+   * - R8
+     - The deck ignores TopVia2 inside the inductor marker, and outside it a
+       single missing cut of a via array changes nothing. An open spiral, or
+       La without its underpass via, passes LVS, and our extraction then
+       puts a whole model back.
+     - serious
+     - The layout check joins each spiral's TopMetal2, TopVia2 and TopMetal1
+       and asks for one path from LA to LB and nr_r pieces of TopMetal2. The
+       La fault removes a whole via array at one level outside the marker,
+       and a second fault removes an underpass via.
+     - Faults ``la_via_removed`` (must fail lvs) and ``spiral_via_removed``
+       (must fail the continuity check), not built yet.
+   * - R9
+     - Our extraction removes the spirals' metal, which Magic counts as
+       wiring, so its netlist keeps only 30 to 45 % of Magic's capacitance
+       and fails signoff's rule that it hold at least half.
+     - serious
+     - Each spiral's capacitance to the substrate is written as explicit
+       capacitors at its two ports, half each, and the model's oxide branch
+       is switched off there. C2 below moves where these capacitors end.
+     - The test that reads both totals from signoff's report, and signoff's
+       pex of the spiral test cells and the LNA, not built yet. The pex of
+       the present test cells runs now, but they hold no spiral.
+   * - R10
+     - A pending list that nobody edits keeps whole-check rows such as
+       ``lna:spec``, so a row that was met once and is missed later shows as
+       OPEN and not as FAIL.
+     - serious
+     - One pending row for each specification row, dropped in the commit
+       that first meets it. Whole-check rows are narrowed to their failing
+       items as soon as some pass.
+     - Signoff's rule that a pending row under which nothing fails must be
+       removed, which applies from this landing. We go through the pending
+       list at each landing.
+   * - R11
+     - Mirroring a whole common-centroid row gives the same order back (ABBA
+       stays ABBA, and AB over BA becomes BA over AB), so the planned fault
+       could never fail anything.
+     - serious
+     - The planted tiler bug mirrors one half or one row, so ABBA becomes
+       ABAB. The layout check compares the gate centroids of the two
+       devices, taken from the drawn poly.
+     - Fault ``cc_order_mirrored`` (must fail the layout check) and the
+       check's cases just inside and just outside one grid step, not built
+       yet.
+   * - R12
+     - The spiral model had no temperature coefficient, so its resistance
+       reads about 22 % low at 85 C.
+     - moderate
+     - Aluminium's coefficient from the kit's process specification.
+     - A hand check of the model's R at 85 C, and row ``spiral_q`` at
+       ss_hot, not built yet.
+   * - R13
+     - Outside fill ratios of about 0.06 to 0.6 the current-sheet and
+       modified Wheeler expressions differ by 6 to 13 %, so a 5 % comparison
+       rejects good spirals.
+     - moderate
+     - The 5 % comparison applies only where both expressions hold (about
+       0.1 to 0.6). A segment sum over the drawn geometry takes over outside
+       that range, and the check fails plainly where neither applies.
+     - The spiral formula tests just inside and outside each edge of the
+       range, not built yet.
+   * - R14
+     - The half-width fault tied to NF can't fail an item that is already
+       pending. Cex dominates Ctot, so halving M1 moves Ctot only from 0.57
+       to 0.51 pF.
+     - moderate
+     - The fault is tied to ``s21``, with a second entry on ``nf`` only if
+       NF passes.
+     - Fault ``input_half_width``, not built yet.
+   * - R15
+     - The spirals alone take 0.42 to 0.58 mm2, so the 0.6 mm2 area row
+       will probably be missed.
+     - moderate
+     - No change. Area is a stretch row and stays measured and printed.
+     - The LNA's area figure from its layout, not built yet.
+
+Cases from a second reading of the plan
+=======================================
+
+A second reading of "shuttle-rf-cells architecture" against the LNA's
+specification found five more cases. Nothing was simulated for them. We
+worked each case's arithmetic again by hand from its stated inputs, and the
+entries say where a number does not follow. None of the parts involved is
+built yet, so each fix is a rule that the LNA's description and benches must
+carry when they land. In the cases, e is the source EMF of the 50 ohm input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covering test or run
+   * - C1
+     - The crossings run only the LNA's shortest bench, op, whose one held
+       limit is IDD at most 5 mA. At ss, -40 C and 1.14 V a reference stuck
+       at zero current, or a starved M1, draws perhaps 0.2 mA and passes.
+       S21, S11, NF, mu, P1dB and start-up are never measured at a crossing,
+       nor with slow transistors and fast passives. The 0.2 mA is the plan's
+       whole bias budget, so a dead reference draws less and a starved M1
+       beside a live buffer about 1.7 mA, and both still pass.
+     - serious
+     - In the crossings run, each corner review runs the short form of every
+       LNA bench, startup included, at every crossing, and holds every
+       locked row that is not a stretch row there.
+     - The crossings run at the corner review, not built yet.
+   * - C2
+     - Our extraction switches each spiral's oxide branch off and puts plain
+       capacitors from its ports to the substrate, so no current reaches the
+       substrate resistance and its loss and noise vanish. For 6.5 nH
+       (100 ohm at 2.44 GHz), 50 fF at the live port and 500 ohm of
+       substrate, the lost conductance ``(wC)^2 R`` is 0.29 mS, about
+       3.4 kohm or a Q of 34. With a series-loss Q of 13 the real Q is about
+       9.4, yet ``spiral_q`` reads 13 and passes its limit of 10. Lg's
+       missing loss also makes NF look better. The shunt conversion assumes
+       wCR much below 1 where it is 0.38, and a one-port solve gives a Q of
+       about 12 without the substrate branch and 9.1 with it, so the
+       conclusion stands.
+     - serious
+     - In the project's extraction and the spiral model, each explicit oxide
+       capacitor ends on the model's internal substrate node, and the
+       substrate R and C stay from that node to VSS. The capacitors stay
+       explicit, as R9 needs.
+     - A test that the extracted spiral's Q equals the full model's Q, and
+       row ``spiral_q`` on the extracted spiral test cell, not built yet.
+   * - C3
+     - No netlist holds the magnetic coupling between the LNA's spirals (Lg,
+       Ls, La, Ld, Ld2 and the output match, on about 0.6 mm2). The first
+       stage puts 5e across Ld (61 ohm), so Ld carries 0.082e. A coupling k
+       to Lg induces 78k times 0.082e, or 6.4k e, in the input loop, whose
+       current is e/100, and so shifts Zin by 640k ohm. At k = 0.02 that is
+       13 ohm and 0.13 in reflection, so an extracted S11 of -13 dB can be
+       -9 dB on silicon. Coupling between the output spirals adds reverse
+       transmission that mu never sees. The figures follow, with 78 ohm as
+       w times the square root of Lg Ld, -9 dB as the worst phase and
+       k = 0.02 as an assumed value.
+     - serious
+     - The project's extraction computes the mutual inductance of every
+       spiral pair from the spiral model's segment sum over the drawn
+       geometry and writes it into the extracted netlist. Every row is held
+       on that netlist.
+     - The LNA's benches on the extracted netlist with its couplings, not
+       built yet.
+   * - C4
+     - The startup bench ramps the supply only in 10 us, or 0.12 V/us.
+       Through 2 pF on the reference's PMOS gate line that drives about
+       0.24 uA of displacement current, enough to kick the loop out of its
+       zero-current state with no start-up circuit at all. A 10 ms soft
+       start gives 0.24 nA, which leakage can absorb. The figure's sign is
+       also open, so a reference that never starts reads about -100 % and
+       meets the row's maximum of 5. The figures follow.
+     - serious
+     - The startup bench ramps the supply in 10 us and in 10 ms at every
+       corner and reports the larger absolute error as ``idd_err_pct``.
+     - Row ``startup`` on the LNA's startup bench with both ramps, and a
+       post-processing test in which a reading of -100 % fails, not built
+       yet.
+   * - C5
+     - Both stages share one VDD without decoupling, and every bench treats
+       it as ideal. At 13 dB gain the load sees 2.2e and M3's drain, at
+       650 ohm, about 8e. Ld2 (4 nH, 61 ohm) then carries 0.13e, which puts
+       about 2e on VDD through 1 nH of supply wiring and bond wire (15 ohm).
+       Ld passes that to M3's gate, where the wanted signal is 5e. This
+       40 % feedback can cost about 3 dB (S21 to 10 dB) or peak the response
+       towards oscillation. The 2e holds VDD still behind the 1 nH, and
+       solving the divider of the 1 nH and Ld2 gives about 1.6e, a 32 %
+       feedback and 2.4 dB, which still takes S21 below its 12 dB limit.
+     - serious
+     - The LNA's layout places a MIM decoupling array from VDD to VSS beside
+       the loads. The LNA's sp bench runs S21 and mu with a stated supply
+       inductance such as 1 nH, and the datasheet gives that inductance as a
+       limit of use.
+     - Rows ``s21`` and ``stability`` on the LNA's sp bench with the supply
+       inductance, not built yet.

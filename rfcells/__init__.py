@@ -1,0 +1,1 @@
+"""rfcells: SG13G2 layout primitives and an array compiler."""

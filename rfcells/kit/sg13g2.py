@@ -1,0 +1,107 @@
+"""IHP SG13G2: layers, rule values, devices and tool set-up."""
+
+import os
+
+NAME = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
+PCELL_LIBRARY = "SG13_dev"
+DBU = 0.001
+
+# GDS layer and datatype
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "GatPoly.pin": (5, 2),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
+    "Substrate": (40, 0),
+    "prBoundary": (189, 4),
+}
+
+# Rule values in nm, named as in the kit's layout rules
+RULES = {
+    "Act.a": 150,
+    "Act.b": 210,
+    "Gat.a": 130,
+    "Gat.b": 180,
+    "Gat.c": 180,
+    "Gat.d": 70,
+    "Cnt.a": 160,
+    "Cnt.b": 180,
+    "Cnt.c": 70,
+    "Cnt.d": 70,
+    "Cnt.e": 140,
+    "Cnt.f": 110,
+    "Cnt.g1": 90,
+    "Cnt.g2": 90,
+    "pSD.c1": 30,
+    "pSD.d": 180,
+    "NW.c": 310,
+    "NW.e": 240,
+    "M1.a": 160,
+    "M1.b": 180,
+    "M1.c1": 50,
+    "M1.e": 220,
+    "V1.a": 190,
+    "V1.b": 220,
+    "V1.c": 10,
+    "V1.c1": 50,
+    "M2.a": 200,
+    "M2.b": 210,
+    "M2.c1": 50,
+    "M2.e": 240,
+    "LU.b": 20000,
+}
+
+GRID = 5
+PLACEMENT_GRID = (480, 420)
+
+MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+MOS_PCELLS = {"nmos": "nmos", "pmos": "pmos"}
+MIN_LENGTH = 130
+MIN_FINGER_WIDTH = 150
+
+
+def root():
+    """Kit folder under PDK_ROOT; stops when PDK_ROOT or the kit is missing."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuntimeError("PDK_ROOT is not set; the IHP SG13G2 kit lives under it")
+    path = os.path.join(pdk_root, NAME)
+    if not os.path.isdir(path):
+        raise RuntimeError(f"kit {NAME} not found under PDK_ROOT ({pdk_root})")
+    return path
+
+
+def klayout_path():
+    return os.path.join(root(), "libs.tech", "klayout")
+
+
+def klayout_environment():
+    """Environment for `klayout -zz -r`, which registers the kit's PCells."""
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = klayout_path()
+    env["PDK"] = NAME
+    return env
+
+
+def ngspice_models():
+    return os.path.join(root(), "libs.tech", "ngspice", "models")
+
+
+def ngspice_osdi():
+    return os.path.join(root(), "libs.tech", "ngspice", "osdi")

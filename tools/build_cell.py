@@ -1,0 +1,37 @@
+# klayout -zz -r tools/build_cell.py -rd description=designs/CELL.toml -rd build=build
+import json
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+import klayout.db as db
+
+from rfcells import description as reader
+from rfcells import kit, netlist, tiler
+
+
+def main(path, build):
+    desc = reader.read(path)
+    process = kit.load(desc.kit)
+
+    layout = db.Layout()
+    layout.dbu = process.DBU
+    layout.technology_name = process.TECHNOLOGY
+    record = tiler.build(layout, desc)
+
+    for folder in ("gds", "netlist", "records"):
+        os.makedirs(os.path.join(build, folder), exist_ok=True)
+    layout.write(os.path.join(build, "gds", f"{desc.name}.gds"))
+    with open(os.path.join(build, "netlist", f"{desc.name}.spice"), "w") as handle:
+        handle.write(netlist.write(record, desc.ports, path))
+    with open(os.path.join(build, "records", f"{desc.name}.json"), "w") as handle:
+        json.dump(record.to_dict(), handle, indent=1)
+    print(f"built {desc.name}: {len(record.devices)} devices")
+
+
+try:
+    main(description, build)  # noqa: F821, set by -rd
+except (reader.DescriptionError, kit.KitError, tiler.TilerError, ValueError, RuntimeError) as error:
+    print(f"error: {error}", file=sys.stderr)
+    sys.exit(1)
