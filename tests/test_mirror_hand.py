@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "mirror.sp"
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "mirror.sp"
+BUILT = ROOT / "build" / "netlist" / "mirror1to4.spice"
 UNIT = "sg13_lv_nmos w=8u l=1u ng=2"
 DUMMY = "sg13_lv_nmos w=4u l=1u ng=1"
 REFERENCE_CURRENT = 200e-6
@@ -150,7 +152,9 @@ def test_hand_currents_follow_the_unit_count(hand):
 
 
 def test_mirror_matches_the_hand_figure(kit, folder, hand):
-    output = run_ngspice(mirror_deck(kit, mirror_netlist()), folder)
+    if not BUILT.is_file():
+        pytest.fail(f"{BUILT} is missing; run make build first")
+    output = run_ngspice(mirror_deck(kit, BUILT.read_text()), folder)
     hand_error_pct = 100 * abs(hand["m_ids"] / (RATIO * hand["r_ids"]) - 1)
     assert read_figure(output, "ratio_err_pct") == pytest.approx(hand_error_pct, abs=0.01)
     check_ratio(read_figure(output, "current_ratio"))

@@ -1,0 +1,55 @@
+import pytest
+
+from conftest import CASES
+from rfcells import description
+
+FOLDER = CASES / "descriptions"
+
+
+def test_good_description_reads():
+    desc = description.read(FOLDER / "good.toml")
+    assert desc.name == "good"
+    assert desc.kit == "ihp-sg13g2"
+    assert desc.ports == ["D", "G", "S", "VSS"]
+    (inst,) = desc.instances
+    assert inst.slot == (2, 3)
+    assert inst.orientation == "MX"
+    assert inst.parameters == {"type": "nmos", "w": 2.0, "l": 0.5, "fingers": 8}
+    assert isinstance(inst.parameters["w"], float)
+    assert inst.pins["B"] == "VSS"
+    assert desc.nets[0].layer == "Metal2"
+
+
+@pytest.mark.parametrize("case, field", [
+    ("missing_fingers", "instance M1.parameters: missing field 'fingers'"),
+    ("garbled_fingers", "instance M1.parameters.fingers: expected int, got 'eight'"),
+    ("zero_fingers", "instance M1.parameters.fingers: must be positive"),
+    ("wrong_type", "instance M1.parameters.type: expected one of nmos, pmos, got 'nfet'"),
+    ("missing_kit", "cell: missing field 'kit'"),
+    ("garbled_slot", "instance M1.slot: expected two whole grid steps"),
+    ("garbled_orientation", "instance M1.orientation"),
+    ("unknown_primitive", "instance M1.primitive: unknown primitive 'bjt'"),
+    ("unknown_terminal", "instance M1.pins.X: mosfet has no terminal X"),
+    ("missing_terminal", "instance M1.pins: missing field 'B'"),
+    ("port_on_no_pin", "cell.ports: port VDD is on no instance pin"),
+    ("net_on_no_instance", "net S.pins: expected INSTANCE.TERMINAL, got 'M2.S'"),
+    ("not_toml", "not valid TOML"),
+])
+def test_bad_description_names_file_and_field(case, field):
+    path = FOLDER / f"{case}.toml"
+    with pytest.raises(description.DescriptionError) as error:
+        description.read(path)
+    assert str(error.value).startswith(f"{path}: ")
+    assert field in str(error.value)
+
+
+def test_missing_description_fails(tmp_path):
+    with pytest.raises(description.DescriptionError, match="no such description"):
+        description.read(tmp_path / "absent.toml")
+
+
+def test_every_committed_design_reads():
+    designs = sorted((CASES.parents[1] / "designs").glob("*.toml"))
+    assert {"mirror1to4", "nmos8", "pmos8"} <= {path.stem for path in designs}
+    for path in designs:
+        assert description.read(path).name == path.stem

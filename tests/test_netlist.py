@@ -1,0 +1,90 @@
+import json
+import re
+
+import klayout.db as db
+import pytest
+
+from conftest import BUILD
+from rfcells import netlist
+from rfcells.kit import sg13g2
+from rfcells.record import Device, Record
+
+CELLS = ("nmos8", "pmos8", "mirror1to4")
+
+
+def built(cell):
+    record_path = BUILD / "records" / f"{cell}.json"
+    netlist_path = BUILD / "netlist" / f"{cell}.spice"
+    for path in (record_path, netlist_path):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; run make build first")
+    return Record.from_dict(json.loads(record_path.read_text())), netlist_path.read_text()
+
+
+def instances(text):
+    lines = [line.split() for line in text.splitlines() if line[:1] in "Xx"]
+    parsed = {}
+    for words in lines:
+        params = dict(word.split("=", 1) for word in words[6:])
+        parsed[words[0][1:]] = {"nets": words[1:5], "model": words[5], "params": params}
+    return parsed
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_netlist_writes_exactly_the_record(cell):
+    record, text = built(cell)
+    written = instances(text)
+    assert sorted(written) == sorted(device.name for device in record.devices)
+    for device in record.devices:
+        line = written[device.name]
+        assert line["model"] == device.model
+        assert line["nets"] == [device.terminals[key] for key in "dgsb"]
+        assert int(line["params"]["ng"]) == device.params["ng"]
+        assert line["params"]["w"] == f"{device.params['w'] / 1000:g}u"
+        assert line["params"]["l"] == f"{device.params['l'] / 1000:g}u"
+    assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
+
+
+@pytest.mark.parametrize("cell, fingers, dummies", [("nmos8", [8], 2), ("pmos8", [8], 2), ("mirror1to4", [2] * 20, 2)])
+def test_finger_counts(cell, fingers, dummies):
+    record, _ = built(cell)
+    real = [device.params["ng"] for device in record.devices if not device.dummy]
+    spare = [device for device in record.devices if device.dummy]
+    assert real == fingers
+    assert len(spare) == dummies and all(device.params["ng"] == 1 for device in spare)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_drawn_gates_equal_the_netlist_fingers(cell):
+    record, text = built(cell)
+    layout = db.Layout()
+    gds = BUILD / "gds" / f"{cell}.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing; run make build first")
+    layout.read(str(gds))
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*sg13g2.LAYERS["GatPoly"])))
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*sg13g2.LAYERS["Activ"])))
+    gates = (poly & activ).merged().count()
+    assert gates == sum(int(line["params"]["ng"]) for line in instances(text).values())
+
+
+def test_mirror_reference_and_output_units():
+    record, _ = built("mirror1to4")
+    drains = [device.terminals["d"] for device in record.devices if not device.dummy]
+    assert drains.count("IN") == 4 and drains.count("OUT") == 16
+
+
+def test_multiplier_is_refused():
+    device = Device("M1", "sg13_lv_nmos", {"d": "D", "g": "G", "s": "S", "b": "B"},
+                    {"w": 1000, "l": 130, "ng": 1, "m": 2})
+    with pytest.raises(ValueError, match="repeat the instance"):
+        netlist.write(Record(cell="bad", devices=[device]), ["D", "G", "S", "B"], "test")
+
+
+def test_one_line_per_device():
+    devices = [Device(f"M{n}", "sg13_lv_pmos", {"d": "D", "g": "G", "s": "S", "b": "B"},
+                      {"w": 2500, "l": 130, "ng": 2}) for n in range(3)]
+    text = netlist.write(Record(cell="three", devices=devices), ["D", "G", "S", "B"], "test")
+    assert text.count("sg13_lv_pmos w=2.5u l=0.13u ng=2") == 3
+    assert text.splitlines()[1] == ".subckt three D G S B"

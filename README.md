@@ -1,0 +1,49 @@
+# rfcells
+
+rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and later a LEF. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. This landing holds the foundation: the kit module, the multi-finger device, the guard ring, the current mirror, the description reader, a first tiler and the netlister, with three test cells signed off.
+
+## Commands
+
+On a fresh machine of the project's kind, with `PDK_ROOT` pointing at the process kits:
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout and netlist from its description and runs `signoff run` on each configuration in `signoff/` |
+| `make check` | the test command: builds everything from source, runs pytest and runs `signoff run` whole on every configuration |
+
+Both create the Python environment in `.venv` on first use, with the versions pinned in `pyproject.toml`. `make`, `patch` and `git` come from Debian, and `.ci/run` installs them before it calls `make check`. The LNA has no description yet, so `make` signs off the library's test cells only.
+
+## Tools
+
+The project needs these tools on `PATH`. We don't ship or install them.
+
+| tool | used for |
+|---|---|
+| `klayout` | runs the layout code (`klayout -zz -r tools/build_cell.py`), where the kit's SG13_dev PCells are registered |
+| `ngspice` | the benches and the hand checks in the tests |
+| `magic`, `netgen` | extraction and LVS, run by signoff |
+| `signoff` | the project's sign-off |
+
+`signoff` is the sign-off. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, which CI prints at the end of every run. No release is cut while that list holds a row.
+
+## Layout of the repository
+
+| folder | what it holds |
+|---|---|
+| `rfcells/` | the package: `kit/` (process data), `cells/` (one file per primitive), `description.py`, `tiler.py`, `netlist.py` |
+| `designs/` | cell descriptions in TOML |
+| `benches/` | ngspice decks that signoff runs on the extracted netlists |
+| `signoff/` | configurations, the locked limits and the pending list |
+| `doc/` | design notes and the design review |
+| `tests/` | pytest; `tests/cases` holds inputs we wrote, `tests/fixtures` files taken from elsewhere, `tests/faults` the planted bugs |
+| `tools/` | entry scripts for `klayout -zz -r` |
+
+Everything generated goes to `build/` and is never committed.
+
+## Test cells
+
+| cell | description | what it is |
+|---|---|---|
+| `nmos8` | `designs/nmos8.toml` | sg13_lv_nmos, 8 fingers of 2 um by 0.5 um, a dummy finger at each end, ptap ring |
+| `pmos8` | `designs/pmos8.toml` | sg13_lv_pmos, 8 fingers of 2 um by 0.5 um, a dummy finger at each end, ntap ring in NWell |
+| `mirror1to4` | `designs/mirror1to4.toml` | 1:4 nmos mirror, 4 reference and 16 output units of two 4 um by 1 um fingers in common-centroid order |
