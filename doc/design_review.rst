@@ -223,9 +223,10 @@ carry when they land. In the cases, e is the source EMF of the 50 ohm input.
        3.4 kohm or a Q of 34. With a series-loss Q of 13 the real Q is about
        9.4, yet ``spiral_q`` reads 13 and passes its limit of 10. Lg's
        missing loss also makes NF look better. The shunt conversion assumes
-       wCR much below 1 where it is 0.38, and a one-port solve gives a Q of
-       about 12 without the substrate branch and 9.1 with it, so the
-       conclusion stands.
+       wCR much below 1 where it is 0.38. An ngspice .ac of the two one-port
+       networks at 2.44 GHz (``doc/review/c2_spiral_q.sp``) gives a Q of
+       12.0 with the plain capacitor and 9.09 through the substrate
+       resistance, so the conclusion stands.
      - serious
      - In the project's extraction and the spiral model, each explicit oxide
        capacitor ends on the model's internal substrate node, and the

@@ -56,3 +56,12 @@ def test_klayout_environment_points_at_the_kit(kit_root):
     env = sg13g2.klayout_environment()
     assert env["KLAYOUT_PATH"] == str(kit_root / "libs.tech" / "klayout")
     assert (kit_root / "libs.tech" / "klayout" / "tech" / "sg13g2.lyt").is_file()
+
+
+def test_description_of_an_unknown_kit_stops_the_build():
+    from conftest import CASES
+    from rfcells import description
+
+    desc = description.read(CASES / "descriptions" / "nokit.toml")
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.load(desc.kit)

@@ -22,47 +22,41 @@ def test_placement_puts_the_corner_on_the_slot(orientation):
     assert (corner.x, corner.y) == (3 * sg13g2.PLACEMENT_GRID[0], 5 * sg13g2.PLACEMENT_GRID[1])
 
 
-def two_blocks(layout, top, first_box, second_box):
+def two_blocks(first_box, second_box):
+    layout = db.Layout()
+    top = layout.create_cell("top")
     owners = {}
     for name, metal in (("A", first_box), ("B", second_box)):
         owners[name] = top.insert(db.CellInstArray(block(layout, name, metal).cell_index(), db.Trans()))
-    return owners
+    return layout, top, owners
 
 
 @pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
 def test_strap_joins_pins_in_one_row_in_either_order(order):
-    layout = db.Layout()
-    top = layout.create_cell("top")
     boxes = {"A": (0, 0, 1000, 800), "B": (5000, 200, 6000, 1000)}
-    owners = two_blocks(layout, top, boxes["A"], boxes["B"])
+    layout, top, owners = two_blocks(boxes["A"], boxes["B"])
     tiler.strap(layout, top, Net("N", [f"{name}.P" for name in order], "Metal2", 0.5), [boxes[n] for n in order], owners)
     (shape,) = list(top.shapes(layer(layout, "Metal2")).each())
     assert shape.box == db.Box(0, 250, 6000, 750)
 
 
 def test_pins_in_different_rows_stop_the_build():
-    layout = db.Layout()
-    top = layout.create_cell("top")
     boxes = [(0, 0, 1000, 800), (5000, 600, 6000, 1400)]
-    owners = two_blocks(layout, top, *boxes)
+    layout, top, owners = two_blocks(*boxes)
     with pytest.raises(tiler.TilerError, match="net N: its pins share no row 500 nm wide"):
         tiler.strap(layout, top, Net("N", ["A.P", "B.P"]), boxes, owners)
 
 
 def test_row_just_wide_enough_takes_the_strap():
-    layout = db.Layout()
-    top = layout.create_cell("top")
     boxes = [(0, 0, 1000, 800), (5000, 300, 6000, 1300)]
-    owners = two_blocks(layout, top, *boxes)
+    layout, top, owners = two_blocks(*boxes)
     tiler.strap(layout, top, Net("N", ["A.P", "B.P"]), boxes, owners)
     assert top.shapes(layer(layout, "Metal2")).size() == 1
 
 
 def test_foreign_metal_blocks_the_strap_and_names_its_instance():
-    layout = db.Layout()
-    top = layout.create_cell("top")
     boxes = [(0, 0, 1000, 800), (5000, 0, 6000, 800)]
-    owners = two_blocks(layout, top, *boxes)
+    layout, top, owners = two_blocks(*boxes)
     wall = block(layout, "wall", (2500, -1000, 3000, 2000))
     owners["W1"] = top.insert(db.CellInstArray(wall.cell_index(), db.Trans()))
     with pytest.raises(tiler.TilerError, match="net N: the strap is blocked by instance W1"):
@@ -70,9 +64,7 @@ def test_foreign_metal_blocks_the_strap_and_names_its_instance():
 
 
 def test_strap_on_another_layer_is_refused():
-    layout = db.Layout()
-    top = layout.create_cell("top")
     boxes = [(0, 0, 1000, 800), (5000, 0, 6000, 800)]
-    owners = two_blocks(layout, top, *boxes)
+    layout, top, owners = two_blocks(*boxes)
     with pytest.raises(tiler.TilerError, match="Metal2 only"):
         tiler.strap(layout, top, Net("N", ["A.P", "B.P"], "Metal3"), boxes, owners)
