@@ -276,6 +276,10 @@ carry when they land. In the cases, e is the source EMF of the 50 ohm input.
        towards oscillation. The 2e holds VDD still behind the 1 nH, and
        solving the divider of the 1 nH and Ld2 gives about 1.6e, a 32 %
        feedback and 2.4 dB, which still takes S21 below its 12 dB limit.
+       Ld's own current, 0.082e in anti-phase, lowers this further if Cd
+       returns to ground, to about 0.76e and 1.2 dB, and S21 of about
+       11.8 dB still misses the limit. The plan doesn't say where Cd
+       returns.
      - serious
      - The LNA's layout places a MIM decoupling array from VDD to VSS beside
        the loads. The LNA's sp bench runs S21 and mu with a stated supply
