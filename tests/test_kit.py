@@ -1,8 +1,10 @@
 import json
 import re
+import subprocess
 
 import pytest
 
+from conftest import CASES, ROOT
 from rfcells import kit
 from rfcells.kit import sg13g2
 
@@ -58,10 +60,12 @@ def test_klayout_environment_points_at_the_kit(kit_root):
     assert (kit_root / "libs.tech" / "klayout" / "tech" / "sg13g2.lyt").is_file()
 
 
-def test_description_of_an_unknown_kit_stops_the_build():
-    from conftest import CASES
-    from rfcells import description
-
-    desc = description.read(CASES / "descriptions" / "nokit.toml")
-    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
-        kit.load(desc.kit)
+def test_description_of_an_unknown_kit_stops_the_build(kit_root, tmp_path):
+    env = sg13g2.klayout_environment()
+    result = subprocess.run(
+        ["klayout", "-zz", "-r", str(ROOT / "tools" / "build_cell.py"),
+         "-rd", f"description={CASES / 'descriptions' / 'nokit.toml'}", "-rd", f"build={tmp_path}"],
+        env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "unknown kit 'nokit'" in result.stderr
+    assert not (tmp_path / "gds").exists()

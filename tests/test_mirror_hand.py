@@ -1,6 +1,5 @@
 """Hand check of the mirror1to4 current ratio at tt, 27 C."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -43,12 +42,9 @@ def check_ratio(ratio):
         raise AssertionError(f"Iout/Iref is {ratio:.5g}, more than 1% away from {RATIO}")
 
 
-@pytest.fixture(scope="module")
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, and the hand check needs the ihp-sg13g2 kit's models")
-    ngspice = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+@pytest.fixture
+def kit(kit_root):
+    ngspice = kit_root / "libs.tech" / "ngspice"
     for needed in ("models/cornerMOSlv.lib", "osdi/psp103.osdi", "osdi/psp103_nqs.osdi"):
         if not (ngspice / needed).is_file():
             pytest.fail(f"the kit has no {ngspice / needed}")

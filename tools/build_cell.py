@@ -23,10 +23,12 @@ def main(path, build):
     for folder in ("gds", "netlist", "records"):
         os.makedirs(os.path.join(build, folder), exist_ok=True)
     layout.write(os.path.join(build, "gds", f"{desc.name}.gds"))
-    with open(os.path.join(build, "netlist", f"{desc.name}.spice"), "w") as handle:
-        handle.write(netlist.write(record, desc.ports, path))
+
+    # record first, so that a netlister that changes the devices can't hide it from the tests
     with open(os.path.join(build, "records", f"{desc.name}.json"), "w") as handle:
         json.dump(record.to_dict(), handle, indent=1)
+    with open(os.path.join(build, "netlist", f"{desc.name}.spice"), "w") as handle:
+        handle.write(netlist.write(record, desc.ports, path))
     print(f"built {desc.name}: {len(record.devices)} devices")
 
 
