@@ -17,7 +17,9 @@ Vout HOLD OUT 0
 .control
 set num_threads=1
 op
+let current_ratio = i(vout) / i(vin)
 let ratio_err_pct = 100 * abs(i(vout) / (4 * i(vin)) - 1)
+print current_ratio
 print ratio_err_pct
 .endc
 

@@ -5,9 +5,10 @@ Design review
 This table follows each finding of "Design review of the architecture" into
 the design. For every finding it gives the case that fails, how serious it is,
 what the design does about it and the test or run that shows the fix works.
-The findings came from hand arithmetic and small nodal solves with no
-simulation, so every number here stands until the run in the last column
-confirms it. The fixes refer to sections of "shuttle-rf-cells architecture".
+The first reading's findings came from hand arithmetic and small nodal
+solves with no simulation, so every number here is provisional until the run
+in the last column confirms it. The fixes refer to sections of
+"shuttle-rf-cells architecture".
 
 We keep the table with the code. A row names its covering test or run in the
 commit that lands it, and until then the entry says "not built yet" and names
@@ -52,7 +53,8 @@ Findings of the design review
        times, and S21 drops to about 10 dB.
      - serious
      - A constant-gm reference built from rppd biases M1 and M3 through
-       mirrors. M1 is sized from its measured gm/Id, 2.8 mA for 28 mS.
+       mirrors. M1 is sized from its measured gm/Id, 2.8 mA for 28 mS. D1
+       below makes the bias law a variable of the sizing study.
      - The mirror hand check and the rows ``mirror_ratio`` and
        ``mirror_mismatch`` on ``mirror1to4`` exist now and hold only the
        mirror that the fix is built from. Rows ``idd``, ``s21``,
@@ -70,7 +72,8 @@ Findings of the design review
      - Neither the corners nor the crossings held the IDD worst case (ff,
        85 C, 1.26 V, fast passives) or the slow, -40 C, 1.14 V case.
      - serious
-     - Both are added to the crossings.
+     - Both are added to the crossings. D1 below makes the fast, hot case a
+       fourth corner.
      - The crossings run at the corner review, not built yet. A crossing
        that fails is kept as a corner or a pending row. C1 below widens this
        run.
@@ -124,7 +127,8 @@ Findings of the design review
      - serious
      - Each spiral's capacitance to the substrate is written as explicit
        capacitors at its two ports, half each, and the model's oxide branch
-       is switched off there. C2 below moves where these capacitors end.
+       is switched off there. C2 and D3 below move where these capacitors
+       end.
      - The test that reads both totals from signoff's report, and signoff's
        pex of the spiral test cells and the LNA, not built yet. The pex of
        the present test cells runs now, but they hold no spiral.
@@ -231,7 +235,8 @@ carry when they land. In the cases, e is the source EMF of the 50 ohm input.
      - In the project's extraction and the spiral model, each explicit oxide
        capacitor ends on the model's internal substrate node, and the
        substrate R and C stay from that node to VSS. The capacitors stay
-       explicit, as R9 needs.
+       explicit, as R9 needs. D3 below gives each spiral its own substrate
+       net outside the model.
      - A test that the extracted spiral's Q equals the full model's Q, and
        row ``spiral_q`` on the extracted spiral test cell, not built yet.
    * - C3
@@ -249,7 +254,8 @@ carry when they land. In the cases, e is the source EMF of the 50 ohm input.
      - The project's extraction computes the mutual inductance of every
        spiral pair from the spiral model's segment sum over the drawn
        geometry and writes it into the extracted netlist. Every row is held
-       on that netlist.
+       on that netlist. D3 below moves the couplings from the netlist to the
+       LNA's benches.
      - The LNA's benches on the extracted netlist with its couplings, not
        built yet.
    * - C4
@@ -287,3 +293,119 @@ carry when they land. In the cases, e is the source EMF of the 50 ohm input.
        limit of use.
      - Rows ``s21`` and ``stability`` on the LNA's sp bench with the supply
        inductance, not built yet.
+
+Cases from a third reading of the plan
+======================================
+
+After the second reading, the sections "The LNA" and "Extraction of cells with
+spirals" of "shuttle-rf-cells architecture" were rewritten. The LNA's sizing
+now starts from a schematic study with the kit's RF device model. The RF
+devices get gate contacts at both ends of each finger, and a capacitive divider
+sets the gain. A third reading of that plan, recorded in "Design review of the
+architecture" (section Third reading), found four more cases. Its reviewer ran
+two small ngspice decks and read signoff's help on extracted netlists. We ran
+no simulation for this table. We worked each case's arithmetic again from its
+stated inputs, and the entries say where a number does not follow. The LNA's
+specification holds NF to at most 3.5 dB and IDD to at most 5 mA. The LNA, its
+sizing study, the project's extraction and the fourth corner ff_hot all belong
+to later parts, so no covering test or run exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covering test or run
+   * - D1
+     - The lock pairs slow transistors with high-resistance passives
+       (ss_hot) and fast transistors with low-resistance ones (ff_cold). A
+       constant-gm reference holds gm times R, so its current falls at
+       ss_hot and rises at ff. In the schematic study a K = 4 reference on
+       rppd gave M1 0.82 times its tt current at ss_hot and 1.19 times at
+       ff_cold. The whole block drew 1.27 times its tt IDD at ff, 85 C and
+       1.14 V and 1.44 times at ff, 85 C and 1.26 V, both with fast
+       passives. On a 4.5 mA budget that is 5.7 to 6.5 mA at the fast, hot
+       crossing, and NF at ss_hot rises to about 3.6 dB with the RF model.
+       R2's fix therefore does not close the corners. The 5.7 and 6.5 mA
+       follow. The review's 5.3 mA at ff_cold does not, because 4.5 mA times
+       1.19 is 5.36 mA, and 1.19 is M1's ratio, which the review applies to
+       the whole block. Either figure is over 5 mA. The 3.6 dB does not follow
+       from the stated inputs alone. M1 at 0.82 times 2.8 mA carries 2.3 mA,
+       and the study's default-model sweep at ss_hot (3.13, 2.95 and 2.81 dB
+       at 2.0, 2.4 and 2.8 mA) puts that about 0.2 dB above the RF model's
+       3.34 dB, at about 3.5 dB. The case does not size the rest, which
+       would have to come from the spirals' resistance at 85 C. About 3.5 dB
+       already sits at the limit, so the case stands.
+     - serious
+     - The bias law becomes a variable of the sizing study. It compares
+       constant-gm on rppd, a reference whose current does not follow the
+       rppd corner (a triode MOS resistor, or a blend of PTAT and CTAT
+       currents) and a beta multiplier with a different resistor. Each is
+       judged at the three corners and at the fast, hot crossing, with the
+       spirals' resistance at 85 C. The LNA's signoff configuration adds
+       that crossing as a fourth corner, ff_hot (ff, 1.26 V, 85 C, fast
+       passives), so that CI holds IDD's worst case.
+     - The sizing study's bias table, not built yet. Rows ``idd`` and
+       ``nf`` on the LNA's op and noise benches at ff_hot and ss_hot, not
+       built yet.
+   * - D2
+     - Per-finger RF devices with the kit's non-quasi-static model would
+       make the extracted transients too slow to run. A 20 ns transient of
+       the cascode took 0.9 s with multi-finger instances and 136 s with 264
+       single fingers. The review scales this to about 30 minutes for a
+       300 ns IIP3 run, past one run's time-out and the CI budget. At the
+       same time step, 300 ns is 15 times 20 ns. That gives 13.5 s with
+       multi-finger instances, near the 12 s of the schematic study's IIP3
+       run, and 2,040 s or about 34 minutes with single fingers. The review's
+       30 minutes is a little low, and the IIP3 bench runs two input levels,
+       so the case stands. The 264 fingers match M1's 24, M3's 6 and an M2
+       of 234, inside its 200 to 240.
+     - serious
+     - The project's extraction writes each transistor back as drawn, one
+       instance per device with its finger count ng, and keeps Magic's
+       capacitance and the routing's resistance outside the device. Outside
+       CI, one extracted IIP3 point and one NF point are compared with a
+       finger-by-finger netlist. One extracted transient is timed before the
+       bench lengths are fixed.
+     - The timing of one extracted transient, written in the closing note of
+       the LNA's layout work, not built yet. The finger-by-finger comparison
+       of IIP3 and NF, not built yet.
+   * - D3
+     - signoff takes a project's own extracted netlist only if it holds nothing
+       but kit devices, resistors and capacitors, and only if it matches the
+       schematic at every terminal, each inductor2's included. C3's coupling
+       lines break the first rule. C2's fix, which brings the model's substrate
+       node out as a fourth pin, breaks the second. ``lna:pex`` would then fail
+       on every run. Pending rows in its place would block every release,
+       because a release run allows nothing open.
+     - serious
+     - inductor2 keeps its three pins p, m and sub. Each spiral gets its own
+       substrate net, which its sub pin joins. Its oxide capacitance goes
+       from its two ports to that net as explicit capacitors, and its
+       substrate resistance and capacitance from that net to VSS as a plain
+       resistor and capacitor. The model's own branches are switched off by
+       a parameter. The coupling coefficients go to a coupling file of the
+       cell, keyed by each spiral's port nets. The LNA's benches include
+       signoff's netlist, find each inductor2 by its port nets and add the
+       coupling lines, because signoff renumbers the instances.
+     - Signoff's pex of the spiral test cells and of the LNA, the test that
+       the extracted spiral's Q equals the full model's, and the LNA's rows
+       with the coupling lines added, all not built yet.
+   * - D4
+     - signoff sets rfmode=1 and pre_layout=0 only in its own extraction. It
+       simulates a project's netlist as written, and Magic writes plain
+       devices, so the benches would run the default model on the extracted
+       LNA. NF at ss_hot would read about 2.8 dB where the RF model gives
+       3.3 dB, so a design that misses the NF limit by a few tenths of a dB
+       would pass. Both figures follow from the schematic study at ss_hot,
+       2.81 dB with the default model and 3.34 dB with the RF model after
+       retuning.
+     - moderate
+     - The project's extraction writes rfmode=1 on each device whose
+       schematic carries it (M1, M2 and M3) and pre_layout=0 on every MOS. A
+       test of the extraction counts both.
+     - The extraction's test that counts the two parameters, and row ``nf``
+       on the extracted netlist, not built yet.

@@ -2,12 +2,11 @@
 
 import klayout.db as db
 
-from rfcells.cells import current_mirror, mosfet
-from rfcells.cells.geometry import layer
-from rfcells.kit import sg13g2 as kit
+from rfcells.cells import PRIMITIVES
+from rfcells.cells.geometry import Drawing, edges
+from rfcells.parameters import SizeError
 from rfcells.record import Device, Pin, Record
 
-BUILDERS = {"mosfet": mosfet.build, "current_mirror": current_mirror.build}
 # rotation in quarter turns, then mirror about the x axis
 ROTATIONS = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270": (3, False),
              "MX": (0, True), "MY": (2, True)}
@@ -17,47 +16,47 @@ class TilerError(RuntimeError):
     pass
 
 
-def placement(cell, slot, orientation):
+def placement(cell, slot, orientation, grid):
     """Transformation that puts the cell's lower left corner on its grid slot."""
     rotation, mirror = ROTATIONS[orientation]
     corner = cell.bbox().transformed(db.Trans(rotation, mirror, 0, 0)).p1
-    step_x, step_y = kit.PLACEMENT_GRID
-    return db.Trans(rotation, mirror, slot[0] * step_x - corner.x, slot[1] * step_y - corner.y)
+    return db.Trans(rotation, mirror, slot[0] * grid[0] - corner.x, slot[1] * grid[1] - corner.y)
 
 
 def moved(pin_box, trans):
-    moved_box = db.Box(*pin_box).transformed(trans)
-    return (moved_box.left, moved_box.bottom, moved_box.right, moved_box.top)
+    return edges(db.Box(*pin_box).transformed(trans))
 
 
-def strap(layout, top, net, boxes, owners):
+def strap(drawing, top, net, boxes, owners):
     """Join pins of one net that share a row with one straight Metal2 strap."""
-    width = int(round(net.width * 1000))
+    width = round(net.width * 1000)
     if net.layer != "Metal2":
-        raise TilerError(f"net {net.name}: the first tiler straps on Metal2 only, not {net.layer}")
+        raise TilerError(f"net {net.name} asks for {net.layer}, and the first tiler straps on Metal2 only")
     bottom = max(b[1] for b in boxes)
     top_edge = min(b[3] for b in boxes)
     if top_edge - bottom < width:
-        raise TilerError(f"net {net.name}: its pins share no row {width} nm wide, which the simple strap needs")
+        raise TilerError(f"net {net.name} has no row {width} nm wide that all its pins share, which the simple strap needs")
     middle = (bottom + top_edge) // 2
     strap_box = db.Box(min(b[0] for b in boxes), middle - width // 2, max(b[2] for b in boxes), middle + width // 2)
+    metal_layer = drawing.layer("Metal2")
     for name, instance in owners.items():
-        metal = db.Region(instance.cell.begin_shapes_rec(layer(layout, "Metal2"))).transformed(instance.trans)
+        metal = db.Region(instance.cell.begin_shapes_rec(metal_layer)).transformed(instance.trans)
         foreign = metal - db.Region([db.Box(*b) for b in boxes])
         if not (foreign & db.Region(strap_box)).is_empty():
-            raise TilerError(f"net {net.name}: the strap is blocked by instance {name}")
-    top.shapes(layer(layout, "Metal2")).insert(strap_box)
+            raise TilerError(f"net {net.name} is blocked by instance {name}")
+    drawing.box(top, "Metal2", strap_box)
 
 
-def label(layout, top, pin):
+def label(drawing, top, pin):
     shape = db.Box(*pin.box)
     text = db.Text(pin.name, db.Trans(shape.center()))
-    top.shapes(layer(layout, f"{pin.layer}.pin")).insert(shape)
-    top.shapes(layer(layout, f"{pin.layer}.pin")).insert(text)
-    top.shapes(layer(layout, f"{pin.layer}.text")).insert(text)
+    drawing.box(top, f"{pin.layer}.pin", shape)
+    top.shapes(drawing.layer(f"{pin.layer}.pin")).insert(text)
+    top.shapes(drawing.layer(f"{pin.layer}.text")).insert(text)
 
 
-def build(layout, description):
+def build(layout, kit, description):
+    drawing = Drawing(layout, kit)
     top = layout.create_cell(description.name)
     devices = []
     pins = {}
@@ -66,8 +65,11 @@ def build(layout, description):
 
     # place instances
     for inst in description.instances:
-        record = BUILDERS[inst.primitive](layout, f"{description.name}_{inst.name}", inst.parameters)
-        trans = placement(record.cell, inst.slot, inst.orientation)
+        try:
+            record = PRIMITIVES[inst.primitive].build(layout, kit, f"{description.name}_{inst.name}", inst.parameters)
+        except SizeError as error:
+            raise TilerError(f"{description.path}: instance {inst.name} {error}") from None
+        trans = placement(record.cell, inst.slot, inst.orientation, kit.PLACEMENT_GRID)
         owners[inst.name] = top.insert(db.CellInstArray(record.cell.cell_index(), trans))
         for device in record.devices:
             terminals = {key: inst.pins.get(net, f"{inst.name}_{net}") for key, net in device.terminals.items()}
@@ -81,8 +83,8 @@ def build(layout, description):
     for net in description.nets:
         missing = [name for name in net.pins if name not in pins]
         if missing:
-            raise TilerError(f"net {net.name}: no pin {', '.join(missing)}")
-        strap(layout, top, net, [pins[name].box for name in net.pins], owners)
+            raise TilerError(f"net {net.name} names no pin {', '.join(missing)}")
+        strap(drawing, top, net, [pins[name].box for name in net.pins], owners)
 
     # port labels
     ports = []
@@ -91,5 +93,5 @@ def build(layout, description):
         if not candidates:
             raise TilerError(f"port {port} is on no pin")
         ports.append(candidates[0])
-        label(layout, top, candidates[0])
+        label(drawing, top, candidates[0])
     return Record(cell=top, pins=ports, devices=devices, ring=ring)

@@ -14,8 +14,8 @@ def test_good_description_reads():
     (inst,) = desc.instances
     assert inst.slot == (2, 3)
     assert inst.orientation == "MX"
-    assert inst.parameters == {"type": "nmos", "w": 2.0, "l": 0.5, "fingers": 8}
-    assert isinstance(inst.parameters["w"], float)
+    assert inst.parameters == {"type": "nmos", "w": 2000, "l": 500, "fingers": 8}
+    assert all(isinstance(inst.parameters[key], int) for key in ("w", "l", "fingers"))
     assert inst.pins["B"] == "VSS"
     assert desc.nets[0].layer == "Metal2"
 
@@ -34,6 +34,7 @@ def test_good_description_reads():
     ("port_on_no_pin", "cell.ports: port VDD is on no instance pin"),
     ("net_on_no_instance", "net S.pins: expected INSTANCE.TERMINAL, got 'M2.S'"),
     ("not_toml", "not valid TOML"),
+    ("fractional_width", "instance M1.parameters.w: 2.0005 um is not a whole number of nanometres"),
 ])
 def test_bad_description_names_file_and_field(case, field):
     path = FOLDER / f"{case}.toml"
@@ -50,6 +51,6 @@ def test_missing_description_fails(tmp_path):
 
 def test_every_committed_design_reads():
     designs = sorted((CASES.parents[1] / "designs").glob("*.toml"))
-    assert {"mirror1to4", "nmos8", "pmos8"} <= {path.stem for path in designs}
+    assert {"mirror1to4", "nmos8", "pmos8", "nmos2_min", "mirror1to8"} <= {path.stem for path in designs}
     for path in designs:
         assert description.read(path).name == path.stem

@@ -4,12 +4,14 @@ import re
 import klayout.db as db
 import pytest
 
-from conftest import BUILD
-from rfcells import netlist
+from conftest import BUILD, ROOT
+from rfcells import description, netlist
 from rfcells.kit import sg13g2
 from rfcells.record import Device, Record
 
-CELLS = ("nmos8", "pmos8", "mirror1to4")
+DESIGNS = {path.stem: description.read(path) for path in sorted((ROOT / "designs").glob("*.toml"))}
+CELLS = sorted(DESIGNS)
+MIRRORS = [name for name in CELLS if DESIGNS[name].instances[0].primitive == "current_mirror"]
 
 
 def built(cell):
@@ -45,7 +47,10 @@ def test_netlist_writes_exactly_the_record(cell):
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
 
 
-@pytest.mark.parametrize("cell, fingers, dummies", [("nmos8", [8], 2), ("pmos8", [8], 2), ("mirror1to4", [2] * 20, 2)])
+@pytest.mark.parametrize("cell, fingers, dummies", [
+    ("nmos8", [8], 2), ("pmos8", [8], 2), ("nmos2_min", [2], 2), ("pmos16_long", [16], 2),
+    ("mirror1to1", [2] * 4, 2), ("mirror1to2", [2] * 6, 2), ("mirror1to4", [2] * 20, 2), ("mirror1to8", [2] * 18, 2),
+])
 def test_finger_counts(cell, fingers, dummies):
     record, _ = built(cell)
     real = [device.params["ng"] for device in record.devices if not device.dummy]
@@ -69,10 +74,13 @@ def test_drawn_gates_equal_the_netlist_fingers(cell):
     assert gates == sum(int(line["params"]["ng"]) for line in instances(text).values())
 
 
-def test_mirror_reference_and_output_units():
-    record, _ = built("mirror1to4")
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_mirror_reference_and_output_units(cell):
+    record, _ = built(cell)
+    given = DESIGNS[cell].instances[0].parameters
     drains = [device.terminals["d"] for device in record.devices if not device.dummy]
-    assert drains.count("IN") == 4 and drains.count("OUT") == 16
+    assert drains.count("IN") == given["reference_units"]
+    assert drains.count("OUT") == given["reference_units"] * given["ratio"]
 
 
 def test_multiplier_is_refused():

@@ -18,7 +18,7 @@ def main(path, build):
     layout = db.Layout()
     layout.dbu = process.DBU
     layout.technology_name = process.TECHNOLOGY
-    record = tiler.build(layout, desc)
+    record = tiler.build(layout, process, desc)
 
     for folder in ("gds", "netlist", "records"):
         os.makedirs(os.path.join(build, folder), exist_ok=True)

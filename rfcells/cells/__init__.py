@@ -1,0 +1,8 @@
+"""The primitives, by the name that a description gives."""
+
+from rfcells.cells import current_mirror, mosfet
+
+PRIMITIVES = {
+    "mosfet": mosfet,
+    "current_mirror": current_mirror,
+}

@@ -1,48 +1,49 @@
-"""Small drawing helpers shared by the primitives (nm integer coordinates)."""
+"""Drawing helpers shared by the primitives, in nm on the kit's grid."""
 
 import klayout.db as db
 
-from rfcells.kit import sg13g2 as kit
+
+def edges(box):
+    """A box as the (left, bottom, right, top) tuple that a record keeps."""
+    return (box.left, box.bottom, box.right, box.top)
 
 
-def layer(layout, name):
-    number, datatype = kit.LAYERS[name]
-    return layout.layer(number, datatype)
+class Drawing:
+    """A layout and the kit whose layers it draws on."""
 
+    def __init__(self, layout, kit):
+        self.layout = layout
+        self.kit = kit
+        self.rules = kit.RULES
 
-def box(layout, cell, name, left, bottom, right, top):
-    cell.shapes(layer(layout, name)).insert(db.Box(int(left), int(bottom), int(right), int(top)))
+    def layer(self, name):
+        return self.layout.layer(*self.kit.LAYERS[name])
 
+    def box(self, cell, name, box):
+        cell.shapes(self.layer(name)).insert(box)
 
-def snap(value, grid=kit.GRID):
-    return int(round(value / grid)) * grid
+    def snap(self, value):
+        grid = self.kit.GRID
+        return int(round(value / grid)) * grid
 
+    def snap_down(self, value):
+        grid = self.kit.GRID
+        return int(value // grid) * grid
 
-def snap_down(value, grid=10):
-    return int(value // grid) * grid
+    def cut_row(self, start, end, size, space, margin):
+        """Lower edges of as many cuts as fit between start and end, centred, margin clear of each end."""
+        count = max(0, (end - start - 2 * margin + space) // (size + space))
+        if count == 0:
+            return []
+        span = count * size + (count - 1) * space
+        first = self.snap(start + (end - start - span) / 2)
+        return [first + index * (size + space) for index in range(count)]
 
-
-def cut_row(start, end, size, space, enclosure):
-    """Lower edges of as many cuts as fit between start and end, centred."""
-    usable = end - start - 2 * enclosure
-    count = max(0, (usable + space) // (size + space))
-    if count == 0:
-        return []
-    span = count * size + (count - 1) * space
-    first = snap(start + (end - start - span) / 2)
-    return [first + i * (size + space) for i in range(count)]
-
-
-def cut_array(layout, cell, name, area, size, space, enclosure):
-    """Fill a box (left, bottom, right, top) with square cuts."""
-    left, bottom, right, top = area
-    xs = cut_row(left, right, size, space, enclosure)
-    ys = cut_row(bottom, top, size, space, enclosure)
-    for x in xs:
-        for y in ys:
-            box(layout, cell, name, x, y, x + size, y + size)
-    return len(xs) * len(ys)
-
-
-def region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layer(layout, name)))
+    def cut_array(self, cell, name, area, size, space, margin):
+        """Fill a box with square cuts and return their count."""
+        columns = self.cut_row(area.left, area.right, size, space, margin)
+        rows = self.cut_row(area.bottom, area.top, size, space, margin)
+        for x in columns:
+            for y in rows:
+                self.box(cell, name, db.Box(x, y, x + size, y + size))
+        return len(columns) * len(rows)

@@ -1,55 +1,55 @@
-"""Closed, contacted tap ring: ptap around nmos, ntap in NWell around pmos."""
+"""Closed, contacted tap ring, ptap around nmos and ntap in NWell around pmos."""
 
-from rfcells.cells.geometry import box, cut_row
-from rfcells.kit import sg13g2 as kit
+import klayout.db as db
 
-RING_WIDTH = 300
-NWELL_ENCLOSURE = 310
+TAPS = ("ptap", "ntap")
 
 
-def sides(inner, width):
-    left, bottom, right, top = inner
+def width(rules):
+    """One contact with its Activ enclosure on both sides."""
+    return rules["Cnt.a"] + 2 * rules["Cnt.c"]
+
+
+def sides(inner, ring_width):
     return {
-        "bottom": (left - width, bottom - width, right + width, bottom),
-        "top": (left - width, top, right + width, top + width),
-        "left": (left - width, bottom, left, top),
-        "right": (right, bottom, right + width, top),
+        "bottom": db.Box(inner.left - ring_width, inner.bottom - ring_width, inner.right + ring_width, inner.bottom),
+        "top": db.Box(inner.left - ring_width, inner.top, inner.right + ring_width, inner.top + ring_width),
+        "left": db.Box(inner.left - ring_width, inner.bottom, inner.left, inner.top),
+        "right": db.Box(inner.right, inner.bottom, inner.right + ring_width, inner.top),
     }
 
 
-def draw(layout, cell, inner, tap, width=RING_WIDTH):
-    """Draw the ring outside the inner box; returns the outer box and the sides."""
-    if tap not in ("ptap", "ntap"):
+def draw(drawing, cell, inner, tap):
+    """Draw the ring outside the inner box and return its outer box and its four sides."""
+    if tap not in TAPS:
         raise ValueError(f"guard ring tap must be ptap or ntap, not {tap}")
-    rules = kit.RULES
-    cont = rules["Cnt.a"]
-    space = rules["Cnt.b"]
-    enclosure = rules["Cnt.c"]
-    if width < cont + 2 * enclosure:
-        raise ValueError(f"guard ring width {width} nm holds no contact")
-
-    ring = sides(inner, width)
+    rules = drawing.rules
+    contact = rules["Cnt.a"]
+    ring_width = width(rules)
+    ring = sides(inner, ring_width)
     for side in ring.values():
-        box(layout, cell, "Activ", *side)
-        box(layout, cell, "Metal1", *side)
+        drawing.box(cell, "Activ", side)
+        drawing.box(cell, "Metal1", side)
 
-    # contacts, corners once
-    for name, (left, bottom, right, top) in ring.items():
+    # contacts, corners in the top and bottom rows
+    inset = (ring_width - contact) // 2
+    for name, side in ring.items():
         if name in ("bottom", "top"):
-            y = bottom + (width - cont) // 2
-            for x in cut_row(left, right, cont, space, enclosure):
-                box(layout, cell, "Cont", x, y, x + cont, y + cont)
+            y = side.bottom + inset
+            for x in drawing.cut_row(side.left, side.right, contact, rules["Cnt.b"], rules["Cnt.c"]):
+                drawing.box(cell, "Cont", db.Box(x, y, x + contact, y + contact))
         else:
-            x = left + (width - cont) // 2
-            for y in cut_row(bottom + enclosure, top - enclosure, cont, space, enclosure):
-                box(layout, cell, "Cont", x, y, x + cont, y + cont)
+            # one contact space clear of the corner contacts
+            x = side.left + inset
+            margin = rules["Cnt.b"] - inset
+            for y in drawing.cut_row(side.bottom, side.top, contact, rules["Cnt.b"], margin):
+                drawing.box(cell, "Cont", db.Box(x, y, x + contact, y + contact))
 
-    outer = (inner[0] - width, inner[1] - width, inner[2] + width, inner[3] + width)
+    outer = inner.enlarged(ring_width, ring_width)
     if tap == "ptap":
         grow = rules["pSD.c1"]
-        for left, bottom, right, top in ring.values():
-            box(layout, cell, "pSD", left - grow, bottom - grow, right + grow, top + grow)
+        for side in ring.values():
+            drawing.box(cell, "pSD", side.enlarged(grow, grow))
     else:
-        grow = NWELL_ENCLOSURE
-        box(layout, cell, "NWell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+        drawing.box(cell, "NWell", outer.enlarged(rules["NW.c"], rules["NW.c"]))
     return outer, ring

@@ -1,189 +1,271 @@
-"""Multi-finger sg13_lv_nmos and sg13_lv_pmos from the SG13_dev PCells.
+"""Multi-finger sg13_lv_nmos and sg13_lv_pmos from the SG13_dev PCells."""
 
-One PCell row carries the real fingers and a dummy finger at each end. Our own
-layers add the gate bar, the dummies' gate ties, Metal2 straps for the
-source and drain strips and the guard ring.
-"""
+from dataclasses import dataclass
 
 import klayout.db as db
 
 from rfcells.cells import guard_ring
-from rfcells.cells.geometry import box, cut_array, cut_row, layer, snap_down
-from rfcells.kit import sg13g2 as kit
+from rfcells.cells.geometry import Drawing, edges
+from rfcells.parameters import Parameter, SizeError, as_micrometres, micrometres
 from rfcells.record import Device, Pin, Record
 
-R = kit.RULES
-CONT = R["Cnt.a"]
-GATE_TO_CONT = R["Cnt.f"]
-VIA = R["V1.a"]
-VIA_SPACE = R["V1.b"]
-VIA_END = R["V1.c1"]
-BAND_SPACE = R["M2.e"]
-BAND_MIN = VIA + 2 * VIA_END
-STRIP_WIDE = VIA + 2 * R["V1.c"]
-
-# gate bar above the Activ and dummy gate pads below it
-BAR_POLY = (175, 475)
-BAR_METAL = (180, 470)
-PAD_POLY = (-460, -160)
-PAD_METAL = (-440, -180)
-PAD_HALF = 150
-PAD_METAL_HALF = 130
-RISER_HALF = 145
-CORE_MARGIN = 300
+TERMINALS = ("D", "G", "S", "B")
+PARAMETERS = (
+    Parameter("type", str, choices=("nmos", "pmos"), about="polarity"),
+    Parameter("w", float, "um", about="width of one finger"),
+    Parameter("l", float, "um", about="gate length"),
+    Parameter("fingers", int, about="real fingers, even, dummies not counted"),
+)
 
 
-def um(nm):
-    return f"{nm / 1000:.3f}u".replace(".000u", "u")
+@dataclass(kw_only=True)
+class FingerRow:
+    """One PCell row of real fingers with a dummy finger at each end, strapped on Metal2 and ringed.
+
+    strips holds the nets of the real fingers' source and drain strips, left to right,
+    one more than the real fingers. bands lists the strap bands from the top and
+    defaults to the gate's net, where a strip carries it, and then the strips' nets.
+    """
+
+    kit: object
+    polarity: str
+    finger_width: int
+    length: int
+    strips: list
+    gate: str
+    bulk: str
+    devices: list
+    bands: list = None
+
+    def __post_init__(self):
+        self.rules = self.kit.RULES
+        self.fingers = len(self.strips) - 1
+        self.total = self.fingers + 2
+        self.all_strips = [self.strips[0], *self.strips, self.strips[-1]]
+        if self.bands is None:
+            self.bands = list(dict.fromkeys(([self.gate] if self.gate in self.strips else []) + self.strips))
+        self.check()
+
+    # rule-derived sizes
+
+    @property
+    def contact(self):
+        return self.rules["Cnt.a"]
+
+    @property
+    def via(self):
+        return self.rules["V1.a"]
+
+    @property
+    def via_landing(self):
+        """A Via1 with the end enclosure of both metals, the least band, riser and gate bar."""
+        return self.via + 2 * max(self.rules["V1.c1"], self.rules["M2.c1"])
+
+    @property
+    def band_space(self):
+        # the wide-line space, since a band that runs the whole row is over 1 um long
+        return self.rules["M2.e"]
+
+    @property
+    def pitch(self):
+        return self.contact + 2 * self.rules["Cnt.f"] + self.length
+
+    def least_finger_width(self, count):
+        return count * self.via_landing + (count - 1) * self.band_space
+
+    def check(self):
+        if self.polarity not in self.kit.MOS_PCELLS:
+            raise SizeError("type", f"must be nmos or pmos, not {self.polarity}")
+        if self.length < self.kit.MIN_LENGTH or self.length % 10:
+            raise SizeError("l", f"is {as_micrometres(self.length)}, and a gate length must be at least "
+                                 f"{as_micrometres(self.kit.MIN_LENGTH)} on a 10 nm grid")
+        least = self.least_finger_width(len(self.bands))
+        if self.finger_width < least or self.finger_width % 10:
+            raise SizeError("w", f"is {as_micrometres(self.finger_width)}, and a finger must be at least "
+                                 f"{as_micrometres(least)} wide on a 10 nm grid to hold {len(self.bands)} strap bands")
+        if self.fingers < 1:
+            raise SizeError("fingers", "must be at least 1")
+
+    # columns
+
+    def strip_x(self, index):
+        left = self.rules["Cnt.c"] + index * self.pitch
+        return left, left + self.contact
+
+    def gate_x(self, index):
+        left = self.rules["Cnt.c"] + self.contact + self.rules["Cnt.f"] + index * self.pitch
+        return left, left + self.length
+
+    # rows of the row
+
+    def band_boxes(self):
+        """Strap bands inside the Activ's height, first net on top, the lowest taking the remainder."""
+        count = len(self.bands)
+        free = self.finger_width - (count - 1) * self.band_space
+        height = self.kit.GRID * (free // count // self.kit.GRID)
+        result = {}
+        top = self.finger_width
+        for index, net in enumerate(self.bands):
+            bottom = 0 if index == count - 1 else top - height
+            result[net] = (bottom, top)
+            top = bottom - self.band_space
+        return result
+
+    def bar_box(self):
+        """Metal1 of the gate bar, one Metal1 space above the strips."""
+        bottom = self.finger_width + self.rules["M1.b"]
+        return db.Box(self.gate_x(1)[0], bottom, self.gate_x(self.fingers)[1], bottom + self.via_landing)
+
+    def pad_contact(self, centre):
+        """Contact of a dummy's gate pad, its Metal1 one Metal1 space below the strips."""
+        top = -self.rules["M1.b"] - self.rules["M1.c1"]
+        return db.Box(centre - self.contact // 2, top - self.contact, centre + self.contact // 2, top)
+
+    # drawing steps
+
+    def pcell_row(self, drawing, cell):
+        name = self.kit.MOS_PCELLS[self.polarity]
+        pcell = drawing.layout.create_cell(name, self.kit.PCELL_LIBRARY, {
+            "w": micrometres(self.finger_width * self.total),
+            "l": micrometres(self.length),
+            "ng": str(self.total),
+        })
+        if pcell is None:
+            raise RuntimeError(f"PCell {name} not found, so run inside klayout with the kit's KLAYOUT_PATH")
+        cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans())).flatten()
+
+        # the PCell's pin shapes name its own source and drain order, which the strips don't keep
+        for pin_layer in ("Metal1.pin", "GatPoly.pin"):
+            cell.shapes(drawing.layer(pin_layer)).clear()
+
+    def draw_strips(self, drawing, cell, bands):
+        rules = self.rules
+        half = self.via // 2 + rules["V1.c"]
+        for index, net in enumerate(self.all_strips):
+            left, right = self.strip_x(index)
+            centre = (left + right) // 2
+            bottom, top = bands[net]
+            drawing.box(cell, "Metal1", db.Box(centre - half, bottom, centre + half, top))
+            for y in drawing.cut_row(bottom, top, self.via, rules["V1.b"], rules["V1.c1"]):
+                drawing.box(cell, "Via1", db.Box(centre - self.via // 2, y, centre + self.via // 2, y + self.via))
+
+    def gate_bar(self, drawing, cell):
+        rules = self.rules
+        metal = self.bar_box()
+        middle = metal.center().y
+        contact_bottom = middle - self.contact // 2
+        poly = db.Box(metal.left, contact_bottom - rules["Cnt.d"], metal.right,
+                      contact_bottom + self.contact + rules["Cnt.d"])
+        drawing.box(cell, "GatPoly", poly)
+        drawing.box(cell, "Metal1", metal)
+        for x in drawing.cut_row(metal.left, metal.right, self.contact, rules["Cnt.b"], rules["Cnt.d"]):
+            drawing.box(cell, "Cont", db.Box(x, contact_bottom, x + self.contact, contact_bottom + self.contact))
+        return metal, poly
+
+    def dummy_pads(self, drawing, cell):
+        """Poly pads with a contact under both dummy gates, returning each pad's Metal1."""
+        rules = self.rules
+        pads = []
+        for index in (0, self.total - 1):
+            left, right = self.gate_x(index)
+            contact = self.pad_contact((left + right) // 2)
+            drawing.box(cell, "GatPoly", contact.enlarged(rules["Cnt.d"], rules["Cnt.d"]))
+            drawing.box(cell, "Cont", contact)
+            pads.append(contact.enlarged(rules["M1.c1"], rules["M1.c1"]))
+        return pads
+
+    def core(self, bar_poly):
+        """Everything but the ring, with the PMOS implant drawn around it."""
+        bottom = self.pad_contact(0).bottom - self.rules["Cnt.d"]
+        right = self.strip_x(self.total)[1] + self.rules["Cnt.c"]
+        return db.Box(0, bottom, right, bar_poly.top)
+
+    def ring_margin(self):
+        """Space from the core to the ring, the widest rule between them."""
+        rules = self.rules
+        return max(rules["Act.b"], rules["pSD.c1"] + rules["pSD.d"], rules["M1.b"], rules["Gat.d"])
+
+    def ring(self, drawing, cell, core):
+        if self.polarity == "pmos":
+            implant = core.enlarged(self.rules["pSD.c"], self.rules["pSD.c"])
+            drawing.box(cell, "pSD", implant)
+            core = implant
+        margin = self.ring_margin()
+        inner = core.enlarged(margin, margin)
+        tap = "ptap" if self.polarity == "nmos" else "ntap"
+        outer, sides = guard_ring.draw(drawing, cell, inner, tap)
+        return inner, outer, sides
+
+    def tie_pads(self, drawing, cell, pads, inner):
+        for pad in pads:
+            drawing.box(cell, "Metal1", db.Box(pad.left, inner.bottom, pad.right, pad.top))
+
+    def risers(self, drawing, cell, bands, bar):
+        """Metal2 risers from the gate's band to the gate bar, every fourth pitch."""
+        bottom, _ = bands[self.gate]
+        width = self.via_landing
+        for x in drawing.cut_row(bar.left, bar.right, width, 4 * self.pitch, 0):
+            drawing.box(cell, "Metal2", db.Box(x, bottom, x + width, bar.top))
+            via_x = x + (width - self.via) // 2
+            via_y = bar.center().y - self.via // 2
+            drawing.box(cell, "Via1", db.Box(via_x, via_y, via_x + self.via, via_y + self.via))
+
+    def band_ties(self, drawing, cell, bands, outer, sides):
+        """Bands across the cell as pins, tied to the ring's sides where they carry the bulk."""
+        rules = self.rules
+        pins = []
+        for net, (bottom, top) in bands.items():
+            band = db.Box(outer.left, bottom, outer.right, top)
+            drawing.box(cell, "Metal2", band)
+            pins.append(Pin(net, "Metal2", edges(band)))
+            if net == self.bulk:
+                for side in ("left", "right"):
+                    area = db.Box(sides[side].left, bottom, sides[side].right, top)
+                    drawing.cut_array(cell, "Via1", area, self.via, rules["V1.b"], rules["V1.c"])
+        return pins
+
+    def dummies(self):
+        model = self.kit.MOS_MODELS[self.polarity]
+        result = []
+        for index, net in enumerate((self.all_strips[0], self.all_strips[-1])):
+            result.append(Device(f"D{index}", model, {"d": net, "g": self.bulk, "s": net, "b": self.bulk},
+                                 {"w": self.finger_width, "l": self.length, "ng": 1}, dummy=True))
+        return result
+
+    def draw(self, layout, name):
+        drawing = Drawing(layout, self.kit)
+        cell = layout.create_cell(name)
+        bands = self.band_boxes()
+
+        self.pcell_row(drawing, cell)
+        self.draw_strips(drawing, cell, bands)
+        bar, bar_poly = self.gate_bar(drawing, cell)
+        pads = self.dummy_pads(drawing, cell)
+        inner, outer, sides = self.ring(drawing, cell, self.core(bar_poly))
+        self.tie_pads(drawing, cell, pads, inner)
+        if self.gate in bands:
+            self.risers(drawing, cell, bands, bar)
+        pins = self.band_ties(drawing, cell, bands, outer, sides)
+
+        # terminals that have no band
+        if self.gate not in bands:
+            pins.append(Pin(self.gate, "Metal1", edges(bar)))
+        if self.bulk not in bands:
+            pins.append(Pin(self.bulk, "Metal1", edges(sides["bottom"])))
+        return Record(cell=cell, pins=pins, devices=[*self.devices, *self.dummies()],
+                      ring=(outer.width(), outer.height()), ring_net=self.bulk)
 
 
-def check_sizes(finger_width, length, fingers):
-    if length < kit.MIN_LENGTH or length % 10:
-        raise ValueError(f"gate length {length} nm must be at least {kit.MIN_LENGTH} nm on a 10 nm grid")
-    if finger_width < 1000 or finger_width % 10:
-        raise ValueError(f"finger width {finger_width} nm must be at least 1000 nm on a 10 nm grid, so that two strap bands fit")
-    if fingers < 1:
-        raise ValueError("a device needs at least one finger")
-
-
-def pitch(length):
-    return CONT + 2 * GATE_TO_CONT + length
-
-
-def strip_x(k, length):
-    left = R["Cnt.c"] + k * pitch(length)
-    return left, left + CONT
-
-
-def gate_x(j, length):
-    left = R["Cnt.c"] + CONT + GATE_TO_CONT + j * pitch(length)
-    return left, left + length
-
-
-def bands(finger_width, nets):
-    """Metal2 strap bands inside the Activ, first net on top."""
-    count = len(nets)
-    height = snap_down((finger_width - (count - 1) * BAND_SPACE) / count)
-    if height < BAND_MIN:
-        raise ValueError(f"finger width {finger_width} nm is too narrow for {count} strap bands")
-    result = {}
-    top = finger_width
-    for net in nets:
-        result[net] = (top - height, top)
-        top -= height + BAND_SPACE
-    return result
-
-
-def finger_row(layout, name, polarity, finger_width, length, strip_nets, gate_net, bulk, devices, band_order=None):
-    """Draw one row; strip_nets holds the real fingers' strips (fingers + 1 of them)."""
-    fingers = len(strip_nets) - 1
-    check_sizes(finger_width, length, fingers)
-    if polarity not in kit.MOS_PCELLS:
-        raise ValueError(f"polarity must be nmos or pmos, not {polarity}")
-    cell = layout.create_cell(name)
-
-    # PCell row with one dummy finger at each end
-    total = fingers + 2
-    pcell = layout.create_cell(kit.MOS_PCELLS[polarity], kit.PCELL_LIBRARY,
-                               {"w": um(finger_width * total), "l": um(length), "ng": str(total)})
-    if pcell is None:
-        raise RuntimeError(f"PCell {kit.MOS_PCELLS[polarity]} not found; run inside klayout with the kit's KLAYOUT_PATH")
-    cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans())).flatten()
-
-    # the PCell's pin shapes name its own S and D order, which the strips don't keep
-    for pin_layer in ("Metal1.pin", "GatPoly.pin"):
-        cell.shapes(layer(layout, pin_layer)).clear()
-
-    strips = [strip_nets[0]] + list(strip_nets) + [strip_nets[-1]]
-    order = band_order or list(dict.fromkeys(([gate_net] if gate_net in strips else []) + strips))
-    band = bands(finger_width, order)
-
-    # strips to their bands
-    for k, net in enumerate(strips):
-        left, right = strip_x(k, length)
-        centre = (left + right) // 2
-        bottom, top = band[net]
-        box(layout, cell, "Metal1", centre - STRIP_WIDE // 2, bottom, centre + STRIP_WIDE // 2, top)
-        for y in cut_row(bottom, top, VIA, VIA_SPACE, VIA_END):
-            box(layout, cell, "Via1", centre - VIA // 2, y, centre + VIA // 2, y + VIA)
-
-    # gate bar over the real fingers
-    bar_left = gate_x(1, length)[0]
-    bar_right = gate_x(fingers, length)[1]
-    box(layout, cell, "GatPoly", bar_left, finger_width + BAR_POLY[0], bar_right, finger_width + BAR_POLY[1])
-    box(layout, cell, "Metal1", bar_left, finger_width + BAR_METAL[0], bar_right, finger_width + BAR_METAL[1])
-    contact_bottom = finger_width + BAR_METAL[0] + (BAR_METAL[1] - BAR_METAL[0] - CONT) // 2
-    for x in cut_row(bar_left, bar_right, CONT, R["Cnt.b"], R["Cnt.d"]):
-        box(layout, cell, "Cont", x, contact_bottom, x + CONT, contact_bottom + CONT)
-    gate_bar = (bar_left, finger_width + BAR_METAL[0], bar_right, finger_width + BAR_METAL[1])
-
-    # dummy gate pads
-    pads = []
-    for j in (0, total - 1):
-        left, right = gate_x(j, length)
-        centre = (left + right) // 2
-        box(layout, cell, "GatPoly", centre - PAD_HALF, PAD_POLY[0], centre + PAD_HALF, PAD_POLY[1])
-        box(layout, cell, "Cont", centre - CONT // 2, -390, centre + CONT // 2, -390 + CONT)
-        pads.append(centre)
-
-    # core outline and ring
-    row_right = strip_x(total, length)[1] + R["Cnt.c"]
-    core = db.Box(0, PAD_POLY[0], row_right, finger_width + BAR_POLY[1])
-    if polarity == "pmos":
-        implant = core.enlarged(db.Vector(R["pSD.d"], R["pSD.d"]))
-        box(layout, cell, "pSD", implant.left, implant.bottom, implant.right, implant.top)
-        core = implant
-    inner = (core.left - CORE_MARGIN, core.bottom - CORE_MARGIN, core.right + CORE_MARGIN, core.top + CORE_MARGIN)
-    tap = "ptap" if polarity == "nmos" else "ntap"
-    outer, ring = guard_ring.draw(layout, cell, inner, tap)
-
-    # dummy gates tied to the ring
-    for centre in pads:
-        box(layout, cell, "Metal1", centre - PAD_METAL_HALF, inner[1], centre + PAD_METAL_HALF, PAD_METAL[1])
-
-    # gate to its own band where the device is diode-connected
-    if gate_net in band:
-        bottom, top = band[gate_net]
-        for x in cut_row(bar_left, bar_right, 2 * RISER_HALF, 4 * pitch(length), 0):
-            box(layout, cell, "Metal2", x, bottom, x + 2 * RISER_HALF, gate_bar[3])
-            box(layout, cell, "Via1", x + RISER_HALF - VIA // 2, gate_bar[1] + (gate_bar[3] - gate_bar[1] - VIA) // 2,
-                x + RISER_HALF + VIA // 2, gate_bar[1] + (gate_bar[3] - gate_bar[1] + VIA) // 2)
-
-    # bands across the cell, tied to the ring where they carry the bulk
-    pins = []
-    for net, (bottom, top) in band.items():
-        box(layout, cell, "Metal2", outer[0], bottom, outer[2], top)
-        pins.append(Pin(net, "Metal2", (outer[0], bottom, outer[2], top)))
-        if net == bulk:
-            for side in ("left", "right"):
-                left, _, right, _ = ring[side]
-                cut_array(layout, cell, "Via1", (left, bottom, right, top), VIA, VIA_SPACE, R["V1.c"])
-    if gate_net not in band:
-        pins.append(Pin(gate_net, "Metal1", gate_bar))
-    if bulk not in band:
-        pins.append(Pin(bulk, "Metal1", ring["bottom"]))
-
-    dummy_net = strips[0]
-    devices = list(devices)
-    model = kit.MOS_MODELS[polarity]
-    for index, net in enumerate((strips[0], strips[-1])):
-        devices.append(Device(f"D{index}", model, {"d": net, "g": bulk, "s": net, "b": bulk},
-                              {"w": finger_width, "l": length, "ng": 1}, dummy=True))
-    width = outer[2] - outer[0]
-    height = outer[3] - outer[1]
-    return Record(cell=cell, pins=pins, devices=devices, ring=(width, height), ring_net=bulk)
-
-
-def build(layout, name, params):
-    """One multi-finger device with terminals D, G, S and B."""
+def build(layout, kit, name, params):
     polarity = params["type"]
-    fingers = int(params["fingers"])
-    finger_width = int(round(params["w"] * 1000))
-    length = int(round(params["l"] * 1000))
+    fingers = params["fingers"]
+    if polarity not in kit.MOS_MODELS:
+        raise SizeError("type", f"must be nmos or pmos, not {polarity}")
     if fingers % 2:
-        raise ValueError("an odd finger count leaves the source on one end only; use an even count")
-    strips = ["S" if k % 2 == 0 else "D" for k in range(fingers + 1)]
+        raise SizeError("fingers", f"is {fingers}, and an odd count leaves the source on one end only")
+    strips = ["S" if index % 2 == 0 else "D" for index in range(fingers + 1)]
     device = Device("M0", kit.MOS_MODELS[polarity], {"d": "D", "g": "G", "s": "S", "b": "B"},
-                    {"w": finger_width * fingers, "l": length, "ng": fingers})
-    return finger_row(layout, name, polarity, finger_width, length, strips, "G", "B", [device],
-                      band_order=["D", "S"])
+                    {"w": params["w"] * fingers, "l": params["l"], "ng": fingers})
+    row = FingerRow(kit=kit, polarity=polarity, finger_width=params["w"], length=params["l"],
+                    strips=strips, gate="G", bulk="B", devices=[device], bands=["D", "S"])
+    return row.draw(layout, name)

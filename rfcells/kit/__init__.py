@@ -12,5 +12,5 @@ class KitError(ValueError):
 def load(name):
     if name not in KITS:
         known = ", ".join(sorted(KITS))
-        raise KitError(f"unknown kit '{name}'; this library knows {known}")
+        raise KitError(f"unknown kit '{name}', this library knows {known}")
     return importlib.import_module(KITS[name])

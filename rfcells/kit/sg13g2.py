@@ -48,6 +48,7 @@ RULES = {
     "Cnt.f": 110,
     "Cnt.g1": 90,
     "Cnt.g2": 90,
+    "pSD.c": 180,
     "pSD.c1": 30,
     "pSD.d": 180,
     "NW.c": 310,
@@ -73,14 +74,13 @@ PLACEMENT_GRID = (480, 420)
 MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 MOS_PCELLS = {"nmos": "nmos", "pmos": "pmos"}
 MIN_LENGTH = 130
-MIN_FINGER_WIDTH = 150
 
 
 def root():
-    """Kit folder under PDK_ROOT; stops when PDK_ROOT or the kit is missing."""
+    """Kit folder under PDK_ROOT, which must exist."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        raise RuntimeError("PDK_ROOT is not set; the IHP SG13G2 kit lives under it")
+        raise RuntimeError("PDK_ROOT is not set, and the IHP SG13G2 kit lives under it")
     path = os.path.join(pdk_root, NAME)
     if not os.path.isdir(path):
         raise RuntimeError(f"kit {NAME} not found under PDK_ROOT ({pdk_root})")

@@ -1,0 +1,29 @@
+"""Parameters that a primitive declares beside its build()."""
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Parameter:
+    name: str
+    kind: type
+    unit: str = ""
+    choices: tuple = ()
+    about: str = ""
+
+
+class SizeError(ValueError):
+    """A size that a builder refuses, named by its parameter."""
+
+    def __init__(self, parameter, text):
+        super().__init__(f"parameter {parameter} {text}")
+        self.parameter = parameter
+
+
+def micrometres(nm):
+    """A length in nanometres as the SPICE and PCell text that the kit reads, such as 2.5u."""
+    return f"{nm / 1000:g}u"
+
+
+def as_micrometres(nm):
+    return f"{nm / 1000:g} um"

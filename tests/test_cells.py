@@ -1,0 +1,157 @@
+import ast
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from conftest import CASES, ROOT
+from rfcells import cells
+from rfcells.cells import current_mirror, mosfet
+from rfcells.cells.mosfet import FingerRow
+from rfcells.kit import sg13g2
+from rfcells.parameters import Parameter, SizeError
+
+KIT_FREE = sorted((ROOT / "rfcells" / "cells").glob("*.py")) + [ROOT / "rfcells" / "tiler.py"]
+
+
+def kit_imports(source, name="source"):
+    """Lines that reach the kit module by import or by name, where the kit should come in as an argument."""
+    tree = ast.parse(source, filename=name)
+    found = []
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            modules = [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom):
+            base = node.module or ""
+            modules = [base] + [f"{base}.{alias.name}" for alias in node.names]
+        elif isinstance(node, ast.Constant) and isinstance(node.value, str):
+            modules = [node.value]
+        else:
+            continue
+        if any(module == "rfcells.kit" or module.startswith("rfcells.kit.") for module in modules):
+            found.append(node.lineno)
+    return found
+
+
+# registry
+
+@pytest.mark.parametrize("name", sorted(cells.PRIMITIVES))
+def test_each_primitive_declares_terminals_and_parameters(name):
+    module = cells.PRIMITIVES[name]
+    assert callable(module.build)
+    assert module.TERMINALS and all(isinstance(terminal, str) for terminal in module.TERMINALS)
+    assert module.PARAMETERS and all(isinstance(parameter, Parameter) for parameter in module.PARAMETERS)
+    for parameter in module.PARAMETERS:
+        assert parameter.unit in ("", "um")
+        assert parameter.kind in (str, int, float)
+        assert not parameter.choices or parameter.kind is str
+
+
+# the kit comes in as an argument
+
+@pytest.mark.parametrize("path", KIT_FREE, ids=lambda path: path.name)
+def test_cells_and_tiler_take_the_kit_as_an_argument(path):
+    assert kit_imports(path.read_text(), str(path)) == []
+
+
+@pytest.mark.parametrize("source", [
+    "from rfcells.kit import sg13g2\n",
+    "from rfcells.kit import sg13g2 as kit\n",
+    "import rfcells.kit.sg13g2\n",
+    "import rfcells.kit.sg13g2 as kit\n",
+    "from rfcells.kit.sg13g2 import RULES\n",
+    "from rfcells import kit\nimport importlib\nkit = importlib.import_module('rfcells.kit.sg13g2')\n",
+])
+def test_kit_import_is_found(source):
+    assert kit_imports(source)
+
+
+def test_kit_free_source_passes():
+    assert kit_imports("import klayout.db as db\nfrom rfcells.record import Device\nNAME = 'sg13g2'\n") == []
+
+
+def test_garbled_source_fails_the_import_check():
+    with pytest.raises(SyntaxError):
+        kit_imports("from rfcells.kit import (\n")
+
+
+# strap bands
+
+def row(finger_width, nets):
+    strips = [nets[index % len(nets)] for index in range(3)]
+    return FingerRow(kit=sg13g2, polarity="nmos", finger_width=finger_width, length=130,
+                     strips=strips, gate="G", bulk="VSS", devices=[], bands=list(nets))
+
+
+BAND_SETS = [("D", "S"), ("IN", "OUT", "VSS")]
+
+
+@pytest.mark.parametrize("nets", BAND_SETS)
+def test_bands_lie_inside_the_activ_and_fill_it(nets):
+    least = row(10_000, nets).least_finger_width(len(nets))
+    for finger_width in range(least + (-least) % 10, least + 3000, 10):
+        layout = row(finger_width, nets)
+        bands = layout.band_boxes()
+        assert list(bands) == list(nets)
+        spans = list(bands.values())
+        for bottom, top in spans:
+            assert 0 <= bottom < top <= finger_width
+            assert top - bottom >= layout.via_landing
+            assert bottom % sg13g2.GRID == 0 and top % sg13g2.GRID == 0
+        assert spans[0][1] == finger_width
+        for upper, lower in zip(spans, spans[1:]):
+            assert upper[0] - lower[1] == layout.band_space
+        filled = sum(top - bottom for bottom, top in spans) + (len(spans) - 1) * layout.band_space
+        assert 0 <= finger_width - filled < sg13g2.GRID
+
+
+def test_least_finger_width_is_two_bands_and_a_space():
+    layout = row(2000, ("D", "S"))
+    rules = sg13g2.RULES
+    landing = rules["V1.a"] + 2 * max(rules["V1.c1"], rules["M2.c1"])
+    assert layout.least_finger_width(2) == 2 * landing + rules["M2.e"] == 820
+
+
+# refused sizes
+
+def parameters(**changed):
+    given = {"type": "nmos", "w": 2000, "l": 500, "fingers": 8}
+    given.update(changed)
+    return given
+
+
+@pytest.mark.parametrize("changed, parameter", [
+    ({"w": 810}, "w"),
+    ({"w": 825}, "w"),
+    ({"l": 120}, "l"),
+    ({"l": 135}, "l"),
+    ({"fingers": 7}, "fingers"),
+    ({"type": "nfet"}, "type"),
+])
+def test_refused_device_names_its_parameter(changed, parameter):
+    with pytest.raises(SizeError) as error:
+        mosfet.build(db.Layout(), sg13g2, "refused", parameters(**changed))
+    assert error.value.parameter == parameter
+    assert str(error.value).startswith(f"parameter {parameter} ")
+
+
+@pytest.mark.parametrize("given, parameter", [
+    ({"w": 1340, "l": 500, "reference_units": 2, "ratio": 1}, "w"),
+    ({"w": 2000, "l": 500, "reference_units": 3, "ratio": 1}, "reference_units"),
+])
+def test_refused_mirror_names_its_parameter(given, parameter):
+    with pytest.raises(SizeError) as error:
+        current_mirror.build(db.Layout(), sg13g2, "refused", given)
+    assert error.value.parameter == parameter
+
+
+@pytest.mark.parametrize("case, parameter", [("narrow_finger", "w"), ("short_gate", "l"), ("odd_fingers", "fingers")])
+def test_build_of_a_refused_size_stops_and_names_it(kit_root, tmp_path, case, parameter):
+    path = CASES / "descriptions" / f"{case}.toml"
+    result = subprocess.run(
+        ["klayout", "-zz", "-r", str(ROOT / "tools" / "build_cell.py"), "-rd", f"description={path}",
+         "-rd", f"build={tmp_path}"],
+        env=sg13g2.klayout_environment(), capture_output=True, text=True)
+    assert result.returncode != 0
+    assert f"instance M1 parameter {parameter} " in result.stderr
+    assert not (tmp_path / "gds").exists()
