@@ -2,22 +2,23 @@
 Design review
 =============
 
-This table follows each finding of "Design review of the architecture" into
-the design. For every finding it gives the case that fails, how serious it is,
-what the design does about it and the test or run that shows the fix works.
-The first reading's findings came from hand arithmetic and small nodal
+These tables follow each finding of "Design review of the architecture" into
+the design. For every finding they give the case that fails, how serious it
+is, what the design does about it and the test or run that shows the fix
+works. The first reading's findings came from hand arithmetic and small nodal
 solves with no simulation, so every number here is provisional until the run
 in the last column confirms it. The fixes refer to sections of
 "shuttle-rf-cells architecture".
 
-We keep the table with the code. A row names its covering test or run in the
+We keep the tables with the code. A row names its covering test or run in the
 commit that lands it, and until then the entry says "not built yet" and names
-the part it belongs to. This first landing holds the kit module tests, the
+the part it belongs to. The library so far holds the kit module tests, the
 description reader tests, the netlister tests (finger counts and no ``m=``),
-the mirror hand check, the test cells ``nmos8``, ``pmos8`` and ``mirror1to4``
-with signoff's drc, lvs and pex, the mirror rows ``mirror_ratio`` and
-``mirror_mismatch``, and the fault ``netlist_drops_finger``, which must fail
-lvs. Of these only the mirror checks bear on a finding (R2).
+the mirror hand check, ten test cells of the multi-finger device and the
+current mirror with signoff's drc, lvs and pex, the mirror rows
+``mirror_ratio`` and ``mirror_mismatch``, and the fault
+``netlist_drops_finger``, which must fail lvs. Of these only the mirror checks
+bear on a finding (R2).
 
 Findings of the design review
 =============================

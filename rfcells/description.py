@@ -1,4 +1,4 @@
-"""Cell description reader: a TOML file in designs/ checked field by field."""
+"""Reader of cell descriptions, TOML files in designs/ checked field by field."""
 
 import tomllib
 from dataclasses import dataclass, field

@@ -12,7 +12,7 @@ BUILD = ROOT / "build"
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        pytest.fail("PDK_ROOT is not set; the tests read the ihp-sg13g2 kit under it")
+        pytest.fail("PDK_ROOT is not set, and the tests read the ihp-sg13g2 kit under it")
     path = Path(root) / "ihp-sg13g2"
     if not path.is_dir():
         pytest.fail(f"no ihp-sg13g2 kit under {root}")

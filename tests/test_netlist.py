@@ -19,7 +19,7 @@ def built(cell):
     netlist_path = BUILD / "netlist" / f"{cell}.spice"
     for path in (record_path, netlist_path):
         if not path.is_file():
-            pytest.fail(f"{path} is missing; run make build first")
+            pytest.fail(f"{path} is missing, so run make build first")
     return Record.from_dict(json.loads(record_path.read_text())), netlist_path.read_text()
 
 
@@ -65,7 +65,7 @@ def test_drawn_gates_equal_the_netlist_fingers(cell):
     layout = db.Layout()
     gds = BUILD / "gds" / f"{cell}.gds"
     if not gds.is_file():
-        pytest.fail(f"{gds} is missing; run make build first")
+        pytest.fail(f"{gds} is missing, so run make build first")
     layout.read(str(gds))
     top = layout.top_cell()
     poly = db.Region(top.begin_shapes_rec(layout.layer(*sg13g2.LAYERS["GatPoly"])))

@@ -1,4 +1,4 @@
-"""IHP SG13G2: layers, rule values, devices and tool set-up."""
+"""Layers, rule values, devices and tool set-up of IHP SG13G2."""
 
 import os
 

@@ -1,6 +1,8 @@
 # rfcells
 
-rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and later a LEF. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. This landing holds the foundation: the kit module, the multi-finger device, the guard ring, the current mirror, the description reader, a first tiler and the netlister, with three test cells signed off.
+rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and later a LEF. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the description reader, a first tiler and the netlister, with ten test cells held by signoff.
+
+`doc/descriptions.rst` explains how to describe a cell, and `doc/library.rst` how the primitives are drawn.
 
 ## Commands
 
@@ -9,7 +11,7 @@ On a fresh machine of the project's kind, with `PDK_ROOT` pointing at the proces
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from its description and runs `signoff run` on each configuration in `signoff/` |
-| `make check` | the test command: builds everything from source, runs pytest and runs `signoff run` whole on every configuration |
+| `make check` | the test command, which builds everything from source, runs pytest and runs `signoff run` whole on every configuration |
 
 Both create the Python environment in `.venv` on first use, with the versions pinned in `pyproject.toml`. `make`, `patch` and `git` come from Debian, and `.ci/run` installs them before it calls `make check`. The LNA has no description yet, so `make` signs off the library's test cells only.
 
@@ -30,20 +32,21 @@ The project needs these tools on `PATH`. We don't ship or install them.
 
 | folder | what it holds |
 |---|---|
-| `rfcells/` | the package: `kit/` (process data), `cells/` (one file per primitive), `description.py`, `tiler.py`, `netlist.py` |
+| `rfcells/` | the package, with `kit/` (process data), `cells/` (one file and one table line per primitive), `description.py`, `tiler.py` and `netlist.py` |
 | `designs/` | cell descriptions in TOML |
 | `benches/` | ngspice decks that signoff runs on the extracted netlists |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `doc/` | design notes and the design review |
-| `tests/` | pytest; `tests/cases` holds inputs we wrote, `tests/fixtures` files taken from elsewhere, `tests/faults` the planted bugs |
+| `tests/` | pytest, with inputs we wrote in `tests/cases`, files taken from elsewhere in `tests/fixtures` and the planted bugs in `tests/faults` |
 | `tools/` | entry scripts for `klayout -zz -r` |
 
 Everything generated goes to `build/` and is never committed.
 
 ## Test cells
 
-| cell | description | what it is |
-|---|---|---|
-| `nmos8` | `designs/nmos8.toml` | sg13_lv_nmos, 8 fingers of 2 um by 0.5 um, a dummy finger at each end, ptap ring |
-| `pmos8` | `designs/pmos8.toml` | sg13_lv_pmos, 8 fingers of 2 um by 0.5 um, a dummy finger at each end, ntap ring in NWell |
-| `mirror1to4` | `designs/mirror1to4.toml` | 1:4 nmos mirror, 4 reference and 16 output units of two 4 um by 1 um fingers in common-centroid order |
+Each test cell has its description in `designs/`. `doc/library.rst` lists them with their sizes and areas.
+
+| primitive | cells |
+|---|---|
+| `mosfet` | `nmos2_min`, `pmos2_min`, `nmos8`, `pmos8`, `nmos16_long`, `pmos16_long` |
+| `current_mirror` | `mirror1to1`, `mirror1to2`, `mirror1to4`, `mirror1to8` |
