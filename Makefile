@@ -1,4 +1,4 @@
-# rfcells: build every cell from its description, test, and sign off
+# Build every cell from its description, test and sign off
 
 KIT := ihp-sg13g2
 KLAYOUT ?= klayout

@@ -28,7 +28,7 @@ class Net:
     name: str
     pins: list
     layer: str = "Metal2"
-    width: float = 0.5
+    width: int = 500
 
 
 @dataclass
@@ -69,11 +69,14 @@ class Reader:
         if parameter.kind in (int, float) and value <= 0:
             self.fail(where, f"must be positive, got {value!r}")
         if parameter.unit == "um":
-            nm = round(value * 1000)
-            if abs(nm - value * 1000) > 1e-6:
-                self.fail(where, f"{value!r} um is not a whole number of nanometres")
-            value = nm
+            value = self.nanometres(value, where)
         return value
+
+    def nanometres(self, micrometres, where):
+        nm = round(micrometres * 1000)
+        if abs(nm - micrometres * 1000) > 1e-6:
+            self.fail(where, f"{micrometres!r} um is not a whole number of nanometres")
+        return nm
 
     def instance(self, table, index):
         where = f"instance[{index}]"
@@ -117,7 +120,7 @@ class Reader:
         layer = table.get("layer", "Metal2")
         if layer not in LAYERS:
             self.fail(f"{where}.layer", f"expected one of {', '.join(LAYERS)}, got {layer!r}")
-        width = self.need(table, "width", float, where) if "width" in table else 0.5
+        width = self.nanometres(self.need(table, "width", float, where), f"{where}.width") if "width" in table else 500
         for pin in pins:
             if not isinstance(pin, str) or "." not in pin or pin.split(".")[0] not in names:
                 self.fail(f"{where}.pins", f"expected INSTANCE.TERMINAL, got {pin!r}")

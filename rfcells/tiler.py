@@ -27,21 +27,22 @@ def moved(pin_box, trans):
     return edges(db.Box(*pin_box).transformed(trans))
 
 
-def strap(drawing, top, net, boxes, owners):
+def strap(drawing, top, net, pin_boxes, owners):
     """Join pins of one net that share a row with one straight Metal2 strap."""
-    width = round(net.width * 1000)
+    width = net.width
     if net.layer != "Metal2":
         raise TilerError(f"net {net.name} asks for {net.layer}, and the first tiler straps on Metal2 only")
-    bottom = max(b[1] for b in boxes)
-    top_edge = min(b[3] for b in boxes)
+    boxes = [db.Box(*pin_box) for pin_box in pin_boxes]
+    bottom = max(box.bottom for box in boxes)
+    top_edge = min(box.top for box in boxes)
     if top_edge - bottom < width:
         raise TilerError(f"net {net.name} has no row {width} nm wide that all its pins share, which the simple strap needs")
     middle = (bottom + top_edge) // 2
-    strap_box = db.Box(min(b[0] for b in boxes), middle - width // 2, max(b[2] for b in boxes), middle + width // 2)
+    strap_box = db.Box(min(box.left for box in boxes), middle - width // 2, max(box.right for box in boxes), middle + width // 2)
     metal_layer = drawing.layer("Metal2")
     for name, instance in owners.items():
         metal = db.Region(instance.cell.begin_shapes_rec(metal_layer)).transformed(instance.trans)
-        foreign = metal - db.Region([db.Box(*b) for b in boxes])
+        foreign = metal - db.Region(boxes)
         if not (foreign & db.Region(strap_box)).is_empty():
             raise TilerError(f"net {net.name} is blocked by instance {name}")
     drawing.box(top, "Metal2", strap_box)

@@ -47,7 +47,7 @@ def test_each_primitive_declares_terminals_and_parameters(name):
         assert not parameter.choices or parameter.kind is str
 
 
-# the kit comes in as an argument
+# kit as an argument
 
 @pytest.mark.parametrize("path", KIT_FREE, ids=lambda path: path.name)
 def test_cells_and_tiler_take_the_kit_as_an_argument(path):

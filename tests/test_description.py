@@ -18,6 +18,7 @@ def test_good_description_reads():
     assert all(isinstance(inst.parameters[key], int) for key in ("w", "l", "fingers"))
     assert inst.pins["B"] == "VSS"
     assert desc.nets[0].layer == "Metal2"
+    assert desc.nets[0].width == 500
 
 
 @pytest.mark.parametrize("case, field", [

@@ -35,7 +35,7 @@ def two_blocks(first_box, second_box):
 def test_strap_joins_pins_in_one_row_in_either_order(order):
     boxes = {"A": (0, 0, 1000, 800), "B": (5000, 200, 6000, 1000)}
     drawing, top, owners = two_blocks(boxes["A"], boxes["B"])
-    tiler.strap(drawing, top, Net("N", [f"{name}.P" for name in order], "Metal2", 0.5), [boxes[n] for n in order], owners)
+    tiler.strap(drawing, top, Net("N", [f"{name}.P" for name in order], "Metal2", 500), [boxes[n] for n in order], owners)
     (shape,) = list(top.shapes(drawing.layer("Metal2")).each())
     assert shape.box == db.Box(0, 250, 6000, 750)
 

@@ -31,7 +31,7 @@ def draw(drawing, cell, inner, tap):
         drawing.box(cell, "Activ", side)
         drawing.box(cell, "Metal1", side)
 
-    # contacts, corners in the top and bottom rows
+    # contacts, the corners in the top and bottom rows
     inset = (ring_width - contact) // 2
     for name, side in ring.items():
         if name in ("bottom", "top"):

@@ -96,7 +96,7 @@ class FingerRow:
         left = self.rules["Cnt.c"] + self.contact + self.rules["Cnt.f"] + index * self.pitch
         return left, left + self.length
 
-    # rows of the row
+    # heights
 
     def band_boxes(self):
         """Strap bands inside the Activ's height, first net on top, the lowest taking the remainder."""
