@@ -20,7 +20,7 @@ all: build signoff
 
 build: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds build/netlist/%.spice &: designs/%.toml $(LAYOUT_SOURCES)
+build/gds/%.gds build/netlist/%.spice build/records/%.json &: designs/%.toml $(LAYOUT_SOURCES)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	$(KLAYOUT) -zz -r tools/build_cell.py -rd description=$< -rd build=build
 

@@ -6,6 +6,12 @@ from dataclasses import dataclass, field
 from rfcells.cells import PRIMITIVES
 
 ORIENTATIONS = ("R0", "R90", "R180", "R270", "MX", "MY")
+FIELDS = {
+    "top": ("cell", "instance", "net"),
+    "cell": ("name", "kit", "ports"),
+    "instance": ("name", "primitive", "slot", "orientation", "parameters", "pins"),
+    "net": ("name", "pins", "layer", "width"),
+}
 LAYERS = ("Metal1", "Metal2", "Metal3", "TopMetal1", "TopMetal2")
 
 
@@ -50,6 +56,11 @@ class Reader:
     def fail(self, where, message):
         raise DescriptionError(f"{self.path}: {where}: {message}")
 
+    def known(self, table, kind, where):
+        for key in table:
+            if key not in FIELDS[kind]:
+                self.fail(f"{where}.{key}" if where != "top" else key, "unknown field")
+
     def need(self, table, key, kind, where):
         if key not in table:
             self.fail(where, f"missing field '{key}'")
@@ -84,6 +95,7 @@ class Reader:
             self.fail(where, "expected a table")
         label = self.need(table, "name", str, where)
         where = f"instance {label}"
+        self.known(table, "instance", where)
         primitive = self.need(table, "primitive", str, where)
         if primitive not in PRIMITIVES:
             self.fail(f"{where}.primitive", f"unknown primitive '{primitive}'")
@@ -116,6 +128,7 @@ class Reader:
             self.fail(f"net[{index}]", "expected a table")
         label = self.need(table, "name", str, f"net[{index}]")
         where = f"net {label}"
+        self.known(table, "net", where)
         pins = self.need(table, "pins", list, where)
         layer = table.get("layer", "Metal2")
         if layer not in LAYERS:
@@ -127,7 +140,9 @@ class Reader:
         return Net(label, list(pins), layer, width)
 
     def description(self, data):
+        self.known(data, "top", "top")
         cell = self.need(data, "cell", dict, "top")
+        self.known(cell, "cell", "cell")
         name = self.need(cell, "name", str, "cell")
         kit = self.need(cell, "kit", str, "cell")
         ports = self.need(cell, "ports", list, "cell")

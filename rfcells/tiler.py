@@ -27,12 +27,20 @@ def moved(pin_box, trans):
     return edges(db.Box(*pin_box).transformed(trans))
 
 
-def strap(drawing, top, net, pin_boxes, owners):
-    """Join pins of one net that share a row with one straight Metal2 strap."""
+def strap(drawing, top, net, pins, owners):
+    """Join Metal2 pins of one net that share a row with one straight Metal2 strap."""
     width = net.width
     if net.layer != "Metal2":
         raise TilerError(f"net {net.name} asks for {net.layer}, and the first tiler straps on Metal2 only")
-    boxes = [db.Box(*pin_box) for pin_box in pin_boxes]
+    least = drawing.rules["M2.a"]
+    if width < least:
+        raise TilerError(f"net {net.name} asks for a {width} nm strap, under the {least} nm Metal2 width of rule M2.a")
+    for name, pin in pins.items():
+        if pin.name != net.name:
+            raise TilerError(f"net {net.name} joins pin {name}, which carries net {pin.name}")
+        if pin.layer != "Metal2":
+            raise TilerError(f"net {net.name} joins pin {name} on {pin.layer}, and the simple strap joins Metal2 pins only")
+    boxes = [db.Box(*pin.box) for pin in pins.values()]
     bottom = max(box.bottom for box in boxes)
     top_edge = min(box.top for box in boxes)
     if top_edge - bottom < width:
@@ -63,14 +71,19 @@ def build(layout, kit, description):
     pins = {}
     owners = {}
     ring = None
+    ring_net = None
 
     # place instances
     for inst in description.instances:
         try:
             record = PRIMITIVES[inst.primitive].build(layout, kit, f"{description.name}_{inst.name}", inst.parameters)
         except SizeError as error:
-            raise TilerError(f"{description.path}: instance {inst.name} {error}") from None
+            raise TilerError(f"{description.path}: instance {inst.name}: {error}") from None
         trans = placement(record.cell, inst.slot, inst.orientation, kit.PLACEMENT_GRID)
+        placed = record.cell.bbox().transformed(trans)
+        for other, instance in owners.items():
+            if placed.overlaps(instance.bbox()):
+                raise TilerError(f"{description.path}: instances {other} and {inst.name} overlap")
         owners[inst.name] = top.insert(db.CellInstArray(record.cell.cell_index(), trans))
         for device in record.devices:
             terminals = {key: inst.pins.get(net, f"{inst.name}_{net}") for key, net in device.terminals.items()}
@@ -79,20 +92,24 @@ def build(layout, kit, description):
             pins[f"{inst.name}.{pin.name}"] = Pin(inst.pins[pin.name], pin.layer, moved(pin.box, trans))
         if record.ring:
             ring = record.ring
+            ring_net = inst.pins.get(record.ring_net, record.ring_net)
 
     # straps
     for net in description.nets:
         missing = [name for name in net.pins if name not in pins]
         if missing:
-            raise TilerError(f"net {net.name} names no pin {', '.join(missing)}")
-        strap(drawing, top, net, [pins[name].box for name in net.pins], owners)
+            raise TilerError(f"{description.path}: net {net.name} names no pin {', '.join(missing)}")
+        try:
+            strap(drawing, top, net, {name: pins[name] for name in net.pins}, owners)
+        except TilerError as error:
+            raise TilerError(f"{description.path}: {error}") from None
 
     # port labels
     ports = []
     for port in description.ports:
         candidates = [pin for pin in pins.values() if pin.name == port]
         if not candidates:
-            raise TilerError(f"port {port} is on no pin")
+            raise TilerError(f"{description.path}: port {port} is on no pin")
         ports.append(candidates[0])
         label(drawing, top, candidates[0])
-    return Record(cell=top, pins=ports, devices=devices, ring=ring)
+    return Record(cell=top, pins=ports, devices=devices, ring=ring, ring_net=ring_net)

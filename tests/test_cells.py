@@ -153,5 +153,5 @@ def test_build_of_a_refused_size_stops_and_names_it(kit_root, tmp_path, case, pa
          "-rd", f"build={tmp_path}"],
         env=sg13g2.klayout_environment(), capture_output=True, text=True)
     assert result.returncode != 0
-    assert f"instance M1 parameter {parameter} " in result.stderr
+    assert f"{path}: instance M1: parameter {parameter} " in result.stderr
     assert not (tmp_path / "gds").exists()

@@ -36,6 +36,9 @@ def test_good_description_reads():
     ("net_on_no_instance", "net S.pins: expected INSTANCE.TERMINAL, got 'M2.S'"),
     ("not_toml", "not valid TOML"),
     ("fractional_width", "instance M1.parameters.w: 2.0005 um is not a whole number of nanometres"),
+    ("unknown_field", "instance M1.orientaton: unknown field"),
+    ("unknown_table", "nets: unknown field"),
+    ("unknown_parameter", "instance M1.parameters.m: unknown parameter"),
 ])
 def test_bad_description_names_file_and_field(case, field):
     path = FOLDER / f"{case}.toml"

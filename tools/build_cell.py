@@ -13,7 +13,10 @@ from rfcells import kit, netlist, tiler
 
 def main(path, build):
     desc = reader.read(path)
-    process = kit.load(desc.kit)
+    try:
+        process = kit.load(desc.kit)
+    except kit.KitError as error:
+        raise kit.KitError(f"{path}: cell.kit: {error}") from None
 
     layout = db.Layout()
     layout.dbu = process.DBU

@@ -1,0 +1,408 @@
+=================
+Cell descriptions
+=================
+
+A cell is described in a TOML file, ``designs/NAME.toml``. The description
+names the cell and its kit, lists its ports, places instances of the
+library's primitives on a grid and names the nets that the tiler should
+strap. ``make`` builds every description into three files in ``build/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - what it holds
+   * - ``build/gds/NAME.gds``
+     - the layout, a top cell NAME with one placed cell per instance, the
+       straps and the port labels
+   * - ``build/netlist/NAME.spice``
+     - the subcircuit NAME that LVS holds the layout to, with one line per
+       device, dummies included
+   * - ``build/records/NAME.json``
+     - the record of the cell's ports, devices and guard ring, which the
+       tests compare with the netlist
+
+For each description ``make`` runs ``klayout -zz -r tools/build_cell.py``
+with the kit's PCells registered, and it builds again when the description
+or any layout source changes. ``make build/gds/NAME.gds`` builds one cell.
+The build stops at the first fault it finds, prints it after ``error:`` and
+writes none of the three files.
+
+Lengths are written in micrometres, as ``2.0`` or ``2``. The reader turns
+each length, a parameter or a strap width, into whole nanometres once, and
+the primitives and the tiler work in nanometres from there on.
+
+The cell
+========
+
+The ``[cell]`` table comes first and holds three fields, all required.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - type
+     - meaning
+   * - ``name``
+     - string
+     - the top cell, the subcircuit and the three file names in ``build/``.
+       Keep it equal to the file's name, because ``make`` looks for
+       ``build/gds/NAME.gds`` after building ``designs/NAME.toml``.
+   * - ``kit``
+     - string
+     - the process kit. The library knows ``ihp-sg13g2`` only, and the build
+       refuses any other name.
+   * - ``ports``
+     - list of strings
+     - the cell's ports, in the order of the subcircuit's port list. Each
+       must be the net of at least one instance pin.
+
+Instances
+=========
+
+Each ``[[instance]]`` table places one primitive. All fields but
+``orientation`` are required.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - type
+     - meaning
+   * - ``name``
+     - string
+     - unique within the cell. The placed cell takes the cell's name and the
+       instance's, such as mirror1to4_X1, and each device line in the netlist
+       is X, the instance name, an underscore and the device's own name, such
+       as ``XX1_U0``.
+   * - ``primitive``
+     - string
+     - ``mosfet`` or ``current_mirror``
+   * - ``slot``
+     - two integers
+     - the grid slot ``[x, y]`` of the instance's lower left corner, in steps
+       of the placement grid
+   * - ``orientation``
+     - string
+     - ``R0`` (the default), ``R90``, ``R180`` or ``R270`` for a rotation
+       counter-clockwise by quarter turns, ``MX`` for a mirror about the x
+       axis and ``MY`` for a mirror about the y axis
+   * - ``parameters``
+     - table
+     - every parameter of the primitive and no other
+   * - ``pins``
+     - table
+     - one net name for every terminal of the primitive and no other
+       terminal
+
+A number parameter must be positive, and a count must be an integer. A
+length may be an integer or a decimal, but it must come to a whole number of
+nanometres. ``true`` and ``false`` are never taken as numbers.
+
+The netlist joins every pin that names the same net. The layout joins pins
+only inside a primitive and through the straps that ``[[net]]`` tables ask
+for, so a net that spans two instances needs a ``[[net]]`` table, or the
+layout leaves it open.
+
+The primitives
+==============
+
+.. list-table::
+   :header-rows: 1
+
+   * - primitive
+     - terminals
+     - what it draws
+   * - ``mosfet``
+     - D, G, S, B
+     - one sg13_lv_nmos or sg13_lv_pmos finger row with a dummy finger at
+       each end, inside a guard ring tied to B
+   * - ``current_mirror``
+     - IN, OUT, VSS
+     - a 1:N nmos mirror of two-finger units in common-centroid order, inside
+       a guard ring tied to VSS
+
+D and S of the device and all three terminals of the mirror are Metal2
+bands across the cell. G is the device's Metal1 gate bar and B the bottom
+side of its ring, also on Metal1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - primitive
+     - parameter
+     - unit
+     - meaning
+     - allowed values
+   * - ``mosfet``
+     - ``type``
+     -
+     - polarity
+     - ``nmos`` or ``pmos``
+   * - ``mosfet``
+     - ``w``
+     - um
+     - width of one finger
+     - at least 0.82, on the 10 nm grid
+   * - ``mosfet``
+     - ``l``
+     - um
+     - gate length
+     - at least 0.13, on the 10 nm grid
+   * - ``mosfet``
+     - ``fingers``
+     -
+     - real fingers, the two dummies not counted
+     - even, at least 2
+   * - ``current_mirror``
+     - ``w``
+     - um
+     - width of one finger
+     - at least 1.35, on the 10 nm grid
+   * - ``current_mirror``
+     - ``l``
+     - um
+     - gate length
+     - at least 0.13, on the 10 nm grid
+   * - ``current_mirror``
+     - ``reference_units``
+     -
+     - two-finger units on the reference side
+     - at least 1, and an odd count needs an even ratio
+   * - ``current_mirror``
+     - ``ratio``
+     -
+     - output units for each reference unit
+     - at least 1
+
+The builders set no upper limit. The least finger width is what the Metal2
+bands need, two bands in the device and three in the mirror.
+
+Nets
+====
+
+A ``[[net]]`` table asks the tiler to join pins of different instances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - type
+     - meaning
+   * - ``name``
+     - string
+     - the net's name in error messages
+   * - ``pins``
+     - list of strings
+     - the pins to join, each written INSTANCE.TERMINAL, such as ``M1.D``
+   * - ``layer``
+     - string
+     - ``Metal2`` (the default). The reader also takes ``Metal1``,
+       ``Metal3``, ``TopMetal1`` and ``TopMetal2``, which the tiler refuses
+       today.
+   * - ``width``
+     - number
+     - strap width in micrometres, 0.5 by default, a whole number of
+       nanometres
+
+The first tiler draws one straight Metal2 strap for each net. The strap runs
+from the leftmost pin's left edge to the rightmost pin's right edge, centred
+in the height that all the pins share. It needs that shared height to be at
+least the strap's width, and it needs no other Metal2 of any instance in the
+strap's path. The tiler draws no via, so every pin of the net must be on
+Metal2, and each must carry the net of the table's name. The strap is at
+least as wide as the kit's least Metal2 width, 0.2 um by rule M2.a. The
+build stops with the net's name when any of these fails, and when the pins
+don't share a row or the path crosses other metal.
+
+The tiler refuses two instances whose bounding boxes overlap. It doesn't
+check the space between instances that touch or nearly touch, which
+signoff's DRC judges. ``tests/cases/descriptions/pair_strap.toml`` is the
+smallest description with a strap, two 2-finger nmos devices whose drains
+are joined by one 0.3 um strap.
+
+Every port is labelled once, on the first instance pin that carries it. The
+label is the pin's shape on the pin purpose of its layer, with a text of the
+port's name on the pin and text purposes, such as Metal2.pin and
+Metal2.text.
+
+The placement grid
+==================
+
+Slots count steps of the kit's placement grid, 0.48 um across and 0.42 um
+up. The tiler orients the instance first and then moves it so that the lower
+left corner of its bounding box lands on the slot, at 0.48 um times x and
+0.42 um times y. The bounding box holds everything the primitive draws, ring,
+implant and well included. Slots may be negative. A cell's size is not a
+whole number of steps, so the next slot along must be past the cell's far
+edge. mirror1to4, for instance, is 59.34 um wide, so an instance to its right
+needs a slot x of at least 124.
+
+The 1:4 mirror
+==============
+
+mirror1to4 is one current_mirror instance with 4 reference units and a
+ratio of 4, so 16 output units. Each unit is two fingers of 4 um by 1 um.
+
+.. code-block:: toml
+
+   [cell]
+   name = "mirror1to4"
+   kit = "ihp-sg13g2"
+   ports = ["IN", "OUT", "VSS"]
+
+   [[instance]]
+   name = "X1"
+   primitive = "current_mirror"
+   slot = [0, 0]
+   parameters = { w = 4.0, l = 1.0, reference_units = 4, ratio = 4 }
+   pins = { IN = "IN", OUT = "OUT", VSS = "VSS" }
+
+The instance keeps the default orientation R0 and sits on slot 0, 0, so the
+cell's lower left corner is at the origin. Each terminal is on the net of
+the same name, and those three nets are the ports. A single instance needs
+no strap, so the description has no ``[[net]]`` table.
+
+These figures come from one run of ``klayout -zz -r tools/build_cell.py``,
+the command that ``make`` runs, on this description.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - what the build wrote
+   * - ``build/gds/mirror1to4.gds``
+     - top cell mirror1to4 of 59.34 um by 6.015 um holding one placed
+       mirror1to4_X1, with Metal2 pins and labels IN, OUT and VSS on the
+       three bands
+   * - ``build/netlist/mirror1to4.spice``
+     - ``.subckt mirror1to4 IN OUT VSS`` with 22 sg13_lv_nmos lines. XX1_U0
+       to XX1_U19 are the units with w=8u l=1u ng=2, the drains of U2, U7,
+       U12 and U17 on IN and the others on OUT. XX1_D0 and XX1_D1 are the
+       dummies with w=4u l=1u ng=1 and every terminal on VSS.
+   * - ``build/records/mirror1to4.json``
+     - the same 22 devices with the dummies marked, the three port pins and
+       a ring of 59.28 um by 5.955 um tied to VSS
+
+The reference units U2, U7, U12 and U17 give the row the order
+BBABBBBABBBBABBBBABB.
+
+Errors
+======
+
+The build prints the first fault and stops. A fault in the description
+itself starts with the file's path and names the field, as in this line
+from the build of a test description.
+
+.. code-block:: text
+
+   error: tests/cases/descriptions/missing_fingers.toml: instance M1.parameters: missing field 'fingers'
+
+An instance is named by its ``name`` once that is read, and by its place
+from 0, as ``instance[0]``, before. The table gives each message after the
+path. Every message below was printed by the reader or the build at this
+revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cause
+     - message
+   * - the file is missing
+     - ``no such description``
+   * - the file is not TOML
+     - ``not valid TOML (Expected ']]' at the end of an array declaration
+       (at line 6, column 11))``
+   * - a required field is missing
+     - ``cell: missing field 'kit'``
+   * - a parameter is missing
+     - ``instance M1.parameters: missing field 'fingers'``
+   * - a terminal has no net
+     - ``instance M1.pins: missing field 'B'``
+   * - a field has the wrong type
+     - ``instance M1.parameters.fingers: expected int, got 'eight'``
+   * - a slot is not two integers
+     - ``instance M1.slot: expected two whole grid steps, got [2.5, 3]``
+   * - an orientation is unknown
+     - ``instance M1.orientation: expected one of R0, R90, R180, R270, MX,
+       MY, got 'R45'``
+   * - a primitive is unknown
+     - ``instance M1.primitive: unknown primitive 'bjt'``
+   * - a parameter is not one of its choices
+     - ``instance M1.parameters.type: expected one of nmos, pmos, got
+       'nfet'``
+   * - a number is zero or negative
+     - ``instance M1.parameters.fingers: must be positive, got 0``
+   * - a length is not whole nanometres
+     - ``instance M1.parameters.w: 2.0005 um is not a whole number of
+       nanometres``
+   * - a parameter is unknown
+     - ``instance M1.parameters.m: unknown parameter``
+   * - a terminal is unknown
+     - ``instance M1.pins.X: mosfet has no terminal X``
+   * - a port is on no pin
+     - ``cell.ports: port VDD is on no instance pin``
+   * - a net names an unknown instance
+     - ``net S.pins: expected INSTANCE.TERMINAL, got 'M2.S'``
+   * - a field is unknown, such as a misspelt ``orientaton``
+     - ``instance M1.orientaton: unknown field``
+   * - a table is unknown, such as ``[[nets]]``
+     - ``nets: unknown field``
+
+A size that a primitive refuses is found when the build draws it. The
+message starts with the path too and names the instance and the parameter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cause
+     - message
+   * - a finger too narrow for its bands
+     - ``instance M1: parameter w is 0.81 um, and a finger must be at least
+       0.82 um wide on a 10 nm grid to hold 2 strap bands``
+   * - a gate too short
+     - ``instance M1: parameter l is 0.12 um, and a gate length must be at
+       least 0.13 um on a 10 nm grid``
+   * - an odd finger count on the device
+     - ``instance M1: parameter fingers is 7, and an odd count leaves the
+       source on one end only``
+   * - a mirror finger too narrow
+     - ``instance X1: parameter w is 1.34 um, and a finger must be at least
+       1.35 um wide on a 10 nm grid to hold 3 strap bands``
+   * - a reference count with no common centroid
+     - ``instance X1: parameter reference_units is 3, and 3 reference units in
+       6 slots have no common centroid``
+
+An unknown kit and a layout that the tiler can't draw stop the build in the
+same way, with the path first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cause
+     - message
+   * - the kit is unknown
+     - ``cell.kit: unknown kit 'nokit', this library knows ihp-sg13g2``
+   * - the pins of a net share no row as wide as the strap
+     - ``net D has no row 500 nm wide that all its pins share, which the
+       simple strap needs``
+   * - another instance's metal lies in the strap's path
+     - ``net D is blocked by instance M3``
+   * - a net asks for a layer other than Metal2
+     - ``net D asks for Metal3, and the first tiler straps on Metal2 only``
+   * - a net names a terminal that the instance lacks
+     - ``net D names no pin M2.X``
+   * - a net lists a pin of another net
+     - ``net D joins pin M2.S, which carries net S``
+   * - a net lists a Metal1 pin
+     - ``net G joins pin M1.G on Metal1, and the simple strap joins Metal2
+       pins only``
+   * - a strap is narrower than the Metal2 rule
+     - ``net D asks for a 199 nm strap, under the 200 nm Metal2 width of rule
+       M2.a``
+   * - two instances overlap
+     - ``instances M1 and M2 overlap``
+
+The reader takes layers for a net that the first tiler refuses, so such a
+net passes the reader and stops the build. It also doesn't compare the
+cell's name with the file's name.
