@@ -209,11 +209,12 @@ carry when they land. In the cases, e is the source EMF of the 50 ohm input.
    * - C1
      - The crossings run only the LNA's shortest bench, op, whose one held
        limit is IDD at most 5 mA. At ss, -40 C and 1.14 V a reference stuck
-       at zero current, or a starved M1, draws perhaps 0.2 mA and passes.
+       at zero current, or a starved M1, draws well under 5 mA and passes.
        S21, S11, NF, mu, P1dB and start-up are never measured at a crossing,
-       nor with slow transistors and fast passives. The 0.2 mA is the plan's
-       whole bias budget, so a dead reference draws less and a starved M1
-       beside a live buffer about 1.7 mA, and both still pass.
+       nor with slow transistors and fast passives. The plan now gives the
+       bias about 0.1 mA in the study, so a dead reference takes little off
+       IDD, and a starved M1 beside a live 1.6 mA buffer draws about 1.7 mA.
+       Both still pass.
      - serious
      - In the crossings run, each corner review runs the short form of every
        LNA bench, startup included, at every crossing, and holds every
@@ -285,13 +286,13 @@ carry when they land. In the cases, e is the source EMF of the 50 ohm input.
        feedback and 2.4 dB, which still takes S21 below its 12 dB limit.
        Ld's own current, 0.082e in anti-phase, lowers this further if Cd
        returns to ground, to about 0.76e and 1.2 dB, and S21 of about
-       11.8 dB still misses the limit. The plan doesn't say where Cd
-       returns.
+       11.8 dB still misses the limit. The plan now returns Cd to VDD, as
+       the fix asks. We have not worked the figure again for that return.
      - serious
      - The LNA's layout places a MIM decoupling array from VDD to VSS beside
-       the loads. The LNA's sp bench runs S21 and mu with a stated supply
-       inductance such as 1 nH, and the datasheet gives that inductance as a
-       limit of use.
+       the loads, and the tank's Cd returns to VDD. The LNA's sp bench feeds
+       the supply through 1 nH and 0.5 ohm for S21 and mu, and the datasheet
+       gives that inductance as a condition of use.
      - Rows ``s21`` and ``stability`` on the LNA's sp bench with the supply
        inductance, not built yet.
 
