@@ -202,12 +202,12 @@ A ``[[net]]`` table asks the tiler to join pins of different instances.
        today.
    * - ``width``
      - number
-     - strap width in micrometres, 0.5 by default, a whole number of
-       nanometres
+     - strap width in micrometres, 0.5 by default, on the kit's 5 nm grid
 
 The first tiler draws one straight Metal2 strap for each net. The strap runs
 from the leftmost pin's left edge to the rightmost pin's right edge, centred
-in the height that all the pins share. It needs that shared height to be at
+in the height that all the pins share and moved down to the 5 nm grid where
+the centre falls between grid points. It needs that shared height to be at
 least the strap's width, and it needs no other Metal2 of any instance in the
 strap's path. The tiler draws no via, so every pin of the net must be on
 Metal2, and each must carry the net of the table's name. The strap is at
@@ -400,6 +400,8 @@ same way, with the path first.
    * - a strap is narrower than the Metal2 rule
      - ``net D asks for a 199 nm strap, under the 200 nm Metal2 width of rule
        M2.a``
+   * - a strap width is off the grid
+     - ``net D asks for a 302 nm strap, off the 5 nm grid``
    * - two instances overlap
      - ``instances M1 and M2 overlap``
 

@@ -35,6 +35,9 @@ def strap(drawing, top, net, pins, owners):
     least = drawing.rules["M2.a"]
     if width < least:
         raise TilerError(f"net {net.name} asks for a {width} nm strap, under the {least} nm Metal2 width of rule M2.a")
+    grid = drawing.kit.GRID
+    if width % grid:
+        raise TilerError(f"net {net.name} asks for a {width} nm strap, off the {grid} nm grid")
     for name, pin in pins.items():
         if pin.name != net.name:
             raise TilerError(f"net {net.name} joins pin {name}, which carries net {pin.name}")
@@ -45,8 +48,8 @@ def strap(drawing, top, net, pins, owners):
     top_edge = min(box.top for box in boxes)
     if top_edge - bottom < width:
         raise TilerError(f"net {net.name} has no row {width} nm wide that all its pins share, which the simple strap needs")
-    middle = (bottom + top_edge) // 2
-    strap_box = db.Box(min(box.left for box in boxes), middle - width // 2, max(box.right for box in boxes), middle + width // 2)
+    start = drawing.snap_down((bottom + top_edge - width) // 2)
+    strap_box = db.Box(min(box.left for box in boxes), start, max(box.right for box in boxes), start + width)
     metal_layer = drawing.layer("Metal2")
     for name, instance in owners.items():
         metal = db.Region(instance.cell.begin_shapes_rec(metal_layer)).transformed(instance.trans)

@@ -93,6 +93,20 @@ def test_strap_narrower_than_the_metal2_rule_is_refused(width, allowed):
             tiler.strap(drawing, top, net, pins(boxes), owners)
 
 
+@pytest.mark.parametrize("width, edges", [(302, None), (305, (245, 550))])
+def test_strap_stays_on_the_grid(width, edges):
+    boxes = [(0, 0, 1000, 800), (5000, 0, 6000, 800)]
+    drawing, top, owners = two_blocks(*boxes)
+    net = Net("N", ["A.P", "B.P"], "Metal2", width)
+    if edges is None:
+        with pytest.raises(tiler.TilerError, match="302 nm strap, off the 5 nm grid"):
+            tiler.strap(drawing, top, net, pins(boxes), owners)
+    else:
+        tiler.strap(drawing, top, net, pins(boxes), owners)
+        (shape,) = list(top.shapes(drawing.layer("Metal2")).each())
+        assert (shape.box.bottom, shape.box.top) == edges
+
+
 @pytest.mark.parametrize("layers", [("Metal1", "Metal2"), ("Metal2", "Metal1")])
 def test_strap_over_a_metal1_pin_is_refused(layers):
     boxes = [(0, 0, 1000, 800), (5000, 0, 6000, 800)]
