@@ -22,7 +22,9 @@ class SizeError(ValueError):
 
 def micrometres(nm):
     """A length in nanometres as the SPICE and PCell text that the kit reads, such as 2.5u."""
-    return f"{nm / 1000:g}u"
+    # whole and fractional parts apart, because a float format rounds lengths past 10 mm
+    whole, part = divmod(int(nm), 1000)
+    return f"{whole}.{part:03d}".rstrip("0").rstrip(".") + "u"
 
 
 def as_micrometres(nm):

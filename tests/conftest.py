@@ -1,4 +1,5 @@
 import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -17,3 +18,13 @@ def kit_root():
     if not path.is_dir():
         pytest.fail(f"no ihp-sg13g2 kit under {root}")
     return path
+
+
+def build_cell(description, folder):
+    """The layout build that make runs, on one description into its own folder."""
+    from rfcells.kit import sg13g2
+
+    return subprocess.run(
+        ["klayout", "-zz", "-r", str(ROOT / "tools" / "build_cell.py"), "-rd", f"description={description}",
+         "-rd", f"build={folder}"],
+        env=sg13g2.klayout_environment(), capture_output=True, text=True)

@@ -1,10 +1,9 @@
 import ast
-import subprocess
 
 import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, build_cell
 from rfcells import cells
 from rfcells.cells import current_mirror, mosfet
 from rfcells.cells.mosfet import FingerRow
@@ -148,10 +147,7 @@ def test_refused_mirror_names_its_parameter(given, parameter):
 @pytest.mark.parametrize("case, parameter", [("narrow_finger", "w"), ("short_gate", "l"), ("odd_fingers", "fingers")])
 def test_build_of_a_refused_size_stops_and_names_it(kit_root, tmp_path, case, parameter):
     path = CASES / "descriptions" / f"{case}.toml"
-    result = subprocess.run(
-        ["klayout", "-zz", "-r", str(ROOT / "tools" / "build_cell.py"), "-rd", f"description={path}",
-         "-rd", f"build={tmp_path}"],
-        env=sg13g2.klayout_environment(), capture_output=True, text=True)
+    result = build_cell(path, tmp_path)
     assert result.returncode != 0
     assert f"{path}: instance M1: parameter {parameter} " in result.stderr
     assert not (tmp_path / "gds").exists()

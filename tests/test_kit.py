@@ -1,10 +1,9 @@
 import json
 import re
-import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, build_cell
 from rfcells import kit
 from rfcells.kit import sg13g2
 
@@ -61,11 +60,7 @@ def test_klayout_environment_points_at_the_kit(kit_root):
 
 
 def test_description_of_an_unknown_kit_stops_the_build(kit_root, tmp_path):
-    env = sg13g2.klayout_environment()
-    result = subprocess.run(
-        ["klayout", "-zz", "-r", str(ROOT / "tools" / "build_cell.py"),
-         "-rd", f"description={CASES / 'descriptions' / 'nokit.toml'}", "-rd", f"build={tmp_path}"],
-        env=env, capture_output=True, text=True)
+    result = build_cell(CASES / "descriptions" / "nokit.toml", tmp_path)
     assert result.returncode != 0
     assert "unknown kit 'nokit'" in result.stderr
     assert not (tmp_path / "gds").exists()

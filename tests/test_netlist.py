@@ -7,6 +7,7 @@ import pytest
 from conftest import BUILD, ROOT
 from rfcells import description, netlist
 from rfcells.kit import sg13g2
+from rfcells.parameters import micrometres
 from rfcells.record import Device, Record
 
 DESIGNS = {path.stem: description.read(path) for path in sorted((ROOT / "designs").glob("*.toml"))}
@@ -96,3 +97,8 @@ def test_one_line_per_device():
     text = netlist.write(Record(cell="three", devices=devices), ["D", "G", "S", "B"], "test")
     assert text.count("sg13_lv_pmos w=2.5u l=0.13u ng=2") == 3
     assert text.splitlines()[1] == ".subckt three D G S B"
+
+
+@pytest.mark.parametrize("nm, text", [(2500, "2.5u"), (130, "0.13u"), (4000, "4u"), (12345678, "12345.678u"), (5, "0.005u")])
+def test_lengths_are_written_exactly(nm, text):
+    assert micrometres(nm) == text

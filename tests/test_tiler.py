@@ -1,10 +1,9 @@
 import json
-import subprocess
 
 import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, build_cell
 from rfcells import tiler
 from rfcells.cells.geometry import Drawing
 from rfcells.description import Net
@@ -123,15 +122,8 @@ def test_strap_between_two_nets_is_refused(nets, stranger):
         tiler.strap(drawing, top, Net("N", ["A.P", "B.P"]), pins(boxes, nets=nets), owners)
 
 
-def build(path, folder):
-    return subprocess.run(
-        ["klayout", "-zz", "-r", str(ROOT / "tools" / "build_cell.py"), "-rd", f"description={path}",
-         "-rd", f"build={folder}"],
-        env=sg13g2.klayout_environment(), capture_output=True, text=True)
-
-
 def test_two_devices_joined_by_one_strap_build(kit_root, tmp_path):
-    result = build(CASES / "descriptions" / "pair_strap.toml", tmp_path)
+    result = build_cell(CASES / "descriptions" / "pair_strap.toml", tmp_path)
     assert result.returncode == 0, result.stderr
     layout = db.Layout()
     layout.read(str(tmp_path / "gds" / "pair_strap.gds"))
@@ -151,7 +143,7 @@ def test_two_devices_joined_by_one_strap_build(kit_root, tmp_path):
 ])
 def test_refused_layout_stops_the_build_and_names_the_file(kit_root, tmp_path, case, message):
     path = CASES / "descriptions" / f"{case}.toml"
-    result = build(path, tmp_path)
+    result = build_cell(path, tmp_path)
     assert result.returncode != 0
     assert f"error: {path}: {message}" in result.stderr
     assert not (tmp_path / "gds").exists()

@@ -29,7 +29,6 @@ LAYERS = {
     "NWell": (31, 0),
     "nBuLay": (32, 0),
     "Substrate": (40, 0),
-    "prBoundary": (189, 0),
 }
 
 # Rule values in nm, named as in the kit's layout rules
