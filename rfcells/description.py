@@ -77,8 +77,11 @@ class Reader:
         where = f"{where}.{parameter.name}"
         if parameter.choices and value not in parameter.choices:
             self.fail(where, f"expected one of {', '.join(parameter.choices)}, got {value!r}")
-        if parameter.kind in (int, float) and value <= 0:
-            self.fail(where, f"must be positive, got {value!r}")
+        if parameter.kind in (int, float):
+            if parameter.least is None and value <= 0:
+                self.fail(where, f"must be positive, got {value!r}")
+            if parameter.least is not None and value < parameter.least:
+                self.fail(where, f"must be at least {parameter.least}, got {value!r}")
         if parameter.unit == "um":
             value = self.nanometres(value, where)
         return value

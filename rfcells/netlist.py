@@ -2,16 +2,20 @@
 
 from rfcells.parameters import micrometres
 
-TERMINAL_ORDER = ("d", "g", "s", "b")
+# parameters that the record keeps in nm
+LENGTHS = ("w", "l", "ps")
 
 
 def device_line(device):
-    nets = " ".join(device.terminals[key] for key in TERMINAL_ORDER)
+    """Nets in the record's terminal order, which is the kit model's pin order."""
+    nets = " ".join(device.terminals.values())
     params = dict(device.params)
     if "m" in params:
         raise ValueError(f"device {device.name} carries m=, so repeat the instance instead")
-    words = [f"w={micrometres(params.pop('w'))}", f"l={micrometres(params.pop('l'))}", f"ng={int(params.pop('ng'))}"]
-    words += [f"{key}={val}" for key, val in sorted(params.items())]
+    words = [f"{key}={micrometres(params.pop(key))}" for key in LENGTHS if key in params]
+    if "ng" in params:
+        words.append(f"ng={int(params.pop('ng'))}")
+    words += [f"{key}={value}" for key, value in sorted(params.items())]
     return f"X{device.name} {nets} {device.model} {' '.join(words)}"
 
 

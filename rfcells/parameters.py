@@ -10,6 +10,7 @@ class Parameter:
     unit: str = ""
     choices: tuple = ()
     about: str = ""
+    least: float = None  # smallest value the reader takes, None for any positive value
 
 
 class SizeError(ValueError):

@@ -14,7 +14,7 @@ class Pin:
 class Device:
     name: str
     model: str
-    terminals: dict  # kit terminal order: d, g, s, b
+    terminals: dict  # in the kit model's pin order, such as d, g, s, b
     params: dict  # w and l in nm, ng and the kit's other parameters
     dummy: bool = False
 

@@ -28,8 +28,9 @@ def instances(text):
     lines = [line.split() for line in text.splitlines() if line[:1] in "Xx"]
     parsed = {}
     for words in lines:
-        params = dict(word.split("=", 1) for word in words[6:])
-        parsed[words[0][1:]] = {"nets": words[1:5], "model": words[5], "params": params}
+        split = next(index for index, word in enumerate(words) if "=" in word)
+        params = dict(word.split("=", 1) for word in words[split:])
+        parsed[words[0][1:]] = {"nets": words[1:split - 1], "model": words[split - 1], "params": params}
     return parsed
 
 
@@ -41,8 +42,9 @@ def test_netlist_writes_exactly_the_record(cell):
     for device in record.devices:
         line = written[device.name]
         assert line["model"] == device.model
-        assert line["nets"] == [device.terminals[key] for key in "dgsb"]
-        assert int(line["params"]["ng"]) == device.params["ng"]
+        assert line["nets"] == list(device.terminals.values())
+        if "ng" in device.params:
+            assert int(line["params"]["ng"]) == device.params["ng"]
         assert line["params"]["w"] == f"{device.params['w'] / 1000:g}u"
         assert line["params"]["l"] == f"{device.params['l'] / 1000:g}u"
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
@@ -72,7 +74,7 @@ def test_drawn_gates_equal_the_netlist_fingers(cell):
     poly = db.Region(top.begin_shapes_rec(layout.layer(*sg13g2.LAYERS["GatPoly"])))
     activ = db.Region(top.begin_shapes_rec(layout.layer(*sg13g2.LAYERS["Activ"])))
     gates = (poly & activ).merged().count()
-    assert gates == sum(int(line["params"]["ng"]) for line in instances(text).values())
+    assert gates == sum(int(line["params"].get("ng", 0)) for line in instances(text).values())
 
 
 @pytest.mark.parametrize("cell", MIRRORS)
@@ -102,3 +104,8 @@ def test_one_line_per_device():
 @pytest.mark.parametrize("nm, text", [(2500, "2.5u"), (130, "0.13u"), (4000, "4u"), (12345678, "12345.678u"), (5, "0.005u")])
 def test_lengths_are_written_exactly(nm, text):
     assert micrometres(nm) == text
+
+
+def test_passive_terminals_in_record_order():
+    device = Device("R1", "rppd", {"1": "A", "2": "B", "bn": "VSS"}, {"w": 500, "l": 2000, "b": 0})
+    assert netlist.device_line(device) == "XR1 A B VSS rppd w=0.5u l=2u b=0"

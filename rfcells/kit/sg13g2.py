@@ -26,9 +26,27 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
     "Substrate": (40, 0),
+    "SalBlock": (28, 0),
+    "PolyRes": (128, 0),
+    "RES": (24, 0),
+    "EXTBlock": (111, 0),
 }
 
 # Rule values in nm, named as in the kit's layout rules
@@ -64,6 +82,27 @@ RULES = {
     "M2.b": 210,
     "M2.c1": 50,
     "M2.e": 240,
+    "Vn.a": 190,
+    "Vn.b": 220,
+    "Vn.c": 5,
+    "Vn.c1": 50,
+    "Mn.a": 200,
+    "Mn.b": 210,
+    "Mn.c1": 50,
+    "Mn.e": 240,
+    "TV1.a": 420,
+    "TV1.b": 420,
+    "TV1.c": 100,
+    "TV1.d": 420,
+    "TM1.a": 1640,
+    "TM1.b": 1640,
+    "Mim.a": 1140,
+    "Mim.b": 600,
+    "Mim.c": 600,
+    "Mim.d": 360,
+    "Rppd.b": 180,
+    "Rsil.b": 120,
+    "Sal.d": 200,
     "LU.b": 20000,
 }
 
@@ -73,6 +112,12 @@ PLACEMENT_GRID = (480, 420)
 MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 MOS_PCELLS = {"nmos": "nmos", "pmos": "pmos"}
 MIN_LENGTH = 130
+
+# passive devices by the name a description gives, as model and PCell
+RESISTOR_MODELS = {"rppd": "rppd", "rsil": "rsil"}
+RESISTOR_PCELLS = {"rppd": "rppd", "rsil": "rsil"}
+MIM_MODEL = "cap_cmim"
+MIM_PCELL = "cmim"
 
 
 def root():
