@@ -77,7 +77,7 @@ Each ``[[instance]]`` table places one primitive. All fields but
        as ``XX1_U0``.
    * - ``primitive``
      - string
-     - ``mosfet`` or ``current_mirror``
+     - one of the primitives below
    * - ``slot``
      - two integers
      - the grid slot ``[x, y]`` of the instance's lower left corner, in steps
@@ -121,10 +121,18 @@ The primitives
      - IN, OUT, VSS
      - a 1:N nmos mirror of two-finger units in common-centroid order, inside
        a guard ring tied to VSS
+   * - ``interdigitated_pair``
+     - DA, DB, GA, GB, S, B
+     - two matched devices A and B with a common source, in alternating
+       two-finger units (ABAB), inside a guard ring tied to B
+   * - ``common_centroid_pair``
+     - DA, DB, GA, GB, S, B
+     - the same pair in common-centroid order, in one row or two
 
-D and S of the device and all three terminals of the mirror are Metal2
-bands across the cell. G is the device's Metal1 gate bar and B the bottom
-side of its ring, also on Metal1.
+D and S of the device, all three terminals of the mirror and DA, DB and S of
+the pairs are Metal2 bands across the cell. G is the device's Metal1 gate
+bar, GA and GB are Metal2 pads on the pairs' gate bars, and B is the bottom
+side of the ring on Metal1.
 
 .. list-table::
    :header-rows: 1
@@ -174,9 +182,24 @@ side of its ring, also on Metal1.
      -
      - output units for each reference unit
      - at least 1
+   * - both pairs
+     - ``type``, ``w``, ``l``
+     -
+     - as for ``mosfet``
+     - ``w`` at least 1.35, for three bands
+   * - both pairs
+     - ``fingers``
+     -
+     - real fingers of each device
+     - a multiple of 2 interdigitated, of 4 in common centroid
+   * - ``common_centroid_pair``
+     - ``rows``
+     -
+     - 1 for one row, 2 for A over B beside B over A
+     - 1 or 2
 
 The builders set no upper limit. The least finger width is what the Metal2
-bands need, two bands in the device and three in the mirror.
+bands need, two bands in the device and three in the mirror and the pairs.
 
 Nets
 ====

@@ -18,7 +18,7 @@ cell is described.
 The finger row
 ==============
 
-The multi-finger device and the current mirror share one row builder, the
+The multi-finger device, the current mirror and the matched pairs share one row builder, the
 ``FingerRow`` of ``rfcells/cells/mosfet.py``. It draws in six steps.
 
 1. The PCell row. One sg13_lv_nmos or sg13_lv_pmos PCell from SG13_dev holds
@@ -28,8 +28,11 @@ The multi-finger device and the current mirror share one row builder, the
 2. The strips. Each net of the source and drain strips has a Metal2 band
    across the row, inside the Activ's height, with the first net on top. Each
    strip is widened to hold a Via1 column where it crosses its own band.
-3. The gate bar. A poly bar above the Activ joins the real gates, with
-   contacts and a Metal1 bar over it.
+3. The gate bars. Poly over each run of fingers on one gate net, with
+   contacts, joins those gates, and a Metal1 bar over all real fingers joins
+   the runs. The first gate net has its bar above the Activ. A row with a
+   second gate net, as in the matched pairs, has that net's bar below the
+   Activ, beside the dummy pads.
 4. The dummy pads. The two end fingers are dummies. Their gates have their
    own poly pads below the Activ and reach the ring on Metal1, so each dummy
    has its gate on the bulk and its drain and source on the net of the strip
@@ -96,6 +99,39 @@ output units (B), so both sides have one centroid. The 1:4 test cell with 4
 reference units has the order BBABBBBABBBBABBBBABB. A reference count that
 leaves no common centroid is refused.
 
+The matched pairs
+=================
+
+Both pairs are finger rows of two-finger units, like the mirror, but devices
+A and B have their own gates. A's gate bar lies above the row and B's below
+it, each with a Via1 and a Metal2 pad in its middle, placed one Metal2 space
+(M2.b) from the nearest band. The pad is long enough for Metal2's least area
+(Mn.d). The drains DA and DB and the common source S each have a band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - primitive
+     - order
+     - fingers of each device
+   * - interdigitated_pair
+     - ABAB, so B's centroid lies one unit to the right of A's
+     - a multiple of 2
+   * - common_centroid_pair, one row
+     - a half and its mirror image, ABBA for two units and ABABBABA for four
+     - a multiple of 4
+   * - common_centroid_pair, two rows
+     - A then B in the lower row, B then A in the upper row
+     - a multiple of 4
+
+In two rows the upper row is the lower one mirrored about its gate bars and
+drawn in B-then-A order, and one ring surrounds both. The two rows' A bars
+meet in the middle and form one Metal1 block with A's pad on it. B's bars lie
+at the top and the bottom and are joined by a Metal3 strap over the middle of
+the cell. DA, DB and S are joined between the rows by Metal3 straps with Via2
+arrays on their bands, S on both sides of B's strap and the drains one step
+further out on either side.
+
 Ports
 =====
 
@@ -130,11 +166,23 @@ Ports
      - VSS
      - Metal2
      - sources, tied to the ring
+   * - interdigitated_pair, common_centroid_pair
+     - DA, DB, S
+     - Metal2
+     - drain bands of A and B and the common source band
+   * - interdigitated_pair, common_centroid_pair
+     - GA, GB
+     - Metal2
+     - pads on the gate bars of A and B
+   * - interdigitated_pair, common_centroid_pair
+     - B
+     - Metal1
+     - the guard ring
 
 Test cells
 ==========
 
-Ten test cells span the sizes that the two primitives accept. signoff's drc
+Thirteen test cells span the sizes that the four transistor primitives accept. signoff's drc
 and lvs hold each of them, and its pex extracts each with wire resistance.
 
 .. list-table::
@@ -174,13 +222,25 @@ and lvs hold each of them, and its pex extracts each with wire resistance.
    * - mirror1to8
      - 2 reference and 16 output units of two 4 um by 2 um fingers
      - 552.30
+   * - pair_cc
+     - common-centroid pair in one row, eight sg13_lv_nmos fingers of 4 um by
+       1 um for each device
+     - 158.11
+   * - pair_cc_rows
+     - the same pair in two rows
+     - 166.52
+   * - pair_id
+     - interdigitated pair of the same size
+     - 158.11
 
 Results
 =======
 
 These figures come from ``signoff run signoff/primitives.toml``, which runs
-``benches/mirror.sp`` on the extracted mirror1to4. The other cells have no
-bench.
+``benches/mirror.sp`` on the extracted mirror1to4 and the offset benches on
+the extracted pairs. The offset benches feed 50 uA into each device with its
+gate tied to its drain and print the difference of the two gate voltages in
+millivolts. The other cells have no bench.
 
 .. list-table::
    :header-rows: 1
@@ -197,4 +257,29 @@ bench.
      - 0.022
 
 Over 20 mismatch samples at tt, mirror_mismatch reads at most 2.03 % (sample
-16) against its limit of 3.0 %.
+16) against its limit of 3.0 %. The offset rows are standard deviations over
+20 mismatch samples at tt, each against a limit of 2 mV. pair_cc_rows_offset
+is our own row for the two-row pair, at the same limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - sigma (mV)
+     - samples from (mV)
+     - to (mV)
+   * - pair_cc_offset
+     - 0.91
+     - -1.45
+     - 1.52
+   * - pair_cc_rows_offset
+     - 1.03
+     - -2.45
+     - 2.25
+   * - pair_id_offset
+     - 0.80
+     - -1.70
+     - 1.54
+
+Without mismatch, ``signoff sim`` of pair_cc reads -0.0048 mV at tt, ss_hot
+and ff_cold, the offset that the extracted wiring alone leaves.

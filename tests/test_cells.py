@@ -144,7 +144,8 @@ def test_refused_mirror_names_its_parameter(given, parameter):
     assert error.value.parameter == parameter
 
 
-@pytest.mark.parametrize("case, parameter", [("narrow_finger", "w"), ("short_gate", "l"), ("odd_fingers", "fingers")])
+@pytest.mark.parametrize("case, parameter", [("narrow_finger", "w"), ("short_gate", "l"), ("odd_fingers", "fingers"),
+                                             ("pair_three_rows", "rows")])
 def test_build_of_a_refused_size_stops_and_names_it(kit_root, tmp_path, case, parameter):
     path = CASES / "descriptions" / f"{case}.toml"
     result = build_cell(path, tmp_path)

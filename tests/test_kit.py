@@ -48,7 +48,8 @@ def test_rules_match_the_kit_technology_values(kit_root):
     for name, value in sg13g2.RULES.items():
         key = name.replace(".", "_")
         if key in params:
-            assert round(float(params[key]) * 1000) == value, f"rule {name}"
+            scale = 1e6 if name in sg13g2.AREA_RULES else 1e3
+            assert round(float(params[key]) * scale) == value, f"rule {name}"
             compared += 1
     assert compared >= 25
 

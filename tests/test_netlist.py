@@ -53,6 +53,7 @@ def test_netlist_writes_exactly_the_record(cell):
 @pytest.mark.parametrize("cell, fingers, dummies", [
     ("nmos8", [8], 2), ("pmos8", [8], 2), ("nmos2_min", [2], 2), ("pmos16_long", [16], 2),
     ("mirror1to1", [2] * 4, 2), ("mirror1to2", [2] * 6, 2), ("mirror1to4", [2] * 20, 2), ("mirror1to8", [2] * 18, 2),
+    ("pair_cc", [2] * 8, 2), ("pair_cc_rows", [2] * 8, 4), ("pair_id", [2] * 8, 2),
 ])
 def test_finger_counts(cell, fingers, dummies):
     record, _ = built(cell)
@@ -109,3 +110,13 @@ def test_lengths_are_written_exactly(nm, text):
 def test_passive_terminals_in_record_order():
     device = Device("R1", "rppd", {"1": "A", "2": "B", "bn": "VSS"}, {"w": 500, "l": 2000, "b": 0})
     assert netlist.device_line(device) == "XR1 A B VSS rppd w=0.5u l=2u b=0"
+
+
+@pytest.mark.parametrize("cell", [name for name in CELLS if "pair" in DESIGNS[name].instances[0].primitive])
+def test_pair_devices_split_evenly(cell):
+    record, _ = built(cell)
+    fingers = DESIGNS[cell].instances[0].parameters["fingers"]
+    for side in "AB":
+        units = [device for device in record.devices if not device.dummy and device.terminals["d"] == f"D{side}"]
+        assert {device.terminals["g"] for device in units} == {f"G{side}"}
+        assert sum(device.params["ng"] for device in units) == fingers

@@ -1,8 +1,10 @@
 """The primitives, by the name that a description gives."""
 
-from rfcells.cells import current_mirror, mosfet
+from rfcells.cells import common_centroid_pair, current_mirror, interdigitated_pair, mosfet
 
 PRIMITIVES = {
     "mosfet": mosfet,
     "current_mirror": current_mirror,
+    "interdigitated_pair": interdigitated_pair,
+    "common_centroid_pair": common_centroid_pair,
 }

@@ -9,18 +9,22 @@ def edges(box):
 
 
 class Drawing:
-    """A layout and the kit whose layers it draws on."""
+    """A layout and the kit whose layers it draws on, with every box moved by trans."""
 
-    def __init__(self, layout, kit):
+    def __init__(self, layout, kit, trans=None):
         self.layout = layout
         self.kit = kit
         self.rules = kit.RULES
+        self.trans = trans or db.Trans()
 
     def layer(self, name):
         return self.layout.layer(*self.kit.LAYERS[name])
 
+    def moved(self, trans):
+        return Drawing(self.layout, self.kit, trans)
+
     def box(self, cell, name, box):
-        cell.shapes(self.layer(name)).insert(box)
+        cell.shapes(self.layer(name)).insert(box.transformed(self.trans))
 
     def snap(self, value):
         grid = self.kit.GRID

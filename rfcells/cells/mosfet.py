@@ -23,8 +23,10 @@ class FingerRow:
     """One PCell row of real fingers with a dummy finger at each end, strapped on Metal2 and ringed.
 
     strips holds the nets of the real fingers' source and drain strips, left to right,
-    one more than the real fingers. bands lists the strap bands from the top and
-    defaults to the gate's net, where a strip carries it, and then the strips' nets.
+    one more than the real fingers. gates holds each real finger's gate net and defaults
+    to gate throughout. A second gate net gets its own bar below the row, gate's bar
+    being above it. bands lists the strap bands from the top and defaults to the gate's
+    net, where a strip carries it, and then the strips' nets.
     """
 
     kit: object
@@ -36,12 +38,17 @@ class FingerRow:
     bulk: str
     devices: list
     bands: list = None
+    gates: list = None
+    first_dummy: int = 0
 
     def __post_init__(self):
         self.rules = self.kit.RULES
         self.fingers = len(self.strips) - 1
         self.total = self.fingers + 2
         self.all_strips = [self.strips[0], *self.strips, self.strips[-1]]
+        if self.gates is None:
+            self.gates = [self.gate] * self.fingers
+        self.gate_nets = list(dict.fromkeys([self.gate, *self.gates]))
         if self.bands is None:
             self.bands = list(dict.fromkeys(([self.gate] if self.gate in self.strips else []) + self.strips))
         self.check()
@@ -85,6 +92,8 @@ class FingerRow:
                                  f"{as_micrometres(least)} wide on a 10 nm grid to hold {len(self.bands)} strap bands")
         if self.fingers < 1:
             raise SizeError("fingers", "must be at least 1")
+        if len(self.gates) != self.fingers or len(self.gate_nets) > 2:
+            raise ValueError(f"a finger row takes one or two gate nets, one for each of its {self.fingers} fingers")
 
     # columns
 
@@ -111,10 +120,24 @@ class FingerRow:
             top = bottom - self.band_space
         return result
 
-    def bar_box(self):
-        """Metal1 of the gate bar, one Metal1 space above the strips."""
-        bottom = self.finger_width + self.rules["M1.b"]
-        return db.Box(self.gate_x(1)[0], bottom, self.gate_x(self.fingers)[1], bottom + self.via_landing)
+    def bar_box(self, upper=True):
+        """Metal1 of a gate bar over all real fingers, one Metal1 space above or below the strips."""
+        left, right = self.gate_x(1)[0], self.gate_x(self.fingers)[1]
+        if upper:
+            bottom = self.finger_width + self.rules["M1.b"]
+            return db.Box(left, bottom, right, bottom + self.via_landing)
+        top = -self.rules["M1.b"]
+        return db.Box(left, top - self.via_landing, right, top)
+
+    def gate_groups(self):
+        """Runs of neighbouring real fingers on one gate net, as (net, first, last) gate columns."""
+        groups = []
+        for column, net in enumerate(self.gates, start=1):
+            if groups and groups[-1][0] == net:
+                groups[-1] = (net, groups[-1][1], column)
+            else:
+                groups.append((net, column, column))
+        return groups
 
     def pad_contact(self, centre):
         """Contact of a dummy's gate pad, its Metal1 one Metal1 space below the strips."""
@@ -132,7 +155,7 @@ class FingerRow:
         })
         if pcell is None:
             raise RuntimeError(f"PCell {name} not found, so run inside klayout with the kit's KLAYOUT_PATH")
-        cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans())).flatten()
+        cell.insert(db.CellInstArray(pcell.cell_index(), drawing.trans)).flatten()
 
         # the PCell's pin shapes name its own source and drain order, which the strips don't keep
         for pin_layer in ("Metal1.pin", "GatPoly.pin"):
@@ -149,18 +172,45 @@ class FingerRow:
             for y in drawing.cut_row(bottom, top, self.via, rules["V1.b"], rules["V1.c1"]):
                 drawing.box(cell, "Via1", db.Box(centre - self.via // 2, y, centre + self.via // 2, y + self.via))
 
-    def gate_bar(self, drawing, cell):
+    def gate_bars(self, drawing, cell):
+        """Poly and contacts over each run of fingers, joined by one Metal1 bar for each gate net."""
         rules = self.rules
-        metal = self.bar_box()
-        middle = metal.center().y
-        contact_bottom = middle - self.contact // 2
-        poly = db.Box(metal.left, contact_bottom - rules["Cnt.d"], metal.right,
-                      contact_bottom + self.contact + rules["Cnt.d"])
-        drawing.box(cell, "GatPoly", poly)
-        drawing.box(cell, "Metal1", metal)
-        for x in drawing.cut_row(metal.left, metal.right, self.contact, rules["Cnt.b"], rules["Cnt.d"]):
-            drawing.box(cell, "Cont", db.Box(x, contact_bottom, x + self.contact, contact_bottom + self.contact))
-        return metal, poly
+        bars = {net: self.bar_box(upper=net == self.gate) for net in self.gate_nets}
+        for net, first, last in self.gate_groups():
+            contact_bottom = bars[net].center().y - self.contact // 2
+            poly = db.Box(self.gate_x(first)[0], contact_bottom - rules["Cnt.d"], self.gate_x(last)[1],
+                          contact_bottom + self.contact + rules["Cnt.d"])
+            drawing.box(cell, "GatPoly", poly)
+            for x in drawing.cut_row(poly.left, poly.right, self.contact, rules["Cnt.b"], rules["Cnt.d"]):
+                drawing.box(cell, "Cont", db.Box(x, contact_bottom, x + self.contact, contact_bottom + self.contact))
+        for bar in bars.values():
+            drawing.box(cell, "Metal1", bar)
+        return bars
+
+    def pad_box(self, centre):
+        """A Metal2 pad for one Via1, as low as the side enclosure allows and long enough for rule Mn.d."""
+        rules = self.rules
+        height = self.via + 2 * rules["Mn.c"]
+        grid = self.kit.GRID
+        width = max(self.via_landing, -(-rules["Mn.d"] // (height * 2 * grid)) * 2 * grid)
+        return db.Box(centre.x - width // 2, centre.y - height // 2, centre.x + width // 2, centre.y + height // 2)
+
+    def via_pad(self, drawing, cell, centre):
+        pad = self.pad_box(centre)
+        drawing.box(cell, "Metal2", pad)
+        half = self.via // 2
+        drawing.box(cell, "Via1", db.Box(centre.x - half, centre.y - half, centre.x + half, centre.y + half))
+        return pad
+
+    def landing(self, drawing, cell, bar):
+        """Via1 and a Metal2 pad in the middle of a gate bar, M2.b clear of the strap bands."""
+        rules = self.rules
+        half_height = self.via // 2 + rules["Mn.c"]
+        if bar.bottom > 0:
+            y = self.finger_width + rules["M2.b"] + half_height
+        else:
+            y = -rules["M2.b"] - half_height
+        return self.via_pad(drawing, cell, db.Point(drawing.snap(bar.center().x), y))
 
     def dummy_pads(self, drawing, cell):
         """Poly pads with a contact under both dummy gates, returning each pad's Metal1."""
@@ -174,11 +224,15 @@ class FingerRow:
             pads.append(contact.enlarged(rules["M1.c1"], rules["M1.c1"]))
         return pads
 
-    def core(self, bar_poly):
+    def core(self):
         """Everything but the ring, with the PMOS implant drawn around it."""
+        reach = self.contact // 2 + self.rules["Cnt.d"]
         bottom = self.pad_contact(0).bottom - self.rules["Cnt.d"]
+        if len(self.gate_nets) > 1:
+            bottom = min(bottom, self.bar_box(upper=False).center().y - reach)
+        top = self.bar_box().center().y + reach
         right = self.strip_x(self.total)[1] + self.rules["Cnt.c"]
-        return db.Box(0, bottom, right, bar_poly.top)
+        return db.Box(0, bottom, right, top)
 
     def ring_margin(self):
         """Space from the core to the ring, the widest rule between them."""
@@ -228,28 +282,34 @@ class FingerRow:
         model = self.kit.MOS_MODELS[self.polarity]
         result = []
         for index, net in enumerate((self.all_strips[0], self.all_strips[-1])):
-            result.append(Device(f"D{index}", model, {"d": net, "g": self.bulk, "s": net, "b": self.bulk},
+            result.append(Device(f"D{self.first_dummy + index}", model, {"d": net, "g": self.bulk, "s": net, "b": self.bulk},
                                  {"w": self.finger_width, "l": self.length, "ng": 1}, dummy=True))
         return result
+
+    def draw_row(self, drawing, cell):
+        """Everything inside the ring, returning the bands, the gate bars and the dummies' pads."""
+        bands = self.band_boxes()
+        self.pcell_row(drawing, cell)
+        self.draw_strips(drawing, cell, bands)
+        bars = self.gate_bars(drawing, cell)
+        pads = self.dummy_pads(drawing, cell)
+        if self.gate in bands:
+            self.risers(drawing, cell, bands, bars[self.gate])
+        return bands, bars, pads
 
     def draw(self, layout, name):
         drawing = Drawing(layout, self.kit)
         cell = layout.create_cell(name)
-        bands = self.band_boxes()
-
-        self.pcell_row(drawing, cell)
-        self.draw_strips(drawing, cell, bands)
-        bar, bar_poly = self.gate_bar(drawing, cell)
-        pads = self.dummy_pads(drawing, cell)
-        inner, outer, sides = self.ring(drawing, cell, self.core(bar_poly))
+        bands, bars, pads = self.draw_row(drawing, cell)
+        inner, outer, sides = self.ring(drawing, cell, self.core())
         self.tie_pads(drawing, cell, pads, inner)
-        if self.gate in bands:
-            self.risers(drawing, cell, bands, bar)
         pins = self.band_ties(drawing, cell, bands, outer, sides)
 
         # terminals that have no band
-        if self.gate not in bands:
-            pins.append(Pin(self.gate, "Metal1", edges(bar)))
+        if len(self.gate_nets) > 1:
+            pins += [Pin(net, "Metal2", edges(self.landing(drawing, cell, bar))) for net, bar in bars.items()]
+        elif self.gate not in bands:
+            pins.append(Pin(self.gate, "Metal1", edges(bars[self.gate])))
         if self.bulk not in bands:
             pins.append(Pin(self.bulk, "Metal1", edges(sides["bottom"])))
         return Record(cell=cell, pins=pins, devices=[*self.devices, *self.dummies()],

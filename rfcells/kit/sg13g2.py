@@ -49,7 +49,7 @@ LAYERS = {
     "EXTBlock": (111, 0),
 }
 
-# Rule values in nm, named as in the kit's layout rules
+# Rule values in nm, and areas in nm2, named as in the kit's layout rules
 RULES = {
     "Act.a": 150,
     "Act.b": 210,
@@ -88,7 +88,9 @@ RULES = {
     "Vn.c1": 50,
     "Mn.a": 200,
     "Mn.b": 210,
+    "Mn.c": 5,
     "Mn.c1": 50,
+    "Mn.d": 144000,
     "Mn.e": 240,
     "TV1.a": 420,
     "TV1.b": 420,
@@ -105,6 +107,8 @@ RULES = {
     "Sal.d": 200,
     "LU.b": 20000,
 }
+
+AREA_RULES = ("Mn.d",)
 
 GRID = 5
 PLACEMENT_GRID = (480, 420)
