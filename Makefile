@@ -1,4 +1,4 @@
-# Build every cell from its description, test and sign off
+# Build every cell from its description, test, check the layouts and sign off
 
 KIT := ihp-sg13g2
 KLAYOUT ?= klayout
@@ -14,7 +14,7 @@ CELLS := $(basename $(notdir $(DESIGNS)))
 LAYOUT_SOURCES := $(wildcard rfcells/*.py rfcells/kit/*.py rfcells/cells/*.py) tools/build_cell.py
 CONFIGURATIONS := signoff/primitives.toml
 
-.PHONY: all build signoff test check clean
+.PHONY: all build signoff test layout-check check clean
 
 all: build signoff
 
@@ -35,7 +35,10 @@ $(VENV)/installed: pyproject.toml
 test: build $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-check: test signoff
+layout-check: build $(VENV)/installed
+	$(PYTHON) -m rfcells.checks.layout --build build $(DESIGNS)
+
+check: test layout-check signoff
 
 clean:
 	rm -rf build

@@ -131,6 +131,57 @@ Ports
      - Metal2
      - sources, tied to the ring
 
+The layout check
+================
+
+``make layout-check`` runs ``python -m rfcells.checks.layout`` on every
+description in ``designs/`` once the layouts are built, and ``make check``
+runs it before signoff. For each instance it reads the placed cell from
+``build/gds/NAME.gds``, flattens it into the top cell's coordinates and
+judges the drawn shapes only, so neither the description's parameters nor
+the record can stand in for the layout.
+
+A primitive declares what the check must find with module attributes, and
+an instance is checked only for the items its primitive declares. The
+multi-finger device and the current mirror declare a guard ring and end
+dummies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attribute
+     - item
+     - what must hold
+   * - ``GUARD_RING``
+     - guard ring
+     - Every gate lies in the hole of a closed ring of tap Activ. The ring's
+       Metal1 is closed around the same gates, it has contacts on each of
+       its four sides beside the hole, and it is ptap around nmos and ntap
+       around pmos. A cell of two rows may give each row its own ring.
+   * - ``END_DUMMIES``
+     - end dummies
+     - The first and the last gate of each transistor row are dummies,
+       gates whose poly is joined to the net of their ring.
+   * - ``COMMON_CENTROID``
+     - common centroid
+     - Besides the dummies the instance has exactly two gate nets, and the
+       area-weighted centroids of their gates lie within one placement grid
+       step, 0.48 um in x and 0.42 um in y.
+
+A gate is GatPoly over Activ, and tap Activ is Activ that no GatPoly
+crosses. The nets come from KLayout's netlist extraction over GatPoly, the
+Activ outside the gates, Cont, Metal1, Via1, Metal2, Via2 and Metal3. The
+mirror's reference and output units share one gate net, so the centroid item
+can't tell them apart and the mirror doesn't declare it.
+
+A passing cell prints one line. Each failure prints as ``CELL: instance
+NAME: item: what failed``, with its place in micrometres in the top cell,
+and the check then exits with 1. A missing description, a missing or
+unreadable GDS and an instance cell that the GDS lacks or doesn't place
+once in the top cell fail in the same way. The two faults
+``guard_ring_removed`` and ``dummy_removed`` in
+``signoff/primitives.toml`` must make the check fail.
+
 Test cells
 ==========
 

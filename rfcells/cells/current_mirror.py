@@ -4,6 +4,10 @@ from rfcells.cells.mosfet import FingerRow
 from rfcells.parameters import Parameter, SizeError
 from rfcells.record import Device
 
+# what the layout check must find in the drawn cell
+GUARD_RING = True
+END_DUMMIES = True
+
 TERMINALS = ("IN", "OUT", "VSS")
 PARAMETERS = (
     Parameter("w", float, "um", about="width of one finger"),

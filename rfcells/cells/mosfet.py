@@ -9,6 +9,10 @@ from rfcells.cells.geometry import Drawing, edges
 from rfcells.parameters import Parameter, SizeError, as_micrometres, micrometres
 from rfcells.record import Device, Pin, Record
 
+# what the layout check must find in the drawn cell
+GUARD_RING = True
+END_DUMMIES = True
+
 TERMINALS = ("D", "G", "S", "B")
 PARAMETERS = (
     Parameter("type", str, choices=("nmos", "pmos"), about="polarity"),

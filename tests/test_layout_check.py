@@ -1,0 +1,365 @@
+import random
+import shutil
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from conftest import BUILD, CASES, ROOT
+from rfcells.cells import PRIMITIVES, current_mirror, mosfet
+from rfcells.checks import layout as check
+from rfcells.kit import sg13g2
+
+DESCRIPTION = CASES / "layout" / "synthetic.toml"
+ALL_ITEMS = tuple(check.ITEMS)
+
+# synthetic row, in nm
+LENGTH = 200
+HEIGHT = 2000
+PITCH = 880
+END = 300
+OVERHANG = 50
+REACH = 500
+MARGIN = 800
+RING = 300
+CONTACT = 160
+GAP = sg13g2.GRID
+
+
+class Sketch:
+    """Finger rows in a tap ring, drawn straight on the kit's layers without PCells.
+
+    A row's order is a string of gate nets, D for a dummy tied to the ring. Each gate's poly
+    reaches past the Activ on one side to a contacted Metal1 pad, up for net A and down for
+    the others unless the row says. Pads of one net on one side are joined by a Metal1 bar,
+    and each dummy's pad runs on Metal1 to the ring.
+    """
+
+    def __init__(self, placement=db.Trans(960, 840)):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("synthetic")
+        self.cell = self.layout.create_cell("synthetic_M1")
+        self.top.insert(db.CellInstArray(self.cell.cell_index(), placement))
+        self.pads = []
+        self.rows = []
+
+    def draw(self, layer, shape):
+        self.cell.shapes(self.layout.layer(*sg13g2.LAYERS[layer])).insert(shape)
+
+    def row(self, order, bottom=0, height=HEIGHT, pitch=PITCH, side=None):
+        top = bottom + height
+        activ = db.Box(0, bottom, 2 * END + (len(order) - 1) * pitch + LENGTH, top)
+        self.draw("Activ", activ)
+        self.rows.append(activ)
+        for index, net in enumerate(order):
+            left = END + index * pitch
+            down = (side or ("up" if net == "A" else "down")) == "down"
+            if down:
+                poly = db.Box(left, bottom - REACH, left + LENGTH, top + OVERHANG)
+                pad = db.Box(left, bottom - REACH, left + LENGTH, bottom - REACH + LENGTH)
+            else:
+                poly = db.Box(left, bottom - OVERHANG, left + LENGTH, top + REACH)
+                pad = db.Box(left, top + REACH - LENGTH, left + LENGTH, top + REACH)
+            self.draw("GatPoly", poly)
+            self.draw("Cont", pad.enlarged(-(LENGTH - CONTACT) // 2, -(LENGTH - CONTACT) // 2))
+            self.draw("Metal1", pad)
+            self.pads.append((net, down, pad))
+        return self
+
+    def join(self, net):
+        """The net's pads joined on Metal3 through Via1, Metal2 and Via2, one column when they line up."""
+        pads = [pad for name, _, pad in self.pads if name == net]
+        for pad in pads:
+            for layer in ("Via1", "Via2"):
+                self.draw(layer, pad.enlarged(-5, -5))
+            self.draw("Metal2", pad)
+        column = db.Box()
+        for pad in pads:
+            column += pad
+        self.draw("Metal3", column)
+        return self
+
+    def side_boxes(self, outer, hole):
+        return {
+            "bottom": db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
+            "top": db.Box(outer.left, hole.top, outer.right, outer.top),
+            "left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
+            "right": db.Box(hole.right, hole.bottom, outer.right, hole.top),
+        }
+
+    def split(self, box):
+        """A top side cut by one grid step in its middle."""
+        middle = box.center().x
+        return [db.Box(box.left, box.bottom, middle, box.top), db.Box(middle + GAP, box.bottom, box.right, box.top)]
+
+    def ring(self, tap="ptap", activ_gap=False, metal_gap=False, bare=None, implant=True):
+        hole = self.cell.bbox().enlarged(MARGIN, MARGIN)
+        outer = hole.enlarged(RING, RING)
+
+        # bars and ties
+        groups = {}
+        for net, down, pad in self.pads:
+            if net != "D":
+                groups.setdefault((net, down, pad.bottom), []).append(pad)
+            else:
+                reach = db.Box(pad.left, hole.bottom, pad.right, pad.top) if down else \
+                    db.Box(pad.left, pad.bottom, pad.right, hole.top)
+                self.draw("Metal1", reach)
+        for pads in groups.values():
+            left, right = min(pad.left for pad in pads), max(pad.right for pad in pads)
+            self.draw("Metal1", db.Box(left, pads[0].bottom, right, pads[0].top))
+
+        # sides, with the contacts of the top and bottom rows running into the corners
+        inset = (RING - CONTACT) // 2
+        for name, side in self.side_boxes(outer, hole).items():
+            for layer, gap in (("Activ", activ_gap), ("Metal1", metal_gap)):
+                for piece in self.split(side) if gap and name == "top" else [side]:
+                    self.draw(layer, piece)
+            if name == bare:
+                continue
+            if name in ("bottom", "top"):
+                for x in range(side.left + inset, side.right - inset - CONTACT + 1, 2 * CONTACT):
+                    self.draw("Cont", db.Box(x, side.bottom + inset, x + CONTACT, side.bottom + inset + CONTACT))
+            else:
+                for y in range(side.bottom + CONTACT, side.top - 2 * CONTACT + 1, 2 * CONTACT):
+                    self.draw("Cont", db.Box(side.left + inset, y, side.left + inset + CONTACT, y + CONTACT))
+
+        if tap == "ptap":
+            if implant:
+                self.draw("pSD", (db.Region(outer) - db.Region(hole)).sized(30))
+        else:
+            self.draw("NWell", outer.enlarged(310, 310))
+            for activ in self.rows:
+                self.draw("pSD", activ.enlarged(180, 180))
+        return self
+
+    def failures(self, items=ALL_ITEMS):
+        return check.check_instance(self.layout, sg13g2, self.top, "synthetic_M1", items)
+
+    def write(self, folder):
+        (folder / "gds").mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(folder / "gds" / "synthetic.gds"))
+
+
+def swapped(order):
+    return order.translate(str.maketrans("AB", "BA"))
+
+
+# whole rows
+
+@pytest.mark.parametrize("tap", ["ptap", "ntap"])
+def test_ringed_row_with_dummies_passes(tap):
+    assert Sketch().row("DAABBAAD").ring(tap).failures() == []
+
+
+def test_rotated_row_passes():
+    assert Sketch(db.Trans(1, False, 9600, 0)).row("DAABBAAD").ring().failures() == []
+
+
+# rings
+
+def test_ring_with_one_grid_gap_in_its_activ_fails():
+    (failure,) = Sketch().row("DAABBAAD").ring(activ_gap=True).failures(("GUARD_RING",))
+    assert failure.startswith("guard ring: 8 of 8 gates lie in no closed tap ring")
+    assert "is open" in failure
+
+
+def test_missing_ring_fails():
+    sketch = Sketch().row("DAAD")
+    assert "lie in no closed tap ring" in sketch.failures(("GUARD_RING",))[0]
+
+
+def test_ring_with_one_grid_gap_in_its_metal_fails():
+    (failure,) = Sketch().row("DAABBAAD").ring(metal_gap=True).failures(("GUARD_RING",))
+    assert failure.startswith("guard ring: the ring at (") and "has Metal1 that is not closed" in failure
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_ring_with_a_bare_side_fails(side):
+    (failure,) = Sketch().row("DAABBAAD").ring(bare=side).failures(("GUARD_RING",))
+    assert f"has no contact on its {side} side" in failure
+
+
+@pytest.mark.parametrize("inner, outer", [(None, "left"), ("left", None)])
+def test_gates_are_judged_by_their_innermost_ring(inner, outer):
+    sketch = Sketch().row("DAAD").ring(bare=inner).ring(bare=outer)
+    failures = sketch.failures(("GUARD_RING",))
+    if inner is None:
+        assert failures == []
+    else:
+        (failure,) = failures
+        assert "has no contact on its left side" in failure
+
+
+def test_ptap_ring_without_implant_fails():
+    (failure,) = Sketch().row("DAAD").ring(implant=False).failures(("GUARD_RING",))
+    assert "holds nmos gates and is not ptap" in failure
+
+
+def two_rows():
+    return Sketch().row("DABD", 0, pitch=480, side="down").row("DABD", HEIGHT + 2000, pitch=480, side="up")
+
+
+def test_pair_in_two_rows_joined_on_metal3_passes():
+    assert two_rows().join("A").join("B").ring().failures() == []
+
+
+def test_pair_in_two_rows_not_joined_has_four_gate_nets():
+    (failure,) = two_rows().ring().failures()
+    assert "found 4 gate nets" in failure
+
+
+# dummies
+
+@pytest.mark.parametrize("order, side", [("DAAA", "right"), ("AAAD", "left")])
+def test_row_with_a_real_end_gate_fails(order, side):
+    (failure,) = Sketch().row(order).ring().failures(("END_DUMMIES",))
+    assert failure.startswith(f"end dummies: no dummy at the {side} end")
+    assert "is not tied to its ring" in failure
+
+
+def test_rotated_row_names_its_top_end():
+    (failure,) = Sketch(db.Trans(1, False, 9600, 0)).row("DAAA").ring().failures(("END_DUMMIES",))
+    assert "no dummy at the top end" in failure
+
+
+def test_row_without_ring_has_no_dummies():
+    failures = Sketch().row("DAAD").failures(("END_DUMMIES",))
+    assert len(failures) == 2 and all("is in no closed ring" in failure for failure in failures)
+
+
+# centroids
+
+@pytest.mark.parametrize("pitch, passes", [(480, True), (485, False)])
+@pytest.mark.parametrize("order", ["DABD", "DBAD"])
+def test_centroids_one_grid_step_apart_in_x(order, pitch, passes):
+    failures = Sketch().row(order, pitch=pitch).ring().failures()
+    if passes:
+        assert failures == []
+    else:
+        (failure,) = failures
+        assert "0.4850 um apart in x" in failure
+
+
+@pytest.mark.parametrize("offset, passes", [(420, True), (425, False)])
+@pytest.mark.parametrize("lower", ["A", "B"])
+def test_centroids_one_grid_step_apart_in_y(lower, offset, passes):
+    upper = swapped(lower)
+    sketch = Sketch().row(f"D{lower}D", 0, height=200, pitch=480, side="down")
+    sketch.row(f"D{upper}D", offset, height=200, pitch=480, side="up").ring()
+    failures = sketch.failures()
+    if passes:
+        assert failures == []
+    else:
+        (failure,) = failures
+        assert "0.4250 um in y" in failure
+
+
+@pytest.mark.parametrize("order", ["DABBAD", "DBAABD"])
+def test_abba_passes_and_abab_fails(order):
+    assert Sketch().row(order).ring().failures() == []
+    mirrored = "D" + 2 * order[1:3] + "D"
+    (failure,) = Sketch().row(mirrored).ring().failures()
+    assert "0.8800 um apart in x" in failure
+
+
+@pytest.mark.parametrize("order, count", [("DAAD", 1), ("DABCD", 3)])
+def test_pair_with_other_than_two_gate_nets_fails(order, count):
+    (failure,) = Sketch().row(order).ring().failures(("COMMON_CENTROID",))
+    assert failure.startswith(f"common centroid: found {count} gate net")
+
+
+def test_moments_of_an_l_shape():
+    shape = db.Polygon([db.Point(0, 0), db.Point(0, 30), db.Point(10, 30), db.Point(10, 10), db.Point(20, 10),
+                        db.Point(20, 0)])
+    area, moment_x, moment_y = check.moments(shape)
+    # a 10 by 30 column and a 10 by 10 foot, by hand
+    assert area == 400
+    assert (moment_x / area, moment_y / area) == (7.5, 12.5)
+
+
+# what the primitives declare
+
+@pytest.mark.parametrize("name", sorted(PRIMITIVES))
+def test_declared_items_are_booleans(name):
+    for item in check.ITEMS:
+        assert getattr(PRIMITIVES[name], item, False) in (True, False)
+
+
+@pytest.mark.parametrize("module", [mosfet, current_mirror], ids=lambda module: module.__name__)
+def test_finger_rows_declare_ring_and_dummies(module):
+    assert module.GUARD_RING and module.END_DUMMIES
+    assert not getattr(module, "COMMON_CENTROID", False)
+
+
+# the command on files
+
+def run(capsys, *arguments):
+    code = check.main([str(argument) for argument in arguments])
+    return code, capsys.readouterr().out
+
+
+def test_command_takes_items_from_the_primitive(tmp_path, capsys, monkeypatch):
+    Sketch().row("DABD", pitch=485).ring().write(tmp_path)
+    code, out = run(capsys, "--build", tmp_path, DESCRIPTION)
+    assert code == 0 and "synthetic: pass (instance M1: guard ring, end dummies)" in out
+
+    monkeypatch.setattr(mosfet, "COMMON_CENTROID", True, raising=False)
+    code, out = run(capsys, "--build", tmp_path, DESCRIPTION)
+    assert code == 1 and "synthetic: instance M1: common centroid: gate centroids at" in out
+
+
+def test_missing_layout_fails(tmp_path, capsys):
+    code, out = run(capsys, "--build", tmp_path, DESCRIPTION)
+    assert code == 1 and "synthetic: no layout" in out
+
+
+def test_garbled_layout_fails(tmp_path, capsys):
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds" / "synthetic.gds").write_bytes(random.Random(7).randbytes(4096))
+    code, out = run(capsys, "--build", tmp_path, DESCRIPTION)
+    assert code == 1 and "can't be read" in out
+
+
+def test_missing_description_fails(tmp_path, capsys):
+    code, out = run(capsys, "--build", tmp_path, tmp_path / "absent.toml")
+    assert code == 1 and "no such description" in out
+
+
+def test_layout_without_the_instance_cell_fails(tmp_path, capsys):
+    layout = db.Layout()
+    layout.create_cell("synthetic")
+    (tmp_path / "gds").mkdir()
+    layout.write(str(tmp_path / "gds" / "synthetic.gds"))
+    code, out = run(capsys, "--build", tmp_path, DESCRIPTION)
+    assert code == 1 and "no cell synthetic_M1" in out
+
+
+def test_instance_cell_not_placed_fails():
+    sketch = Sketch().row("DAAD").ring()
+    sketch.top.clear_insts()
+    (failure,) = sketch.failures()
+    assert "placed 0 times" in failure
+
+
+def test_one_failing_cell_fails_the_run(tmp_path, capsys):
+    Sketch().row("DAAA").ring().write(tmp_path)
+    shutil.copy(BUILD / "gds" / "nmos8.gds", tmp_path / "gds")
+    code, out = run(capsys, "--build", tmp_path, ROOT / "designs" / "nmos8.toml", DESCRIPTION)
+    assert code == 1
+    assert "nmos8: pass" in out and "synthetic: instance M1: end dummies: no dummy at the right end" in out
+
+
+# the built cells
+
+def test_built_cells_pass():
+    designs = sorted((ROOT / "designs").glob("*.toml"))
+    assert designs
+    result = subprocess.run([sys.executable, "-m", "rfcells.checks.layout", "--build", str(BUILD), *map(str, designs)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert len(lines) == len(designs)
+    assert all(": pass (instance " in line and "guard ring, end dummies" in line for line in lines)

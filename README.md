@@ -1,6 +1,6 @@
 # rfcells
 
-rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and later a LEF. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the description reader, a first tiler and the netlister, with ten test cells held by signoff.
+rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and later a LEF. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the description reader, a first tiler, the netlister and the layout check, with ten test cells held by signoff.
 
 `doc/descriptions.rst` explains how to describe a cell, and `doc/library.rst` how the primitives are drawn.
 
@@ -11,9 +11,10 @@ On a fresh machine of the project's kind, with `PDK_ROOT` pointing at the proces
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from its description and runs `signoff run` on each configuration in `signoff/` |
-| `make check` | the test command, which builds everything from source, runs pytest and runs `signoff run` whole on every configuration |
+| `make layout-check` | builds every layout and checks its guard rings, end dummies and common-centroid gates with the project's own layout check |
+| `make check` | the test command, which builds everything from source, runs pytest, runs the layout check and runs `signoff run` whole on every configuration |
 
-Both create the Python environment in `.venv` on first use, with the versions pinned in `pyproject.toml`. `make`, `patch` and `git` come from Debian, and `.ci/run` installs them before it calls `make check`. The LNA has no description yet, so `make` signs off the library's test cells only.
+`make layout-check` and `make check` create the Python environment in `.venv` on first use, with the versions pinned in `pyproject.toml`. `make`, `patch` and `git` come from Debian, and `.ci/run` installs them before it calls `make check`. The LNA has no description yet, so `make` signs off the library's test cells only.
 
 ## Tools
 
@@ -32,7 +33,7 @@ The project needs these tools on `PATH`. We don't ship or install them.
 
 | folder | what it holds |
 |---|---|
-| `rfcells/` | the package, with `kit/` (process data), `cells/` (one file and one table line per primitive), `description.py`, `tiler.py` and `netlist.py` |
+| `rfcells/` | the package, with `kit/` (process data), `cells/` (one file and one table line per primitive), `checks/` (the project's own checks), `description.py`, `tiler.py` and `netlist.py` |
 | `designs/` | cell descriptions in TOML |
 | `benches/` | ngspice decks that signoff runs on the extracted netlists |
 | `signoff/` | configurations, the locked limits and the pending list |
