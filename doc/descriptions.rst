@@ -77,7 +77,7 @@ Each ``[[instance]]`` table places one primitive. All fields but
        as ``XX1_U0``.
    * - ``primitive``
      - string
-     - ``mosfet`` or ``current_mirror``
+     - ``mosfet``, ``current_mirror`` or ``mim_array``
    * - ``slot``
      - two integers
      - the grid slot ``[x, y]`` of the instance's lower left corner, in steps
@@ -121,10 +121,16 @@ The primitives
      - IN, OUT, VSS
      - a 1:N nmos mirror of two-finger units in common-centroid order, inside
        a guard ring tied to VSS
+   * - ``mim_array``
+     - A, B, C
+     - cap_cmim units in two interleaved halves with top plates A and B on
+       one common bottom plate C, inside a ring of dummy units tied to C
 
 D and S of the device and all three terminals of the mirror are Metal2
 bands across the cell. G is the device's Metal1 gate bar and B the bottom
-side of its ring, also on Metal1.
+side of its ring, also on Metal1. A and B of the MIM array are TopMetal1
+buses above and below the array, and C is the left edge of its Metal5
+bottom plate.
 
 .. list-table::
    :header-rows: 1
@@ -174,9 +180,31 @@ side of its ring, also on Metal1.
      -
      - output units for each reference unit
      - at least 1
+   * - ``mim_array``
+     - ``w``
+     - um
+     - width of one unit
+     - at least 2.4, on the 10 nm grid
+   * - ``mim_array``
+     - ``l``
+     - um
+     - length of one unit
+     - at least 2.4, on the 10 nm grid, and w times l at most 5625 um2
+   * - ``mim_array``
+     - ``columns``
+     -
+     - active columns, the dummy ring not counted
+     - even, at least 2
+   * - ``mim_array``
+     - ``rows``
+     -
+     - active rows, the dummy ring not counted
+     - even, at least 2
 
-The builders set no upper limit. The least finger width is what the Metal2
-bands need, two bands in the device and three in the mirror.
+The transistor builders set no upper limit. The least finger width is what
+the Metal2 bands need, two bands in the device and three in the mirror. The
+MIM array's least unit side is the least whose top plate meets the
+TopMetal1 width rule, and its largest unit is the kit's largest MIM device.
 
 Nets
 ====
@@ -372,6 +400,19 @@ message starts with the path too and names the instance and the parameter.
    * - a reference count with no common centroid
      - ``instance X1: parameter reference_units is 3, and 3 reference units in
        6 slots have no common centroid``
+   * - a MIM unit side too short
+     - ``instance X1: parameter w is 2.39 um, and a unit side must be at
+       least 2.4 um on a 10 nm grid, so that its top plate holds two Vmim cuts
+       across and meets TM1.a``
+   * - a MIM unit larger than the kit's largest
+     - ``instance X1: parameter w is 75.01 um, and a unit of 75.01 um by 75 um
+       is over the 5625 um2 of MIM.g``
+   * - an odd column count in the MIM array
+     - ``instance X1: parameter columns is 3, and only an even count mirrors
+       half A onto half B``
+   * - an odd row count in the MIM array
+     - ``instance X1: parameter rows is 5, and only an even count gives both
+       halves one centroid``
 
 An unknown kit and a layout that the tiler can't draw stop the build in the
 same way, with the path first.

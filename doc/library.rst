@@ -96,6 +96,73 @@ output units (B), so both sides have one centroid. The 1:4 test cell with 4
 reference units has the order BBABBBBABBBBABBBBABB. A reference count that
 leaves no common centroid is refused.
 
+The MIM array
+=============
+
+The MIM array places cap_cmim units from the kit's cmim PCell on one grid,
+``columns`` by ``rows`` active units inside a full ring of dummy units. The
+active units form two halves, A and B, in a checkerboard, so the halves hold
+the same number of units and share one centroid. All units sit on one Metal5
+sheet, which is the common bottom plate C.
+
+Each active top plate reaches a TopMetal1 track of its half through a short
+stub, A to the channel on its left and B to the channel on its right. So each
+channel between two columns holds a B track beside its left column and an A
+track beside its right one. A's tracks rise to a bus above the array and B's
+fall to a bus below it. B's stubs are A's mirrored about the array's vertical
+centre line, and B's tracks and bus are A's turned half a turn about its
+centre, so the wiring adds the same capacitance to C on both halves. An even
+count of columns gives the mirror, and an even count of rows the common
+centroid, so the builder refuses odd counts.
+
+Each dummy's top plate runs out past its MIM, away from the array, and drops
+to the sheet through a row of TopVia1, so both its plates are on C and LVS
+drops it. We tie the dummies to C and not to a port of their own because the
+sheet is already under them, so a tie is a few vias beside the dummy. A
+separate dummy net would have to cross A's or B's tracks on TopMetal1, the
+only metal above the sheet that the array uses.
+
+Every offset follows from a kit rule, from the top plate that the PCell draws
+or from the shape beside it. The values are those of the 10 um unit, whose
+top plate overhangs the MIM by 0.04 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - size
+     - value
+     - where it comes from
+   * - least unit side
+     - 2.4 um
+     - two Vmim cuts (TV1.a) at the PCell's 0.84 um space with Mim.d on both
+       sides, because the top plate of a single cut is 1.26 um wide, under
+       TM1.a
+   * - track and bus width
+     - 1.64 um
+     - TM1.a
+   * - channel between columns
+     - 8.28 um
+     - two tracks with TM1.b between them, each clear of its column by the
+       larger of TM1.b past the top plate and Mim.e past the MIM
+   * - gap between rows
+     - 1.72 um
+     - TM1.b between the top plates, at least Mim.e from a top plate to the
+       next MIM and Mim.b between MIMs
+   * - dummy tie
+     - 1.65 um past the MIM
+     - a TopVia1 row (TV1.a) at Mim.c and one Metal5 space (Mn.b) past the
+       MIM, inside the TopMetal1 by TV1.d
+   * - sheet margin
+     - 1.33 um
+     - the dummy tie's TopVia1 row with its Metal5 enclosure (TV1.c)
+   * - bus
+     - TM1.b past the dummy ties
+     - TM1.b
+
+A unit side under 2.4 um or off the 10 nm grid, a unit larger than the
+5625 um2 of MIM.g, and an odd count of columns or rows are refused with the
+parameter's name.
+
 Ports
 =====
 
@@ -130,12 +197,26 @@ Ports
      - VSS
      - Metal2
      - sources, tied to the ring
+   * - mim_array
+     - A
+     - TopMetal1
+     - bus above the array, the top plates of half A
+   * - mim_array
+     - B
+     - TopMetal1
+     - bus below the array, the top plates of half B
+   * - mim_array
+     - C
+     - Metal5
+     - left edge of the sheet, the common bottom plate and every dummy
 
 Test cells
 ==========
 
-Ten test cells span the sizes that the two primitives accept. signoff's drc
-and lvs hold each of them, and its pex extracts each with wire resistance.
+Eleven test cells span the sizes that the three primitives accept. signoff's
+drc and lvs hold each of them. Its pex extracts the transistor cells with
+wire resistance and the MIM array with capacitance only, because Magic's
+resistance extraction can fail on a cell with no MOS.
 
 .. list-table::
    :header-rows: 1
@@ -174,13 +255,17 @@ and lvs hold each of them, and its pex extracts each with wire resistance.
    * - mirror1to8
      - 2 reference and 16 output units of two 4 um by 2 um fingers
      - 552.30
+   * - mim
+     - 4 by 4 cap_cmim units of 10 um by 10 um in two halves of 8, in a ring
+       of 20 dummies
+     - 8214.8
 
 Results
 =======
 
 These figures come from ``signoff run signoff/primitives.toml``, which runs
-``benches/mirror.sp`` on the extracted mirror1to4. The other cells have no
-bench.
+``benches/mirror.sp`` on the extracted mirror1to4 and ``benches/mim.sp`` on
+the extracted mim. The other cells have no bench.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +283,33 @@ bench.
 
 Over 20 mismatch samples at tt, mirror_mismatch reads at most 2.03 % (sample
 16) against its limit of 3.0 %.
+
+The MIM bench drives C with 1 V at 1 MHz and holds A and B at ground through
+ammeters, so each current gives the capacitance of one half to C, and the
+plates' capacitance to the substrate drops out. signoff holds mim_ratio over
+20 mismatch samples at tt only, where it reads at most 0.086 % (sample 3)
+against its limit of 0.5 %. Without mismatch the halves are equal at every
+corner, as ``signoff sim signoff/primitives.toml mim --samples 0`` printed
+at each one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - C_A and C_B (pF)
+     - 1.2781
+     - 1.3984
+     - 1.1579
+   * - ratio_err_pct (%)
+     - 0
+     - 0
+     - 0
+
+Magic extracts 65.35 fF of wiring from A to C and the same from B to C,
+which is the difference between these figures and the units alone. On the
+schematic netlist at tt the bench reads 1.2128 pF for each half, which is
+8 units of 100 um2 at 1.5 fF/um2 and 40 um of edge at 0.04 fF/um.
+``tests/test_mim.py`` holds that hand figure to 0.1 %.

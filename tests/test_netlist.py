@@ -74,7 +74,10 @@ def test_drawn_gates_equal_the_netlist_fingers(cell):
     poly = db.Region(top.begin_shapes_rec(layout.layer(*sg13g2.LAYERS["GatPoly"])))
     activ = db.Region(top.begin_shapes_rec(layout.layer(*sg13g2.LAYERS["Activ"])))
     gates = (poly & activ).merged().count()
-    assert gates == sum(int(line["params"].get("ng", 0)) for line in instances(text).values())
+
+    # passives draw no gate
+    mos = set(sg13g2.MOS_MODELS.values())
+    assert gates == sum(int(line["params"]["ng"]) for line in instances(text).values() if line["model"] in mos)
 
 
 @pytest.mark.parametrize("cell", MIRRORS)

@@ -100,6 +100,7 @@ RULES = {
     "Mim.b": 600,
     "Mim.c": 600,
     "Mim.d": 360,
+    "Mim.e": 600,
     "Rppd.b": 180,
     "Rsil.b": 120,
     "Sal.d": 200,
@@ -118,6 +119,11 @@ RESISTOR_MODELS = {"rppd": "rppd", "rsil": "rsil"}
 RESISTOR_PCELLS = {"rppd": "rppd", "rsil": "rsil"}
 MIM_MODEL = "cap_cmim"
 MIM_PCELL = "cmim"
+
+# The cmim PCell spaces its Vmim cuts by this constant of its own code, not by a rule value.
+VMIM_SPACE = 840
+# MIM.g, the largest MIM of one device, in nm2
+MIM_LARGEST_AREA = 5625 * 1000 * 1000
 
 
 def root():
