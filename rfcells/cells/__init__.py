@@ -1,10 +1,11 @@
 """The primitives, by the name that a description gives."""
 
-from rfcells.cells import common_centroid_pair, current_mirror, interdigitated_pair, mosfet
+from rfcells.cells import common_centroid_pair, current_mirror, interdigitated_pair, mim_array, mosfet
 
 PRIMITIVES = {
     "mosfet": mosfet,
     "current_mirror": current_mirror,
     "interdigitated_pair": interdigitated_pair,
     "common_centroid_pair": common_centroid_pair,
+    "mim_array": mim_array,
 }
