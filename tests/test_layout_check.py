@@ -8,6 +8,7 @@ import pytest
 
 from conftest import BUILD, CASES, ROOT
 from rfcells.cells import PRIMITIVES, current_mirror, mosfet
+from rfcells import description
 from rfcells.checks import layout as check
 from rfcells.kit import sg13g2
 
@@ -362,4 +363,9 @@ def test_built_cells_pass():
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
     assert len(lines) == len(designs)
-    assert all(": pass (instance " in line and "guard ring, end dummies" in line for line in lines)
+    for path, line in zip(designs, lines):
+        module = PRIMITIVES[description.read(path).instances[0].primitive]
+        if getattr(module, "GUARD_RING", False):
+            assert ": pass (instance " in line and "guard ring, end dummies" in line, line
+        else:
+            assert line.endswith(": pass, no instance's primitive asks for a layout check"), line
