@@ -77,7 +77,7 @@ Each ``[[instance]]`` table places one primitive. All fields but
        as ``XX1_U0``.
    * - ``primitive``
      - string
-     - ``mosfet`` or ``current_mirror``
+     - ``mosfet``, ``current_mirror`` or ``resistor``
    * - ``slot``
      - two integers
      - the grid slot ``[x, y]`` of the instance's lower left corner, in steps
@@ -95,7 +95,8 @@ Each ``[[instance]]`` table places one primitive. All fields but
      - one net name for every terminal of the primitive and no other
        terminal
 
-A number parameter must be positive, and a count must be an integer. A
+A number parameter must be positive, unless the table of parameters below
+allows 0, and a count must be an integer. A
 length may be an integer or a decimal, but it must come to a whole number of
 nanometres. ``true`` and ``false`` are never taken as numbers.
 
@@ -121,10 +122,16 @@ The primitives
      - IN, OUT, VSS
      - a 1:N nmos mirror of two-finger units in common-centroid order, inside
        a guard ring tied to VSS
+   * - ``resistor``
+     - PLUS, MINUS, B
+     - a row of equal rppd or rsil units in series, with a dummy unit at each
+       end of a row of more than one, inside a guard ring tied to B
 
 D and S of the device and all three terminals of the mirror are Metal2
 bands across the cell. G is the device's Metal1 gate bar and B the bottom
-side of its ring, also on Metal1.
+side of its ring, also on Metal1. PLUS and MINUS of the resistor are Metal2
+pads over its end contacts that reach the cell's edge, and its B is the
+bottom side of its ring on Metal1.
 
 .. list-table::
    :header-rows: 1
@@ -174,9 +181,35 @@ side of its ring, also on Metal1.
      -
      - output units for each reference unit
      - at least 1
+   * - ``resistor``
+     - ``kind``
+     -
+     - resistor type
+     - ``rppd`` or ``rsil``
+   * - ``resistor``
+     - ``w``
+     - um
+     - width of one unit
+     - at least 0.5, on the 5 nm grid
+   * - ``resistor``
+     - ``l``
+     - um
+     - length of each straight stripe of one unit, the PCell's l
+     - at least 0.5, on the 5 nm grid
+   * - ``resistor``
+     - ``bends``
+     -
+     - bends in one unit, the PCell's b
+     - 0 to 100 for rppd, 0 for rsil, and 0 or odd in a row of more than
+       one unit
+   * - ``resistor``
+     - ``units``
+     -
+     - real units in series, the dummies not counted
+     - at least 1
 
-The builders set no upper limit. The least finger width is what the Metal2
-bands need, two bands in the device and three in the mirror.
+The transistor builders set no upper limit. The least finger width is what
+the Metal2 bands need, two bands in the device and three in the mirror.
 
 Nets
 ====
@@ -372,6 +405,16 @@ message starts with the path too and names the instance and the parameter.
    * - a reference count with no common centroid
      - ``instance X1: parameter reference_units is 3, and 3 reference units in
        6 slots have no common centroid``
+   * - a resistor unit too narrow
+     - ``instance R1: parameter w is 0.495 um, and an rppd unit must be at
+       least 0.5 um wide on the 5 nm grid``
+   * - a bend in an rsil unit
+     - ``instance R1: parameter bends is 1, and an rsil unit takes none, as its
+       PCell draws no bends``
+   * - an even bend count in a row with dummies
+     - ``instance R1: parameter bends is 2, and a row with dummies takes 0 or
+       an odd count, as Magic extracts a shorted dummy with its ends at
+       opposite corners with no valid width``
 
 An unknown kit and a layout that the tiler can't draw stop the build in the
 same way, with the path first.

@@ -96,6 +96,77 @@ output units (B), so both sides have one centroid. The 1:4 test cell with 4
 reference units has the order BBABBBBABBBBABBBBABB. A reference count that
 leaves no common centroid is refused.
 
+The resistor row
+================
+
+The resistor is a row of equal rppd or rsil units from the kit's PCells in
+SG13_dev, joined in series on Metal1 inside a ptap guard ring tied to B. The
+``UnitRow`` of ``rfcells/cells/resistor.py`` draws it, and it takes any list
+of nodes to bring out on Metal2, so that a ladder can tap every node of the
+same row. It draws in five steps.
+
+1. The unit. One PCell of the asked w, l and bends holds one unit, with its
+   poly space ps at the kit's least, 0.18 um. The l is the PCell's l, the
+   length of each straight stripe, so a unit with b bends has b + 1 stripes.
+   We flatten a copy at each place in the row and delete the PCell's Metal1
+   pin shapes, which mark its own PLUS and MINUS.
+2. The row. A row of more than one unit has a dummy unit of the same size at
+   each end. Neighbours stand the PCell's own stripe space apart, as the
+   stripes of a bent PCell do, so their implant and blocks merge. With more
+   than one bend the PCell moves its contacts out past the bends, and for an
+   odd count its SalBlock then reaches round the moved contact. Such units
+   stand one SalBlock space (Sal.b) apart outside their whole extent instead.
+3. The joins. A Metal1 bridge joins each unit's last head to the next unit's
+   first. Straight units and units with an even bend count have their heads
+   at opposite ends, so the joins alternate between the bottom and the top of
+   the row. An odd count puts both heads at the bottom, where every join
+   then lies.
+4. The ring. A closed ptap ring surrounds the row. Both heads of each dummy
+   run out on Metal1 to the ring's side beside it, so LVS drops the dummies
+   as shorted.
+5. The pins. Metal2 covers the free head of the first and of the last real
+   unit, with a row of Via1 along the head, and runs out across the ring to
+   the cell's edge as PLUS and MINUS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - size
+     - value
+     - where it comes from
+   * - poly space ps
+     - 0.18 um
+     - the kit's least, rppd_minPS and rsil_minPS in the PCells' technology
+       values
+   * - unit pitch
+     - w + 0.18 um for a straight unit
+     - the unit's poly and ps, or its Metal1 heads and M1.b if those are
+       wider
+   * - pitch of units apart
+     - the unit's extent and 0.42 um
+     - Sal.b, which is wider than the pSD and EXTBlock spaces
+   * - ring margin
+     - 0.34 um
+     - the widest of EXTB.c and pSD.b, each with the ring's own implant
+       (pSD.c1), Sal.d, Act.b and M1.b
+   * - Via1 row
+     - 0.05 um clear of the head's ends
+     - V1.a, V1.b and V1.c1
+
+Each unit is one device line with the model's pins 1, 2 and bn, where 1 is
+the PCell's PLUS head, and with w, l, ps and b. A bent unit keeps the PCell's
+l, because the model adds the bends itself. Magic measures the bent test
+unit as one strip of 16.36 um, which would simulate about 12 % high, and
+signoff's extracted netlist keeps the schematic's l=4u b=2 ps=0.18u.
+
+The builder refuses a width or stripe length under the kit's least of 0.5
+um or off the 5 nm grid, a bend count below 0 or above 100, any bend in an
+rsil unit, whose PCell draws none, a row of no unit and a kind other than
+rppd and rsil. It also refuses an even bend count above 0 in a row with
+dummies. Such a dummy has its heads at opposite corners, and Magic extracts
+it, shorted, with a negative or far-off width, on which signoff's LVS stops.
+A single bent unit has no dummy and passes.
+
 Ports
 =====
 
@@ -130,12 +201,23 @@ Ports
      - VSS
      - Metal2
      - sources, tied to the ring
+   * - resistor
+     - PLUS, MINUS
+     - Metal2
+     - the free heads of the first and last real units, out to the cell's
+       edge
+   * - resistor
+     - B
+     - Metal1
+     - the guard ring, which also holds both heads of each dummy
 
 Test cells
 ==========
 
-Ten test cells span the sizes that the two primitives accept. signoff's drc
-and lvs hold each of them, and its pex extracts each with wire resistance.
+Thirteen test cells span the sizes that the three primitives accept.
+signoff's drc and lvs hold each of them. Its pex extracts the transistor
+cells with wire resistance and the resistor cells with capacitance only,
+because Magic's resistance extraction can fail on cells with no MOS.
 
 .. list-table::
    :header-rows: 1
@@ -174,6 +256,15 @@ and lvs hold each of them, and its pex extracts each with wire resistance.
    * - mirror1to8
      - 2 reference and 16 output units of two 4 um by 2 um fingers
      - 552.30
+   * - res_rppd
+     - four rppd units of 1 um by 4 um in series, with a dummy at each end
+     - 56.68
+   * - res_rsil
+     - four rsil units of 1 um by 10 um in series, with a dummy at each end
+     - 106.64
+   * - res_rppd_bent
+     - one rppd unit of 1 um with two bends, three stripes of 4 um
+     - 41.67
 
 Results
 =======
@@ -198,3 +289,35 @@ bench.
 
 Over 20 mismatch samples at tt, mirror_mismatch reads at most 2.03 % (sample
 16) against its limit of 3.0 %.
+
+No bench measures the resistor cells yet. A test compares the resistance
+from PLUS to MINUS in an ngspice operating point of each built netlist, at
+tt and 27 C with 0.1 V across, with a hand figure from the PCells'
+technology values. A unit gives Rspec over its squares, (b + 1) l plus
+(2 weff / kappa + ps) for each bend, all over weff = w + lwd, and Rzspec / w
+and Rkspec at each head. Rkspec is 0 for both kinds in this kit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - hand (ohm)
+     - ngspice (ohm)
+     - difference
+   * - res_rppd
+     - 4415.2
+     - 4390.7
+     - -0.56 %
+   * - res_rppd_bent
+     - 3826.6
+     - 3804.3
+     - -0.58 %
+   * - res_rsil
+     - 313.2
+     - 310.5
+     - -0.87 %
+
+The model widens w by lwd twice, once in its own weff and once more through
+the r3_cmc xw, where the PCells' formula widens it once, so ngspice reads
+slightly low. The test allows 1.5 %. The bent unit netlisted with l one w
+longer reads 19.6 % high, so the test would catch it.

@@ -144,10 +144,14 @@ def test_refused_mirror_names_its_parameter(given, parameter):
     assert error.value.parameter == parameter
 
 
-@pytest.mark.parametrize("case, parameter", [("narrow_finger", "w"), ("short_gate", "l"), ("odd_fingers", "fingers")])
-def test_build_of_a_refused_size_stops_and_names_it(kit_root, tmp_path, case, parameter):
+@pytest.mark.parametrize("case, instance, parameter", [
+    ("narrow_finger", "M1", "w"), ("short_gate", "M1", "l"), ("odd_fingers", "M1", "fingers"),
+    ("res_narrow", "R1", "w"), ("res_short", "R1", "l"), ("res_rsil_bent", "R1", "bends"),
+    ("res_even_bends", "R1", "bends"),
+])
+def test_build_of_a_refused_size_stops_and_names_it(kit_root, tmp_path, case, instance, parameter):
     path = CASES / "descriptions" / f"{case}.toml"
     result = build_cell(path, tmp_path)
     assert result.returncode != 0
-    assert f"{path}: instance M1: parameter {parameter} " in result.stderr
+    assert f"{path}: instance {instance}: parameter {parameter} " in result.stderr
     assert not (tmp_path / "gds").exists()

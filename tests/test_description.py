@@ -39,6 +39,9 @@ def test_good_description_reads():
     ("unknown_field", "instance M1.orientaton: unknown field"),
     ("unknown_table", "nets: unknown field"),
     ("unknown_parameter", "instance M1.parameters.m: unknown parameter"),
+    ("res_negative_bends", "instance R1.parameters.bends: must be at least 0, got -1"),
+    ("res_zero_units", "instance R1.parameters.units: must be positive, got 0"),
+    ("res_unknown_kind", "instance R1.parameters.kind: expected one of rppd, rsil, got 'rhigh'"),
 ])
 def test_bad_description_names_file_and_field(case, field):
     path = FOLDER / f"{case}.toml"
@@ -55,6 +58,7 @@ def test_missing_description_fails(tmp_path):
 
 def test_every_committed_design_reads():
     designs = sorted((CASES.parents[1] / "designs").glob("*.toml"))
-    assert {"mirror1to4", "nmos8", "pmos8", "nmos2_min", "mirror1to8"} <= {path.stem for path in designs}
+    assert {"mirror1to4", "nmos8", "pmos8", "nmos2_min", "mirror1to8", "res_rppd", "res_rsil",
+            "res_rppd_bent"} <= {path.stem for path in designs}
     for path in designs:
         assert description.read(path).name == path.stem

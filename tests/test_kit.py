@@ -53,6 +53,18 @@ def test_rules_match_the_kit_technology_values(kit_root):
     assert compared >= 25
 
 
+@pytest.mark.parametrize("kind", sorted(sg13g2.RESISTOR_SIZES))
+def test_resistor_sizes_match_the_kit_technology_values(kit_root, kind):
+    path = kit_root / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    params = json.loads(path.read_text())["techParams"]
+    sizes = sg13g2.RESISTOR_SIZES[kind]
+    for name, key in (("width", "minW"), ("length", "minL"), ("space", "minPS")):
+        assert round(float(params[f"{kind}_{key}"].rstrip("u")) * 1000) == sizes[name], f"{kind} {name}"
+
+    # the rsil PCell has no b, whatever its technology values allow
+    assert sizes["bends"] == (int(params[f"{kind}_maxB"]) if kind == "rppd" else 0)
+
+
 def test_klayout_environment_points_at_the_kit(kit_root):
     env = sg13g2.klayout_environment()
     assert env["KLAYOUT_PATH"] == str(kit_root / "libs.tech" / "klayout")

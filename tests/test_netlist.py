@@ -47,6 +47,11 @@ def test_netlist_writes_exactly_the_record(cell):
             assert int(line["params"]["ng"]) == device.params["ng"]
         assert line["params"]["w"] == f"{device.params['w'] / 1000:g}u"
         assert line["params"]["l"] == f"{device.params['l'] / 1000:g}u"
+        if "ps" in device.params:
+            assert line["params"]["ps"] == f"{device.params['ps'] / 1000:g}u"
+        if "b" in device.params:
+            assert int(line["params"]["b"]) == device.params["b"]
+        assert set(line["params"]) == set(device.params)
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
 
 
@@ -74,7 +79,12 @@ def test_drawn_gates_equal_the_netlist_fingers(cell):
     poly = db.Region(top.begin_shapes_rec(layout.layer(*sg13g2.LAYERS["GatPoly"])))
     activ = db.Region(top.begin_shapes_rec(layout.layer(*sg13g2.LAYERS["Activ"])))
     gates = (poly & activ).merged().count()
-    assert gates == sum(int(line["params"].get("ng", 0)) for line in instances(text).values())
+
+    # a resistor's heads are poly off the Activ, so a cell without MOS devices draws no gate
+    lines = instances(text).values()
+    mos = [line for line in lines if line["model"] in sg13g2.MOS_MODELS.values()]
+    assert all("ng" not in line["params"] for line in lines if line not in mos)
+    assert gates == sum(int(line["params"]["ng"]) for line in mos)
 
 
 @pytest.mark.parametrize("cell", MIRRORS)

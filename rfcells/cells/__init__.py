@@ -1,8 +1,9 @@
 """The primitives, by the name that a description gives."""
 
-from rfcells.cells import current_mirror, mosfet
+from rfcells.cells import current_mirror, mosfet, resistor
 
 PRIMITIVES = {
     "mosfet": mosfet,
     "current_mirror": current_mirror,
+    "resistor": resistor,
 }

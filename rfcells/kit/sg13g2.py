@@ -67,6 +67,7 @@ RULES = {
     "Cnt.g2": 90,
     "pSD.c": 180,
     "pSD.c1": 30,
+    "pSD.b": 310,
     "pSD.d": 180,
     "NW.c": 310,
     "NW.e": 240,
@@ -102,7 +103,10 @@ RULES = {
     "Mim.d": 360,
     "Rppd.b": 180,
     "Rsil.b": 120,
+    "Sal.b": 420,
     "Sal.d": 200,
+    "Sal.e": 200,
+    "EXTB.c": 310,
     "LU.b": 20000,
 }
 
@@ -116,6 +120,13 @@ MIN_LENGTH = 130
 # passive devices by the name a description gives, as model and PCell
 RESISTOR_MODELS = {"rppd": "rppd", "rsil": "rsil"}
 RESISTOR_PCELLS = {"rppd": "rppd", "rsil": "rsil"}
+
+# least width and length, the least poly space as the PCell's ps, and most bends, from the PCells'
+# technology values rppd_minW, rppd_minL, rppd_minPS and rppd_maxB; the rsil PCell draws no bends
+RESISTOR_SIZES = {
+    "rppd": {"width": 500, "length": 500, "space": 180, "bends": 100},
+    "rsil": {"width": 500, "length": 500, "space": 180, "bends": 0},
+}
 MIM_MODEL = "cap_cmim"
 MIM_PCELL = "cmim"
 

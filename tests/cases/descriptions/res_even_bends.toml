@@ -1,0 +1,12 @@
+# An rppd row with dummies and two bends in each unit
+[cell]
+name = "res_even_bends"
+kit = "ihp-sg13g2"
+ports = ["PLUS", "MINUS", "VSS"]
+
+[[instance]]
+name = "R1"
+primitive = "resistor"
+slot = [0, 0]
+parameters = { kind = "rppd", w = 1.0, l = 4.0, bends = 2, units = 4 }
+pins = { PLUS = "PLUS", MINUS = "MINUS", B = "VSS" }

@@ -1,6 +1,6 @@
 # rfcells
 
-rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and later a LEF. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the description reader, a first tiler and the netlister, with ten test cells held by signoff.
+rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and later a LEF. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the resistor row, the description reader, a first tiler and the netlister, with thirteen test cells held by signoff.
 
 `doc/descriptions.rst` explains how to describe a cell, and `doc/library.rst` how the primitives are drawn.
 
@@ -50,3 +50,4 @@ Each test cell has its description in `designs/`. `doc/library.rst` lists them w
 |---|---|
 | `mosfet` | `nmos2_min`, `pmos2_min`, `nmos8`, `pmos8`, `nmos16_long`, `pmos16_long` |
 | `current_mirror` | `mirror1to1`, `mirror1to2`, `mirror1to4`, `mirror1to8` |
+| `resistor` | `res_rppd`, `res_rsil`, `res_rppd_bent` |
