@@ -20,9 +20,11 @@ all: build signoff
 
 build: $(CELLS:%=build/gds/%.gds)
 
+# The kit's PCell library writes its preprocessed modules to TMPDIR under fixed names, so each build gets its own.
 build/gds/%.gds build/netlist/%.spice build/records/%.json &: designs/%.toml $(LAYOUT_SOURCES)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
-	$(KLAYOUT) -zz -r tools/build_cell.py -rd description=$< -rd build=build
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r tools/build_cell.py -rd description=$< -rd build=build; \
+	status=$$?; rm -rf "$$tmp"; exit $$status
 
 signoff: build
 	@for config in $(CONFIGURATIONS); do $(SIGNOFF) run $$config || exit 1; done

@@ -95,9 +95,10 @@ Each ``[[instance]]`` table places one primitive. All fields but
      - one net name for every terminal of the primitive and no other
        terminal
 
-A number parameter must be positive, and a count must be an integer. A
-length may be an integer or a decimal, but it must come to a whole number of
-nanometres. ``true`` and ``false`` are never taken as numbers.
+A number parameter must be positive, unless the table of parameters below
+allows 0, and a count must be an integer. A length may be an integer or a
+decimal, but it must come to a whole number of nanometres. ``true`` and
+``false`` are never taken as numbers.
 
 The netlist joins every pin that names the same net. The layout joins pins
 only inside a primitive and through the straps that ``[[net]]`` tables ask
@@ -132,13 +133,19 @@ The primitives
      - A, B, C
      - cap_cmim units in two interleaved halves with top plates A and B on
        one common bottom plate C, inside a ring of dummy units tied to C
+   * - ``resistor``
+     - PLUS, MINUS, B
+     - a row of equal rppd or rsil units in series, with a dummy unit at each
+       end of a row of more than one, inside a guard ring tied to B
 
 D and S of the device, all three terminals of the mirror and DA, DB and S of
 the pairs are Metal2 bands across the cell. G is the device's Metal1 gate
 bar, GA and GB are Metal2 pads on the pairs' gate bars, and B is the bottom
 side of the ring on Metal1. A and B of the MIM array are TopMetal1 buses
 above and below the array, and C is the left edge of its Metal5 bottom
-plate.
+plate. PLUS and MINUS of the resistor are Metal2 pads over its end
+contacts that reach the cell's edge, and its B is the bottom side of its
+ring on Metal1.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +230,32 @@ plate.
      -
      - active rows, the dummy ring not counted
      - even, at least 2
+   * - ``resistor``
+     - ``kind``
+     -
+     - resistor type
+     - ``rppd`` or ``rsil``
+   * - ``resistor``
+     - ``w``
+     - um
+     - width of one unit
+     - at least 0.5, on the 5 nm grid
+   * - ``resistor``
+     - ``l``
+     - um
+     - length of each straight stripe of one unit, the PCell's l
+     - at least 0.5, on the 5 nm grid
+   * - ``resistor``
+     - ``bends``
+     -
+     - bends in one unit, the PCell's b
+     - 0 to 100 for rppd, 0 for rsil, and 0 or odd in a row of more than
+       one unit
+   * - ``resistor``
+     - ``units``
+     -
+     - real units in series, the dummies not counted
+     - at least 1
 
 The transistor builders set no upper limit. The least finger width is what
 the Metal2 bands need, two bands in the device and three in the mirror and
@@ -437,6 +470,16 @@ message starts with the path too and names the instance and the parameter.
    * - an odd row count in the MIM array
      - ``instance X1: parameter rows is 5, and only an even count gives both
        halves one centroid``
+   * - a resistor unit too narrow
+     - ``instance R1: parameter w is 0.495 um, and an rppd unit must be at
+       least 0.5 um wide on the 5 nm grid``
+   * - a bend in an rsil unit
+     - ``instance R1: parameter bends is 1, and an rsil unit takes none, as its
+       PCell draws no bends``
+   * - an even bend count in a row with dummies
+     - ``instance R1: parameter bends is 2, and a row with dummies takes 0 or
+       an odd count, as Magic extracts a shorted dummy with its ends at
+       opposite corners with no valid width``
 
 An unknown kit and a layout that the tiler can't draw stop the build in the
 same way, with the path first.

@@ -1,5 +1,6 @@
 import os
 import subprocess
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -24,7 +25,10 @@ def build_cell(description, folder):
     """The layout build that make runs, on one description into its own folder."""
     from rfcells.kit import sg13g2
 
-    return subprocess.run(
-        ["klayout", "-zz", "-r", str(ROOT / "tools" / "build_cell.py"), "-rd", f"description={description}",
-         "-rd", f"build={folder}"],
-        env=sg13g2.klayout_environment(), capture_output=True, text=True)
+    # the kit's PCell library writes fixed file names in TMPDIR, which builds running together would share
+    with tempfile.TemporaryDirectory() as scratch:
+        env = dict(sg13g2.klayout_environment(), TMPDIR=scratch)
+        return subprocess.run(
+            ["klayout", "-zz", "-r", str(ROOT / "tools" / "build_cell.py"), "-rd", f"description={description}",
+             "-rd", f"build={folder}"],
+            env=env, capture_output=True, text=True)

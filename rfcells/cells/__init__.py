@@ -1,6 +1,6 @@
 """The primitives, by the name that a description gives."""
 
-from rfcells.cells import common_centroid_pair, current_mirror, interdigitated_pair, mim_array, mosfet
+from rfcells.cells import common_centroid_pair, current_mirror, interdigitated_pair, mim_array, mosfet, resistor
 
 PRIMITIVES = {
     "mosfet": mosfet,
@@ -8,4 +8,5 @@ PRIMITIVES = {
     "interdigitated_pair": interdigitated_pair,
     "common_centroid_pair": common_centroid_pair,
     "mim_array": mim_array,
+    "resistor": resistor,
 }

@@ -1,6 +1,6 @@
 # rfcells
 
-rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and later a LEF. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the interdigitated and common-centroid pairs, the MIM array, the description reader, a first tiler, the netlister and the layout check, with their test cells held by signoff.
+rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and later a LEF. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the interdigitated and common-centroid pairs, the resistor row, the MIM array, the description reader, a first tiler, the netlister and the layout check, with their test cells held by signoff.
 
 `doc/descriptions.rst` explains how to describe a cell, and `doc/library.rst` how the primitives are drawn.
 
@@ -54,3 +54,4 @@ Each test cell has its description in `designs/`. `doc/library.rst` lists them w
 | `common_centroid_pair` | `pair_cc`, `pair_cc_rows` |
 | `interdigitated_pair` | `pair_id` |
 | `mim_array` | `mim` |
+| `resistor` | `res_rppd`, `res_rsil`, `res_rppd_bent` |
