@@ -167,6 +167,25 @@ def test_ring_with_one_grid_gap_in_its_activ_fails():
     assert "is open" in failure
 
 
+def test_resistor_body_in_a_ring_passes():
+    sketch = Sketch()
+    sketch.draw("PolyRes", db.Box(0, 0, 1000, 4000))
+    assert sketch.ring().failures(("GUARD_RING",)) == []
+
+
+def test_resistor_body_without_a_ring_fails():
+    sketch = Sketch()
+    sketch.draw("PolyRes", db.Box(0, 0, 1000, 4000))
+    (failure,) = sketch.failures(("GUARD_RING",))
+    assert failure.startswith("guard ring: 1 of 1 resistor bodies lie in no closed tap ring")
+
+
+def test_resistor_body_asked_for_dummies_fails():
+    sketch = Sketch()
+    sketch.draw("PolyRes", db.Box(0, 0, 1000, 4000))
+    assert sketch.ring().failures(("GUARD_RING", "END_DUMMIES")) == ["cell synthetic_M1 has no gate, GatPoly over Activ"]
+
+
 def test_missing_ring_fails():
     sketch = Sketch().row("DAAD")
     assert "lie in no closed tap ring" in sketch.failures(("GUARD_RING",))[0]
@@ -365,7 +384,8 @@ def test_built_cells_pass():
     assert len(lines) == len(designs)
     for path, line in zip(designs, lines):
         module = PRIMITIVES[description.read(path).instances[0].primitive]
-        if getattr(module, "GUARD_RING", False):
-            assert ": pass (instance " in line and "guard ring, end dummies" in line, line
+        items = [name for item, name in check.ITEMS.items() if getattr(module, item, False)]
+        if items:
+            assert line.endswith(f": {', '.join(items)})") and ": pass (instance " in line, line
         else:
             assert line.endswith(": pass, no instance's primitive asks for a layout check"), line

@@ -17,6 +17,7 @@ PARAMETERS = (
     Parameter("bends", int, about="bends in one unit, the PCell's b", least=0),
     Parameter("units", int, about="real units in series, dummies not counted"),
 )
+GUARD_RING = True
 
 
 @dataclass

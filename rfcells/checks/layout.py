@@ -19,7 +19,7 @@ ITEMS = {
     "COMMON_CENTROID": "common centroid",
 }
 CONDUCTORS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
-LAYERS = ("Activ", "pSD", "NWell") + CONDUCTORS
+LAYERS = ("Activ", "pSD", "NWell", "PolyRes") + CONDUCTORS
 CONNECTIONS = (
     ("gates", "GatPoly"),
     ("GatPoly", "Cont"),
@@ -123,6 +123,11 @@ class Drawn:
         self.gates = [Gate(polygon, net) for net, region in by_net(gates.nets(extractor, "net")).items()
                       for polygon in region.each()]
         self.gates.sort(key=lambda gate: (gate.centre.x, gate.centre.y))
+
+        # a resistor's body takes a gate's place in its ring
+        bodies = [Gate(polygon, None) for polygon in self.regions["PolyRes"].each()]
+        self.devices = self.gates + bodies
+        self.noun = "gates" if not bodies else "resistor bodies" if not self.gates else "gates and resistor bodies"
         self.rings = self.find_rings()
 
     # coordinates in um
@@ -139,13 +144,13 @@ class Drawn:
     # rings
 
     def find_rings(self):
-        """Closed tap rings, each gate given the innermost ring whose hole holds it."""
+        """Closed tap rings, each gate or body given the innermost ring whose hole holds it."""
         rings = []
         for polygon in self.taps.each():
             for index in range(polygon.holes()):
                 rings.append(Ring(polygon, db.Polygon(list(polygon.each_point_hole(index)))))
         rings.sort(key=lambda ring: ring.hole.area())
-        for gate in self.gates:
+        for gate in self.devices:
             for ring in rings:
                 if gate.polygon.bbox().inside(ring.hole.bbox()) and \
                         db.Region(gate.polygon).not_inside(db.Region(ring.hole)).is_empty():
@@ -164,10 +169,10 @@ class Drawn:
 
     def ring_failures(self):
         failures = []
-        loose = [gate for gate in self.gates if gate.ring is None]
+        loose = [gate for gate in self.devices if gate.ring is None]
         if loose:
             first = loose[0]
-            message = (f"{len(loose)} of {len(self.gates)} gates lie in no closed tap ring, "
+            message = (f"{len(loose)} of {len(self.devices)} {self.noun} lie in no closed tap ring, "
                        f"the first at {self.point(first.centre)}")
             for tap in self.taps.each():
                 if tap.holes() == 0 and first.polygon.bbox().inside(tap.bbox()):
@@ -286,7 +291,9 @@ def check_instance(layout, kit, top, cell_name, items):
     if len(placed) != 1:
         return [f"cell {cell_name} is placed {len(placed)} times in {top.name}, and the tiler places it once"]
     drawn = Drawn(layout, cell, placed[0].cplx_trans, kit)
-    if not drawn.gates:
+    if not drawn.devices:
+        return [f"cell {cell_name} has no gate, GatPoly over Activ, and no resistor body on PolyRes"]
+    if not drawn.gates and set(items) - {"GUARD_RING"}:
         return [f"cell {cell_name} has no gate, GatPoly over Activ"]
 
     checks = {"GUARD_RING": drawn.ring_failures, "END_DUMMIES": drawn.dummy_failures,
