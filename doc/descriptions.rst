@@ -249,8 +249,7 @@ ring on Metal1.
      - ``bends``
      -
      - bends in one unit, the PCell's b
-     - 0 to 100 for rppd, 0 for rsil, and 0 or odd in a row of more than
-       one unit
+     - 0 to 100 for rppd, 0 for rsil
    * - ``resistor``
      - ``units``
      -
@@ -476,10 +475,6 @@ message starts with the path too and names the instance and the parameter.
    * - a bend in an rsil unit
      - ``instance R1: parameter bends is 1, and an rsil unit takes none, as its
        PCell draws no bends``
-   * - an even bend count in a row with dummies
-     - ``instance R1: parameter bends is 2, and a row with dummies takes 0 or
-       an odd count, as Magic extracts a shorted dummy with its ends at
-       opposite corners with no valid width``
 
 An unknown kit and a layout that the tiler can't draw stop the build in the
 same way, with the path first.

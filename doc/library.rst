@@ -157,9 +157,8 @@ same row. It draws in five steps.
    at opposite ends, so the joins alternate between the bottom and the top of
    the row. An odd count puts both heads at the bottom, where every join
    then lies.
-4. The ring. A closed ptap ring surrounds the row. Both heads of each dummy
-   run out on Metal1 to the ring's side beside it, so LVS drops the dummies
-   as shorted.
+4. The ring. A closed ptap ring surrounds the row, and the PLUS head of
+   each dummy runs out on Metal1 to the ring's side beside it.
 5. The pins. Metal2 covers the free head of the first and of the last real
    unit, with a row of Via1 along the head, and runs out across the ring to
    the cell's edge as PLUS and MINUS.
@@ -198,10 +197,16 @@ signoff's extracted netlist keeps the schematic's l=4u b=2 ps=0.18u.
 The builder refuses a width or stripe length under the kit's least of 0.5
 um or off the 5 nm grid, a bend count below 0 or above 100, any bend in an
 rsil unit, whose PCell draws none, a row of no unit and a kind other than
-rppd and rsil. It also refuses an even bend count above 0 in a row with
-dummies. Such a dummy has its heads at opposite corners, and Magic extracts
-it, shorted, with a negative or far-off width, on which signoff's LVS stops.
-A single bent unit has no dummy and passes.
+rppd and rsil.
+
+Each dummy is tied to the ring at its PLUS head only, and its other head
+stays open, so its body sits at the ring's potential through itself. Magic
+extracts a resistor whose two heads share a net as one terminal with a
+made-up size. For a dummy with two bends, tied at both heads, it gave
+w=-2.17 um in one run and 8.51 um in the next, and signoff's LVS stops on a
+size under zero before it drops shorted dummies. Tied at one head, each
+dummy comes out as a device of its drawn size, l=16.36 um and w=1 um in
+res_rppd_bent_row like the real units, and LVS compares it as one.
 
 The MIM array
 =============
@@ -324,7 +329,7 @@ Ports
    * - resistor
      - B
      - Metal1
-     - the guard ring, which also holds both heads of each dummy
+     - the guard ring, which also holds one head of each dummy
 Thirteen test cells span the sizes that the three primitives accept.
 signoff's drc and lvs hold each of them. Its pex extracts the transistor
 cells with wire resistance and the resistor cells with capacitance only,
@@ -354,8 +359,9 @@ the record can stand in for the layout.
 
 A primitive declares what the check must find with module attributes, and
 an instance is checked only for the items its primitive declares. The
-multi-finger device, the current mirror and both pairs declare a guard ring
-and end dummies, and the common-centroid pair declares its centroid too.
+multi-finger device, the current mirror, both pairs and the resistor row
+declare a guard ring and end dummies, and the common-centroid pair declares
+its centroid too. The MIM array declares none.
 
 .. list-table::
    :header-rows: 1
@@ -365,22 +371,26 @@ and end dummies, and the common-centroid pair declares its centroid too.
      - what must hold
    * - ``GUARD_RING``
      - guard ring
-     - Every gate lies in the hole of a closed ring of tap Activ. The ring's
-       Metal1 is closed around the same gates, it has contacts on each of
+     - Every gate and resistor body lies in the hole of a closed ring of tap
+       Activ. The ring's Metal1 is closed around the same shapes, it has contacts on each of
        its four sides beside the hole, and it is ptap around nmos and ntap
        around pmos. A cell of two rows may give each row its own ring.
    * - ``END_DUMMIES``
      - end dummies
      - The first and the last gate of each transistor row are dummies,
-       gates whose poly is joined to the net of their ring.
+       gates whose poly is joined to the net of their ring. In a ring that
+       holds more than one resistor body, the bodies at the ends of the row
+       are dummies, each with a head on the ring's net and no head joined to
+       another body.
    * - ``COMMON_CENTROID``
      - common centroid
      - Besides the dummies the instance has exactly two gate nets, and the
        area-weighted centroids of their gates lie within one placement grid
        step, 0.48 um in x and 0.42 um in y.
 
-A gate is GatPoly over Activ, and tap Activ is Activ that no GatPoly
-crosses. The nets come from KLayout's netlist extraction over GatPoly, the
+A gate is GatPoly over Activ, a resistor body is a PolyRes shape and its
+heads are the GatPoly that touches it, and tap Activ is Activ that no
+GatPoly crosses. The nets come from KLayout's netlist extraction over GatPoly, the
 Activ outside the gates, Cont, Metal1, Via1, Metal2, Via2 and Metal3. The
 mirror's reference and output units share one gate net, so the centroid item
 can't tell them apart and the mirror doesn't declare it.
@@ -398,7 +408,7 @@ becomes ABABABAB and its centroids part by one unit, 2.76 um.
 Test cells
 ==========
 
-Seventeen test cells span the sizes that the six primitives accept.
+Eighteen test cells span the sizes that the six primitives accept.
 signoff's drc and lvs hold each of them. Its pex extracts the transistor
 cells with wire resistance and the resistor and MIM cells with capacitance
 only, because Magic's resistance extraction can fail on a cell with no MOS.
@@ -459,6 +469,9 @@ only, because Magic's resistance extraction can fail on a cell with no MOS.
    * - res_rppd_bent
      - one rppd unit of 1 um with two bends, three stripes of 4 um
      - 41.67
+   * - res_rppd_bent_row
+     - four such units in series, with a dummy at each end
+     - 186.28
    * - mim
      - 4 by 4 cap_cmim units of 10 um by 10 um in two halves of 8, in a ring
        of 20 dummies

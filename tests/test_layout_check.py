@@ -180,10 +180,54 @@ def test_resistor_body_without_a_ring_fails():
     assert failure.startswith("guard ring: 1 of 1 resistor bodies lie in no closed tap ring")
 
 
-def test_resistor_body_asked_for_dummies_fails():
+def test_resistor_body_asked_for_a_centroid_fails():
     sketch = Sketch()
     sketch.draw("PolyRes", db.Box(0, 0, 1000, 4000))
-    assert sketch.ring().failures(("GUARD_RING", "END_DUMMIES")) == ["cell synthetic_M1 has no gate, GatPoly over Activ"]
+    assert sketch.ring().failures(("GUARD_RING", "COMMON_CENTROID")) == ["cell synthetic_M1 has no gate, GatPoly over Activ"]
+
+
+def resistor_row(ties):
+    """Resistor bodies side by side with a contacted poly head at each end, ties naming the heads on the ring."""
+    sketch = Sketch()
+    for index, tied in enumerate(ties):
+        left = index * 2000
+        sketch.draw("PolyRes", db.Box(left, 0, left + 1000, 4000))
+        for number, (down, head) in enumerate(((True, db.Box(left, -500, left + 1000, 0)),
+                                               (False, db.Box(left, 4000, left + 1000, 4500)))):
+            sketch.draw("GatPoly", head)
+            sketch.draw("Cont", head.enlarged(-300, -150))
+            sketch.draw("Metal1", head)
+            sketch.pads.append(("D" if number in tied else f"N{index}_{number}", down, head))
+    return sketch.ring()
+
+
+@pytest.mark.parametrize("ties", [[(0,), (), (), (1,)], [(0, 1), (), (), (0, 1)]])
+def test_resistor_row_with_dummies_passes(ties):
+    assert resistor_row(ties).failures(("GUARD_RING", "END_DUMMIES")) == []
+
+
+@pytest.mark.parametrize("ties, side", [([(0,), (), (), ()], "right"), ([(), (), (), (0,)], "left")])
+def test_resistor_row_with_an_untied_end_fails(ties, side):
+    (failure,) = resistor_row(ties).failures(("GUARD_RING", "END_DUMMIES"))
+    assert failure.startswith(f"end dummies: no dummy at the {side} end of the resistor row")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_resistor_row_whose_end_unit_is_in_series_fails(order):
+    sketch = resistor_row([(0,), (), (), (0,)])
+
+    # the last body's open head joined to its neighbour's on Metal1, in either direction of the row
+    first, second = (3, 2) if order > 0 else (0, 1)
+    bridge = db.Box()
+    for index in (first, second):
+        bridge += db.Box(index * 2000, 4000, index * 2000 + 1000, 4500)
+    sketch.draw("Metal1", bridge)
+    (failure,) = sketch.failures(("GUARD_RING", "END_DUMMIES"))
+    assert f"no dummy at the {'right' if order > 0 else 'left'} end" in failure
+
+
+def test_single_resistor_needs_no_dummy():
+    assert resistor_row([()]).failures(("GUARD_RING", "END_DUMMIES")) == []
 
 
 def test_missing_ring_fails():

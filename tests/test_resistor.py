@@ -42,7 +42,6 @@ def parameters(**changed):
     ({"bends": -1}, "bends"),
     ({"bends": 101, "units": 1}, "bends"),
     ({"kind": "rsil", "bends": 1}, "bends"),
-    ({"bends": 2}, "bends"),
     ({"units": 0}, "units"),
     ({"kind": "rhigh"}, "kind"),
 ])
@@ -54,7 +53,7 @@ def test_refused_resistor_names_its_parameter(changed, parameter):
 
 
 @pytest.mark.parametrize("changed", [
-    {"w": 500, "l": 500}, {"kind": "rsil", "w": 500, "l": 500}, {"bends": 1}, {"bends": 99}, {"bends": 2, "units": 1},
+    {"w": 500, "l": 500}, {"kind": "rsil", "w": 500, "l": 500}, {"bends": 1}, {"bends": 99}, {"bends": 2}, {"bends": 2, "units": 1},
     {"bends": 100, "units": 1}, {"w": 1005, "l": 4005},
 ])
 def test_sizes_at_the_limits_are_taken(changed):
@@ -94,7 +93,8 @@ def test_dummies_only_in_arrays(units, dummies):
     devices = row(units=units).devices()
     spare = [device for device in devices if device.dummy]
     assert len(devices) == units + dummies and len(spare) == dummies
-    assert all(set(device.terminals.values()) == {"B"} for device in spare)
+    assert [device.terminals for device in spare] == [{"1": "B", "2": f"DUMMY{index}", "bn": "B"}
+                                                      for index in range(dummies)]
     assert all(device.params == {"w": 1000, "l": 4000, "ps": 180, "b": 0} for device in devices)
 
 
@@ -157,7 +157,7 @@ def layout_regions(cell):
 
 
 def tied_bodies(cell):
-    """For each resistor body from left to right, whether both its heads' contacts sit on the ring's Metal1."""
+    """For each resistor body from left to right, how many of its heads' contacts sit on the ring's Metal1."""
     regions = layout_regions(cell)
     ring = regions["Metal1"].interacting(regions["Activ"])
     bodies = sorted(regions["PolyRes"].each(), key=lambda polygon: polygon.bbox().left)
@@ -166,7 +166,7 @@ def tied_bodies(cell):
         heads = regions["GatPoly"].interacting(db.Region(body))
         contacts = regions["Cont"] & heads
         assert heads.count() == 2 and contacts.count() == 2
-        tied.append((contacts - ring).is_empty())
+        tied.append((contacts & ring).count())
     return tied
 
 
@@ -176,7 +176,7 @@ def test_dummies_at_both_ends_of_an_array_and_none_for_one_unit(cell):
     dummies = 2 if units > 1 else 0
     record = built_record(cell)
     assert [device.dummy for device in record.devices].count(True) == dummies
-    expected = [True, *[False] * units, True] if dummies else [False] * units
+    expected = [1, *[0] * units, 1] if dummies else [0] * units
     assert tied_bodies(cell) == expected
 
 

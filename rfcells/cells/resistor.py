@@ -18,6 +18,7 @@ PARAMETERS = (
     Parameter("units", int, about="real units in series, dummies not counted"),
 )
 GUARD_RING = True
+END_DUMMIES = True
 
 
 @dataclass
@@ -80,10 +81,6 @@ class UnitRow:
         if self.units < 1:
             raise SizeError("units", "must be at least 1")
 
-        # signoff's LVS stops on such a dummy, whose width Magic gives as negative or far off
-        if self.dummies and self.bends % 2 == 0 and self.bends > 0:
-            raise SizeError("bends", f"is {self.bends}, and a row with dummies takes 0 or an odd count, as Magic "
-                                     "extracts a shorted dummy with its ends at opposite corners with no valid width")
         if len(set(self.nodes)) != len(self.nodes) or self.bulk in self.nodes:
             raise ValueError(f"row nodes {self.nodes} must differ from each other and from the bulk {self.bulk}")
 
@@ -189,14 +186,19 @@ class UnitRow:
                    rules["Act.b"], rules["M1.b"])
 
     def ties(self, drawing, cell, unit, count, inner):
-        """Both heads of each dummy run out on Metal1 to the ring's side beside it."""
+        """Each dummy's PLUS head runs out on Metal1 to the ring's side beside it.
+
+        The other head stays open. Magic extracts a resistor with both heads on one net as a
+        single terminal with a made-up width, which is negative for some bent dummies, and
+        signoff's LVS stops on it. Tied at one head, the dummy's body still sits at the ring's
+        potential and LVS compares it as a device of its drawn size.
+        """
         for slot, side in ((0, "left"), (count - 1, "right")):
-            for which in ("plus", "minus"):
-                head = self.head(unit, slot, which)
-                if side == "left":
-                    drawing.box(cell, "Metal1", db.Box(inner.left, head.bottom, head.right, head.top))
-                else:
-                    drawing.box(cell, "Metal1", db.Box(head.left, head.bottom, inner.right, head.top))
+            head = self.head(unit, slot, "plus")
+            if side == "left":
+                drawing.box(cell, "Metal1", db.Box(inner.left, head.bottom, head.right, head.top))
+            else:
+                drawing.box(cell, "Metal1", db.Box(head.left, head.bottom, inner.right, head.top))
 
     def tap_pins(self, drawing, cell, unit, node_boxes, outer):
         """Metal2 over each tapped node's Metal1, Via1 along it, out across the ring to the cell's edge."""
@@ -227,7 +229,7 @@ class UnitRow:
             result.append(Device(f"R{index}", model, {"1": ends[0], "2": ends[1], "bn": self.bulk}, dict(params)))
         if self.dummies:
             for index in range(2):
-                result.append(Device(f"D{index}", model, {"1": self.bulk, "2": self.bulk, "bn": self.bulk},
+                result.append(Device(f"D{index}", model, {"1": self.bulk, "2": f"DUMMY{index}", "bn": self.bulk},
                                      dict(params), dummy=True))
         return result
 

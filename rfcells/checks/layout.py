@@ -45,6 +45,7 @@ class Gate:
     polygon: object
     net: tuple
     ring: Ring = None
+    heads: set = None  # nets of a resistor body's two poly heads
 
     @property
     def centre(self):
@@ -125,7 +126,12 @@ class Drawn:
         self.gates.sort(key=lambda gate: (gate.centre.x, gate.centre.y))
 
         # a resistor's body takes a gate's place in its ring
-        bodies = [Gate(polygon, None) for polygon in self.regions["PolyRes"].each()]
+        poly_nets = by_net(layers["GatPoly"].nets(extractor, "net"))
+        bodies = []
+        for polygon in self.regions["PolyRes"].each():
+            body = db.Region(polygon)
+            heads = {net for net, region in poly_nets.items() if not region.interacting(body).is_empty()}
+            bodies.append(Gate(polygon, None, heads=heads))
         self.devices = self.gates + bodies
         self.noun = "gates" if not bodies else "resistor bodies" if not self.gates else "gates and resistor bodies"
         self.rings = self.find_rings()
@@ -234,20 +240,34 @@ class Drawn:
             gates = [gate for gate in self.gates if not db.Region(gate.polygon).inside(shape).is_empty()]
             if not gates:
                 continue
-            spread_x = max(gate.centre.x for gate in gates) - min(gate.centre.x for gate in gates)
-            spread_y = max(gate.centre.y for gate in gates) - min(gate.centre.y for gate in gates)
-            if spread_x >= spread_y:
-                gates.sort(key=lambda gate: gate.centre.x)
-                ends = (("left", gates[0]), ("right", gates[-1]))
-            else:
-                gates.sort(key=lambda gate: gate.centre.y)
-                ends = (("bottom", gates[0]), ("top", gates[-1]))
-            for side, gate in ends:
+            for side, gate in self.ends(gates):
                 if not self.is_dummy(gate):
                     reason = "is in no closed ring" if gate.ring is None else "is not tied to its ring"
                     failures.append(f"no dummy at the {side} end of the row at {self.box(row.bbox())}, "
                                     f"the gate at {self.point(gate.centre)} {reason}")
+
+        # resistor rows, where a dummy has a head on its ring and shares no other head with a neighbour
+        for ring in self.rings:
+            bodies = [body for body in ring.gates if body.heads is not None]
+            if len(bodies) < 2:
+                continue
+            for side, body in self.ends(bodies):
+                shared = {net for other in bodies if other is not body for net in other.heads} - {ring.net}
+                if ring.net not in body.heads or body.heads & shared:
+                    failures.append(f"no dummy at the {side} end of the resistor row in {self.box(ring.hole.bbox())}, "
+                                    f"the body at {self.point(body.centre)} has no head on its ring or is joined to "
+                                    "the row")
         return failures
+
+    def ends(self, shapes):
+        """The first and last of the shapes along the direction in which they spread most."""
+        spread_x = max(shape.centre.x for shape in shapes) - min(shape.centre.x for shape in shapes)
+        spread_y = max(shape.centre.y for shape in shapes) - min(shape.centre.y for shape in shapes)
+        if spread_x >= spread_y:
+            ordered = sorted(shapes, key=lambda shape: shape.centre.x)
+            return (("left", ordered[0]), ("right", ordered[-1]))
+        ordered = sorted(shapes, key=lambda shape: shape.centre.y)
+        return (("bottom", ordered[0]), ("top", ordered[-1]))
 
     # centroids
 
@@ -293,7 +313,7 @@ def check_instance(layout, kit, top, cell_name, items):
     drawn = Drawn(layout, cell, placed[0].cplx_trans, kit)
     if not drawn.devices:
         return [f"cell {cell_name} has no gate, GatPoly over Activ, and no resistor body on PolyRes"]
-    if not drawn.gates and set(items) - {"GUARD_RING"}:
+    if not drawn.gates and "COMMON_CENTROID" in items:
         return [f"cell {cell_name} has no gate, GatPoly over Activ"]
 
     checks = {"GUARD_RING": drawn.ring_failures, "END_DUMMIES": drawn.dummy_failures,

@@ -54,4 +54,4 @@ Each test cell has its description in `designs/`. `doc/library.rst` lists them w
 | `common_centroid_pair` | `pair_cc`, `pair_cc_rows` |
 | `interdigitated_pair` | `pair_id` |
 | `mim_array` | `mim` |
-| `resistor` | `res_rppd`, `res_rsil`, `res_rppd_bent` |
+| `resistor` | `res_rppd`, `res_rsil`, `res_rppd_bent`, `res_rppd_bent_row` |
