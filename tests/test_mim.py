@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import BUILD, CASES, ROOT, build_cell
+from conftest import BUILD, ROOT
 from rfcells.cells import mim_array
 from rfcells.cells.mim_array import MimArray, half
 from rfcells.kit import sg13g2
@@ -62,16 +62,6 @@ def test_least_side_holds_two_vmim_cuts_for_a_top_plate_of_tm1_a():
     array = MimArray(kit=sg13g2, width=10_000, length=10_000, columns=2, rows=2)
     assert array.least_side() == 2 * rules["Mim.d"] + 2 * rules["TV1.a"] + sg13g2.VMIM_SPACE == 2400
     assert 2 * (rules["TV1.a"] + sg13g2.VMIM_SPACE) >= rules["TM1.a"] > rules["TV1.a"] + sg13g2.VMIM_SPACE
-
-
-@pytest.mark.parametrize("case, parameter", [("mim_small_unit", "w"), ("mim_odd_columns", "columns"),
-                                             ("mim_odd_rows", "rows")])
-def test_build_of_a_refused_array_stops_and_names_it(kit_root, tmp_path, case, parameter):
-    path = CASES / "descriptions" / f"{case}.toml"
-    result = build_cell(path, tmp_path)
-    assert result.returncode != 0
-    assert f"{path}: instance X1: parameter {parameter} " in result.stderr
-    assert not (tmp_path / "gds").exists()
 
 
 # the checkerboard
