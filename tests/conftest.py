@@ -32,3 +32,16 @@ def build_cell(description, folder):
             ["klayout", "-zz", "-r", str(ROOT / "tools" / "build_cell.py"), "-rd", f"description={description}",
              "-rd", f"build={folder}"],
             env=env, capture_output=True, text=True)
+
+
+def assert_refused(module, params, parameter):
+    """The primitive's build refuses the size, and the message starts with the parameter's name."""
+    import klayout.db as db
+
+    from rfcells.kit import sg13g2
+    from rfcells.parameters import SizeError
+
+    with pytest.raises(SizeError) as error:
+        module.build(db.Layout(), sg13g2, "refused", params)
+    assert error.value.parameter == parameter
+    assert str(error.value).startswith(f"parameter {parameter} ")

@@ -1,14 +1,13 @@
 import ast
 
-import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT, build_cell
+from conftest import CASES, ROOT, assert_refused, build_cell
 from rfcells import cells
 from rfcells.cells import current_mirror, mosfet
 from rfcells.cells.mosfet import FingerRow
 from rfcells.kit import sg13g2
-from rfcells.parameters import Parameter, SizeError
+from rfcells.parameters import Parameter
 
 KIT_FREE = sorted((ROOT / "rfcells" / "cells").glob("*.py")) + [ROOT / "rfcells" / "tiler.py"]
 
@@ -128,10 +127,7 @@ def parameters(**changed):
     ({"type": "nfet"}, "type"),
 ])
 def test_refused_device_names_its_parameter(changed, parameter):
-    with pytest.raises(SizeError) as error:
-        mosfet.build(db.Layout(), sg13g2, "refused", parameters(**changed))
-    assert error.value.parameter == parameter
-    assert str(error.value).startswith(f"parameter {parameter} ")
+    assert_refused(mosfet, parameters(**changed), parameter)
 
 
 @pytest.mark.parametrize("given, parameter", [
@@ -139,9 +135,7 @@ def test_refused_device_names_its_parameter(changed, parameter):
     ({"w": 2000, "l": 500, "reference_units": 3, "ratio": 1}, "reference_units"),
 ])
 def test_refused_mirror_names_its_parameter(given, parameter):
-    with pytest.raises(SizeError) as error:
-        current_mirror.build(db.Layout(), sg13g2, "refused", given)
-    assert error.value.parameter == parameter
+    assert_refused(current_mirror, given, parameter)
 
 
 @pytest.mark.parametrize("case, instance, parameter", [

@@ -7,11 +7,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, assert_refused
 from rfcells.cells import mim_array
 from rfcells.cells.mim_array import MimArray, half
 from rfcells.kit import sg13g2
-from rfcells.parameters import SizeError
 from spice import NUMBER, kit_models, model_header, read_figure, run_ngspice
 
 CELL = "mim"
@@ -45,10 +44,7 @@ def parameters(**changed):
     ({"rows": 1}, "rows"),
 ])
 def test_refused_array_names_its_parameter(changed, parameter):
-    with pytest.raises(SizeError) as error:
-        mim_array.build(db.Layout(), sg13g2, "refused", parameters(**changed))
-    assert error.value.parameter == parameter
-    assert str(error.value).startswith(f"parameter {parameter} ")
+    assert_refused(mim_array, parameters(**changed), parameter)
 
 
 @pytest.mark.parametrize("changed", [{"w": 2400, "l": 2400}, {"w": 75_000, "l": 75_000}, {"columns": 2, "rows": 2}])

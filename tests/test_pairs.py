@@ -1,12 +1,9 @@
 """Unit orders, refused sizes and the offset bench of the matched pairs."""
 
-import klayout.db as db
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, assert_refused
 from rfcells.cells import common_centroid_pair, interdigitated_pair
-from rfcells.kit import sg13g2
-from rfcells.parameters import SizeError
 from spice import kit_models, model_header, read_figure, run_ngspice
 
 SIZE = {"type": "nmos", "w": 4000, "l": 1000, "fingers": 8}
@@ -55,9 +52,7 @@ def test_interdigitated_order_alternates_and_is_off_centre():
 def test_refused_pair_names_its_parameter(module, changed, parameter):
     params = dict(SIZE, rows=1) if module is common_centroid_pair else dict(SIZE)
     params.update(changed)
-    with pytest.raises(SizeError) as error:
-        module.build(db.Layout(), sg13g2, "refused", params)
-    assert error.value.parameter == parameter
+    assert_refused(module, params, parameter)
 
 
 # offset bench against the devices alone

@@ -6,12 +6,11 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, assert_refused
 from rfcells import description
 from rfcells.cells import resistor
 from rfcells.cells.resistor import Unit, UnitRow
 from rfcells.kit import sg13g2
-from rfcells.parameters import SizeError
 from rfcells.record import Record
 from spice import kit_models, model_header, read_figure, run_ngspice
 
@@ -46,10 +45,7 @@ def parameters(**changed):
     ({"kind": "rhigh"}, "kind"),
 ])
 def test_refused_resistor_names_its_parameter(changed, parameter):
-    with pytest.raises(SizeError) as error:
-        resistor.build(db.Layout(), sg13g2, "refused", parameters(**changed))
-    assert error.value.parameter == parameter
-    assert str(error.value).startswith(f"parameter {parameter} ")
+    assert_refused(resistor, parameters(**changed), parameter)
 
 
 @pytest.mark.parametrize("changed", [
