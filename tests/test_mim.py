@@ -78,13 +78,17 @@ def layer(layout, name):
     return layout.layer(*sg13g2.LAYERS[name])
 
 
-def plate_nets(gds):
-    """Top and bottom plate nets of each drawn MIM, named by the labels that reach them."""
+def read_layout(gds):
     if not gds.is_file():
         pytest.fail(f"{gds} is missing, so run make build first")
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.top_cell()
+    return layout, layout.top_cell()
+
+
+def plate_nets(gds):
+    """Top and bottom plate nets of each drawn MIM, named by the labels that reach them."""
+    layout, top = read_layout(gds)
     top.flatten(True)
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
@@ -158,11 +162,7 @@ def test_netlist_names_the_drawn_top_plate_first(units):
 
 
 def test_a_missing_label_leaves_its_half_unnamed(tmp_path):
-    if not GDS.is_file():
-        pytest.fail(f"{GDS} is missing, so run make build first")
-    layout = db.Layout()
-    layout.read(str(GDS))
-    top = layout.top_cell()
+    layout, top = read_layout(GDS)
     for name in ("TopMetal1.text", "TopMetal1.pin"):
         shapes = top.shapes(layer(layout, name))
         for shape in [shape for shape in shapes.each() if shape.is_text() and shape.text_string == "B"]:
