@@ -525,6 +525,39 @@ is our own row for the two-row pair, at the same limit.
      - -1.70
      - 1.54
 
+signoff draws the samples at tt only. ``signoff sim signoff/primitives.toml
+BENCH --corner CORNER --samples 20`` at the other two corners gave these
+figures, with the same draws and so the same worst samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_hot
+     - ff_cold
+     - worst sample at tt
+   * - pair_cc_offset, sigma (mV)
+     - 0.911
+     - 0.913
+     - 0.911
+     - 16, 1.52 mV
+   * - pair_cc_rows_offset, sigma (mV)
+     - 1.029
+     - 1.029
+     - 1.030
+     - 5, -2.45 mV
+   * - pair_id_offset, sigma (mV)
+     - 0.796
+     - 0.797
+     - 0.794
+     - 4, -1.70 mV
+   * - mim_ratio, worst (%)
+     - 0.086
+     - 0.087
+     - 0.086
+     - 3
+
 Without mismatch, ``signoff sim`` of pair_cc reads -0.0048 mV at tt, ss_hot
 and ff_cold, the offset that the extracted wiring alone leaves.
 
