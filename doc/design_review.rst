@@ -14,11 +14,10 @@ We keep the tables with the code. A row names its covering test or run in the
 commit that lands it, and until then the entry says "not built yet" and names
 the part it belongs to. The library so far holds the kit module tests, the
 description reader tests, the netlister tests (finger counts and no ``m=``),
-the mirror hand check, ten test cells of the multi-finger device and the
-current mirror with signoff's drc, lvs and pex, the mirror rows
-``mirror_ratio`` and ``mirror_mismatch``, and the fault
-``netlist_drops_finger``, which must fail lvs. Of these only the mirror checks
-bear on a finding (R2).
+the mirror hand check, eighteen test cells of the six primitives with
+signoff's drc, lvs and pex, the rows of the mirror, the pairs and the MIM
+array, the layout check, and five faults. Of these the mirror checks bear on
+R2 and the layout check with fault ``cc_order_mirrored`` on R11.
 
 Findings of the design review
 =============================
@@ -152,9 +151,11 @@ Findings of the design review
      - The planted tiler bug mirrors one half or one row, so ABBA becomes
        ABAB. The layout check compares the gate centroids of the two
        devices, taken from the drawn poly.
-     - Fault ``cc_order_mirrored`` (must fail the layout check) and the
-       check's cases just inside and just outside one grid step, not built
-       yet.
+     - Fault ``cc_order_mirrored`` in signoff/primitives.toml. It repeats
+       the first half of pair_cc's order where the builder mirrors it, and
+       the layout check then finds the gate centroids 2.76 um apart. The
+       check's cases at 480 and 485 nm in x and 420 and 425 nm in y, with
+       the devices in both orders, are in tests/test_layout_check.py.
    * - R12
      - The spiral model had no temperature coefficient, so its resistance
        reads about 22 % low at 85 C.
