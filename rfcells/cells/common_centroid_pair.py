@@ -80,15 +80,15 @@ class TwoRows:
 
         # A's bars abut in the middle, its pin on a landing where they meet
         middle = bars["GA"] + upper_bars["GA"].transformed(self.flip)
-        gate_a = lower.via_pad(drawing, cell, db.Point(drawing.snap(middle.center().x), middle.center().y))
+        centre = drawing.snap(middle.center().x)
+        gate_a = lower.via_pad(drawing, cell, db.Point(centre, middle.center().y))
 
         # rows joined on Metal3, drains symmetric about the middle
-        centre = drawing.snap(middle.center().x)
         step = lower.via_landing + self.rules["Mn.b"]
         gate_b = lower.landing(drawing, cell, bars["GB"])
         self.link(drawing, cell, centre, gate_b, upper.landing(flipped, cell, upper_bars["GB"]).transformed(self.flip))
         for net, columns in (("S", (-1, 1)), ("DA", (-2,)), ("DB", (2,))):
-            band = db.Box(outer.left, *bands[net][:1], outer.right, bands[net][1])
+            band = db.Box(outer.left, bands[net][0], outer.right, bands[net][1])
             upper_band = db.Box(outer.left, upper_bands[net][0], outer.right, upper_bands[net][1]).transformed(self.flip)
             low, high = sorted((band, upper_band), key=lambda box: box.bottom)
             for column in columns:
