@@ -131,7 +131,8 @@ def test_pitch_moves_units_apart_where_the_salblock_reaches_a_neighbour(block, a
 
 # built cells
 
-DESIGNS = {name: description.read(ROOT / "designs" / f"{name}.toml") for name in ("res_rppd", "res_rsil", "res_rppd_bent")}
+DESIGNS = {desc.name: desc for desc in map(description.read, sorted((ROOT / "designs").glob("*.toml")))
+           if desc.instances[0].primitive == "resistor"}
 
 
 def built_record(cell):
@@ -257,7 +258,7 @@ def simulated(models, folder, cell, text):
     return read_figure(run_ngspice("\n".join(deck), folder, models), "resistance")
 
 
-@pytest.mark.parametrize("cell", ["res_rppd", "res_rppd_bent", "res_rsil"])
+@pytest.mark.parametrize("cell", ["res_rppd", "res_rppd_bent", "res_rppd_bent_row", "res_rsil"])
 def test_resistance_matches_the_hand_figure(technology, models, tmp_path, cell):
     hand = hand_figure(technology, cell)
     assert simulated(models, tmp_path, cell, netlist_text(cell)) == pytest.approx(hand, rel=TOLERANCE)
