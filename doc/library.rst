@@ -132,6 +132,72 @@ the cell. DA, DB and S are joined between the rows by Metal3 straps with Via2
 arrays on their bands, S on both sides of B's strap and the drains one step
 further out on either side.
 
+The RF device
+=============
+
+The LNA's M1, M2 and M3 run on the kit's RF model (sg13_lv_nmos with
+rfmode=1), which adds gate and substrate resistance and non-quasi-static
+effects and takes its gate resistance with each finger contacted at both ends.
+``rf_mosfet`` draws such a device. It is an nmos finger row whose gate bars
+lie both above and below the Activ, so that the poly of every real finger runs
+from one contacted bar to the other. The row keeps its two dummies, and every
+row of the device sits inside one closed ptap ring that carries the text
+rfnmos on TEXT drawing, in the middle of the ring's bottom side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - what it sets
+   * - w
+     - the width of one finger
+   * - l
+     - the gate length
+   * - fingers
+     - the real fingers of the device, dummies not counted
+   * - rows
+     - rows of equal fingers in the one ring, 1 unless given, each with an
+       even finger count
+
+The two gate bars are joined by Metal3 gate straps, one every eight finger
+pitches and at least one, each landing on both bars through a Metal2 pad, a
+Via1 and a Via2. The middle strap is the G pin, and the drain and source keep
+their Metal2 bands as in the finger row. The lower gate bar takes the place
+where the plain row takes its dummies' ties down to the ring, so each dummy's
+gate pad is tied sideways on Metal1 to the ring's left or right side. In a
+device of several rows the rows are stacked in the same orientation, one poly,
+Metal1 or Metal2 space apart (the widest of Gat.b, M1.e and M2.b), and a source
+strap and a drain strap beside each gate strap join the rows' bands on Metal3.
+An odd finger count in a row, a row count under 1 and a finger count that does
+not divide into the rows are refused with the parameter's name.
+
+We keep the dummies. Each real finger then has the same neighbours as in any
+other row of the library, and the layout check's end-dummy rule holds for the
+RF rows too. The kit's own RF PCell draws a gate ring and no dummies. The
+dummies cost some junction capacitance on the source, because their drain
+and source strips are the source's.
+
+The kit's LVS deck takes the merged ptap of the ring with its hole filled,
+keeps it where it touches a text that reads rfnmos in any case, and makes
+every nmos gate inside it an RF device, dummies included. The record
+therefore writes rfmode=1 on the device and on every dummy of the ring, and
+the netlister writes it on each of their lines. We ran the deck's extraction
+(``run_lvs.py --net_only``) on rfnmos24. With the label it gave the device and
+both dummies rfmode=1, and with the label deleted rfmode=0.
+
+signoff's LVS does not hold rfmode. Run on copies of nmos8 with and without
+the label and with and without rfmode=1 in the schematic, it passed all four
+pairs. Its extraction writes every finger as a device of its own with
+pre_layout=0 and copies rfmode from the schematic's device that the finger
+matched, not from the label. The layout check's "RF rings" item holds the
+label against the record instead, and the fault ``rf_label_removed`` must fail
+it. The pending row ``open:tool:lvs_rfmode`` says so.
+
+A closed ptap ring round an RF ring merges with it in the deck's marker, and
+every nmos inside becomes an RF device. No cell may hold a closed ptap ring
+that encloses an RF ring and anything else, the layout check refuses one, and
+a tile that holds RF devices must not be enclosed in one.
+
 The resistor row
 ================
 

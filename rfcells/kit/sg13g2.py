@@ -137,6 +137,11 @@ MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 MOS_PCELLS = {"nmos": "nmos", "pmos": "pmos"}
 MIN_LENGTH = 130
 
+# The kit's LVS deck makes every nmos gate inside a closed ptap ring that carries this text an RF device
+# (sg13_lv_nmos with rfmode=1), and matches the text without regard to case.
+RF_LABEL = "rfnmos"
+RF_LABEL_LAYER = "TEXT"
+
 # passive models and PCells
 RESISTOR_MODELS = {"rppd": "rppd", "rsil": "rsil"}
 RESISTOR_PCELLS = {"rppd": "rppd", "rsil": "rsil"}

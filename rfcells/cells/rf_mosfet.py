@@ -1,0 +1,176 @@
+"""RF sg13_lv_nmos for the kit's RF model, each finger's gate contacted at both ends, rows in one labelled ptap ring."""
+
+import klayout.db as db
+
+from rfcells.cells.geometry import Drawing, edges
+from rfcells.cells.mosfet import FingerRow
+from rfcells.parameters import Parameter, SizeError
+from rfcells.record import Device, Pin, Record
+
+# layout check items
+GUARD_RING = True
+END_DUMMIES = True
+
+# Metal3 gate straps stand this many finger pitches apart, and in rows each has a drain and a source strap beside it.
+STRAP_GAP_PITCHES = 8
+
+TERMINALS = ("D", "G", "S", "B")
+PARAMETERS = (
+    Parameter("w", float, "um", about="width of one finger"),
+    Parameter("l", float, "um", about="gate length"),
+    Parameter("fingers", int, about="real fingers, dummies not counted"),
+    Parameter("rows", int, about="rows of equal fingers in the one ring", least=1, default=1),
+)
+
+
+class RFRow(FingerRow):
+    """A finger row whose gates meet a Metal1 bar above and below the Activ, its dummies tied sideways to the ring."""
+
+    def gate_bars(self, drawing, cell):
+        rules = self.rules
+        bars = (self.bar_box(upper=True), self.bar_box(upper=False))
+        for bar in bars:
+            contact_bottom = bar.center().y - self.contact // 2
+            poly = db.Box(self.gate_x(1)[0], contact_bottom - rules["Cnt.d"], self.gate_x(self.fingers)[1],
+                          contact_bottom + self.contact + rules["Cnt.d"])
+            drawing.box(cell, "GatPoly", poly)
+            for x in drawing.cut_row(poly.left, poly.right, self.contact, rules["Cnt.b"], rules["Cnt.d"]):
+                drawing.box(cell, "Cont", db.Box(x, contact_bottom, x + self.contact, contact_bottom + self.contact))
+            drawing.box(cell, "Metal1", bar)
+        return bars
+
+    def gate_pads(self, x):
+        """Metal2 pads for Via1 on both bars at x, each M2.b clear of the strap bands."""
+        rules = self.rules
+        half_height = self.via // 2 + rules["Mn.c"]
+        upper = self.finger_width + rules["M2.b"] + half_height
+        return [self.pad_box(db.Point(x, y)) for y in (upper, -rules["M2.b"] - half_height)]
+
+    def core(self):
+        box = super().core()
+        for bar in (self.bar_box(upper=True), self.bar_box(upper=False)):
+            reach = self.contact // 2 + self.rules["Cnt.d"]
+            box += db.Box(bar.left, bar.center().y - reach, bar.right, bar.center().y + reach)
+        for pad in self.gate_pads(self.bar_box().center().x):
+            box += pad
+        return box
+
+    def tie_pads(self, drawing, cell, pads, inner):
+        left, right = pads
+        drawing.box(cell, "Metal1", db.Box(inner.left, left.bottom, left.right, left.top))
+        drawing.box(cell, "Metal1", db.Box(right.left, right.bottom, inner.right, right.top))
+
+    def dummies(self):
+        result = super().dummies()
+        for dummy in result:
+            dummy.params["rfmode"] = 1
+        return result
+
+
+class RFDevice:
+    """Equal RF rows stacked in one ptap ring, joined on Metal3, with the kit's RF label on the ring."""
+
+    def __init__(self, kit, params):
+        self.kit = kit
+        self.rules = kit.RULES
+        fingers, rows = params["fingers"], params["rows"]
+        if rows < 1:
+            raise SizeError("rows", f"is {rows}, and a device has at least one row")
+        if fingers < 2 or fingers % (2 * rows):
+            raise SizeError("fingers", f"is {fingers}, and each of {rows} rows needs an even count, at least 2, "
+                                       "so that the source lies at both ends")
+        per_row = fingers // rows
+        strips = ["S" if index % 2 == 0 else "D" for index in range(per_row + 1)]
+        self.rows = [RFRow(kit=kit, polarity="nmos", finger_width=params["w"], length=params["l"], strips=strips,
+                           gate="G", bulk="B", devices=[], bands=["D", "S"], first_dummy=2 * index)
+                     for index in range(rows)]
+        model = kit.MOS_MODELS["nmos"]
+        self.device = Device("M0", model, {"d": "D", "g": "G", "s": "S", "b": "B"},
+                             {"w": params["w"] * fingers, "l": params["l"], "ng": fingers, "rfmode": 1})
+
+        # row pitch, one core height and the widest space between neighbouring rows' poly, Metal1 and Metal2
+        row = self.rows[0]
+        space = max(self.rules["Gat.b"], self.rules["M1.e"], self.rules["M2.b"])
+        core = row.core()
+        self.pitch = core.height() + space
+        self.offsets = [db.Trans(0, index * self.pitch) for index in range(rows)]
+
+    def strap_columns(self):
+        """Centres of the Metal3 gate straps, along the bars and at least one."""
+        row = self.rows[0]
+        bar = row.bar_box()
+        width = row.pad_box(db.Point(0, 0)).width()
+        if len(self.rows) > 1:
+            width += 2 * self.strap_step()
+        space = STRAP_GAP_PITCHES * row.pitch - width
+        lefts = Drawing(None, self.kit).cut_row(bar.left, bar.right, width, space, 0)
+        if not lefts:
+            return [Drawing(None, self.kit).snap(bar.center().x)]
+        return [left + width // 2 for left in lefts]
+
+    def strap_step(self):
+        return self.rows[0].via_landing + self.rules["Mn.b"]
+
+    def strap(self, drawing, cell, x, boxes):
+        """Metal3 at x across the boxes, with Via2 where it crosses each."""
+        rules = self.rules
+        size = rules["Vn.a"]
+        half = self.rows[0].via_landing // 2
+        strap = db.Box(x - half, min(box.bottom for box in boxes), x + half, max(box.top for box in boxes))
+        drawing.box(cell, "Metal3", strap)
+        for box in boxes:
+            area = box & strap
+            margin = min(rules["Vn.c1"], (area.height() - size) // 2)
+            drawing.cut_array(cell, "Via2", area, size, rules["Vn.b"], margin)
+        return strap
+
+    def draw(self, layout, name):
+        drawing = Drawing(layout, self.kit)
+        cell = layout.create_cell(name)
+        placed = [drawing.moved(offset) for offset in self.offsets]
+
+        # rows
+        drawn = [row.draw_row(moved, cell) for row, moved in zip(self.rows, placed)]
+        core = db.Box()
+        for row, offset in zip(self.rows, self.offsets):
+            core += row.core().transformed(offset)
+
+        # ring, label and ties
+        first = self.rows[0]
+        inner, outer, sides = first.ring(drawing, cell, core)
+        label = sides["bottom"].center()
+        cell.shapes(drawing.layer(self.kit.RF_LABEL_LAYER)).insert(db.Text(self.kit.RF_LABEL, db.Trans(label)))
+        pins = []
+        for row, moved, offset, (bands, _, pads) in zip(self.rows, placed, self.offsets, drawn):
+            local = offset.inverted()
+            row.tie_pads(moved, cell, pads, inner.transformed(local))
+            row_pins = row.band_ties(moved, cell, bands, outer.transformed(local),
+                                     {side: box.transformed(local) for side, box in sides.items()})
+            if not pins:
+                pins = row_pins
+
+        # gate straps, with drain and source beside them where rows are joined
+        gate_pins = []
+        step = self.strap_step()
+        for x in self.strap_columns():
+            pads = []
+            for row, moved, offset in zip(self.rows, placed, self.offsets):
+                for pad in row.gate_pads(x):
+                    row.via_pad(moved, cell, pad.center())
+                    pads.append(pad.transformed(offset))
+            gate_pins.append(self.strap(drawing, cell, x, pads))
+            if len(self.rows) > 1:
+                for net, column in (("S", x - step), ("D", x + step)):
+                    bands = [db.Box(column, bottom, column, top).transformed(offset).enlarged(step, 0)
+                             for (row_bands, _, _), offset in zip(drawn, self.offsets)
+                             for bottom, top in [row_bands[net]]]
+                    self.strap(drawing, cell, column, bands)
+
+        middle = gate_pins[len(gate_pins) // 2]
+        pins += [Pin("G", "Metal3", edges(middle)), Pin("B", "Metal1", edges(sides["bottom"]))]
+        devices = [self.device] + [dummy for row in self.rows for dummy in row.dummies()]
+        return Record(cell=cell, pins=pins, devices=devices, ring=(outer.width(), outer.height()), ring_net="B")
+
+
+def build(layout, kit, name, params):
+    return RFDevice(kit, params).draw(layout, name)

@@ -1,0 +1,97 @@
+import klayout.db as db
+import pytest
+
+from conftest import BUILD, assert_refused, built_layout, built_record
+from rfcells.cells import rf_mosfet
+from rfcells.kit import sg13g2
+
+RF_CELLS = {"rfnmos2": (2, 1), "rfnmos6": (6, 1), "rfnmos24": (24, 1), "rfnmos200": (200, 4)}
+
+
+def region(layout, name):
+    index = layout.find_layer(*sg13g2.LAYERS[name])
+    assert index is not None, f"no {name} in the layout"
+    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+# refused sizes
+
+@pytest.mark.parametrize("changed, parameter", [
+    ({"fingers": 3}, "fingers"),
+    ({"fingers": 0}, "fingers"),
+    ({"fingers": 6, "rows": 2}, "fingers"),
+    ({"rows": 0}, "rows"),
+    ({"w": 810}, "w"),
+    ({"l": 120}, "l"),
+])
+def test_refused_size_names_its_parameter(changed, parameter):
+    given = {"w": 5000, "l": 130, "fingers": 8, "rows": 1}
+    given.update(changed)
+    assert_refused(rf_mosfet, given, parameter)
+
+
+# records and netlists
+
+@pytest.mark.parametrize("cell", sorted(RF_CELLS))
+def test_every_device_in_the_ring_is_rf(cell):
+    fingers, rows = RF_CELLS[cell]
+    record = built_record(cell)
+    dummies = [device for device in record.devices if device.dummy]
+    real = [device for device in record.devices if not device.dummy]
+    assert len(dummies) == 2 * rows
+    assert [device.params["ng"] for device in real] == [fingers]
+    assert all(device.params.get("rfmode") == 1 for device in record.devices)
+
+
+@pytest.mark.parametrize("cell", sorted(RF_CELLS))
+def test_netlist_writes_rfmode_on_every_line(cell):
+    path = BUILD / "netlist" / f"{cell}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing, so run make build first")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("X")]
+    assert lines and all("rfmode=1" in line.split() for line in lines)
+
+
+# drawn geometry
+
+@pytest.mark.parametrize("cell", sorted(RF_CELLS))
+def test_each_real_finger_is_contacted_at_both_ends(cell):
+    layout = built_layout(cell)
+    poly = region(layout, "GatPoly")
+    activ = region(layout, "Activ")
+    contacts_on_poly = region(layout, "Cont") & poly
+    record = built_record(cell)
+    real = sum(device.params["ng"] for device in record.devices if not device.dummy)
+    tied = 0
+    for gate in (poly & activ).each():
+        box = gate.bbox()
+        column = db.Box(box.left, box.bottom - 600, box.right, box.top + 600)
+        above = contacts_on_poly.interacting(db.Region(db.Box(box.left - 1000, box.top, box.right + 1000, column.top)))
+        below = contacts_on_poly.interacting(db.Region(db.Box(box.left - 1000, column.bottom, box.right + 1000,
+                                                              box.bottom)))
+        if above.is_empty() or below.is_empty():
+            continue
+        reach = db.Box(box.left, below.bbox().bottom, box.right, above.bbox().top)
+        if (db.Region(reach) - poly).is_empty():
+            tied += 1
+    assert tied == real
+
+
+@pytest.mark.parametrize("cell", sorted(RF_CELLS))
+def test_label_lies_on_the_ptap_ring(cell):
+    layout = built_layout(cell)
+    index = layout.find_layer(*sg13g2.LAYERS[sg13g2.RF_LABEL_LAYER])
+    assert index is not None, f"no {sg13g2.RF_LABEL_LAYER} in the layout"
+
+    # the PCell writes its own device name on the same layer
+    points = [item.trans() * db.Point(item.shape().text.x, item.shape().text.y)
+              for item in layout.top_cell().begin_shapes_rec(index).each()
+              if item.shape().is_text() and item.shape().text.string.lower() == sg13g2.RF_LABEL]
+    assert len(points) == 1
+    ptap = (region(layout, "Activ") & region(layout, "pSD")) - region(layout, "GatPoly")
+    assert ptap.interacting(db.Region(db.Box(points[0], points[0]).enlarged(1, 1))).count() == 1
+
+
+def test_rows_keep_the_largest_device_near_square():
+    width, height = built_record("rfnmos200").ring
+    assert 0.8 < width / height < 1.25

@@ -53,6 +53,7 @@ Each test cell has its description in `designs/`. `doc/library.rst` lists them w
 | primitive | cells |
 |---|---|
 | `mosfet` | `nmos2_min`, `pmos2_min`, `nmos8`, `pmos8`, `nmos16_long`, `pmos16_long` |
+| `rf_mosfet` | `rfnmos2`, `rfnmos6`, `rfnmos24`, `rfnmos200` |
 | `current_mirror` | `mirror1to1`, `mirror1to2`, `mirror1to4`, `mirror1to8` |
 | `common_centroid_pair` | `pair_cc`, `pair_cc_rows` |
 | `interdigitated_pair` | `pair_id` |
