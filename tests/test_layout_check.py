@@ -12,6 +12,7 @@ from rfcells.cells import PRIMITIVES, current_mirror, mosfet
 from rfcells import description
 from rfcells.checks import layout as check
 from rfcells.kit import sg13g2
+from rfcells.record import Record
 
 DESCRIPTION = CASES / "layout" / "synthetic.toml"
 RULES = sg13g2.RULES
@@ -144,9 +145,14 @@ class Sketch:
     def failures(self, items=ALL_ITEMS):
         return check.check_instance(self.layout, sg13g2, self.top, "synthetic_M1", items)
 
-    def write(self, folder):
+    def write(self, folder, devices=()):
+        """The layout and, unless devices is None, a record that holds the devices."""
         (folder / "gds").mkdir(parents=True, exist_ok=True)
         self.layout.write(str(folder / "gds" / "synthetic.gds"))
+        if devices is not None:
+            (folder / "records").mkdir(exist_ok=True)
+            record = Record("synthetic", devices=list(devices))
+            (folder / "records" / "synthetic.json").write_text(json.dumps(record.to_dict()))
 
 
 def swapped(order):
@@ -395,7 +401,7 @@ def run(capsys, *arguments):
 def test_command_takes_items_from_the_primitive(tmp_path, capsys, monkeypatch):
     Sketch().row("DABD", pitch=STEP_X + GAP).ring().write(tmp_path)
     code, out = run(capsys, "--build", tmp_path, DESCRIPTION)
-    assert code == 0 and "synthetic: pass (instance M1: guard ring, end dummies)" in out
+    assert code == 0 and "synthetic: pass (instance M1: guard ring, end dummies; RF rings)" in out
 
     monkeypatch.setattr(mosfet, "COMMON_CENTROID", True, raising=False)
     code, out = run(capsys, "--build", tmp_path, DESCRIPTION)
@@ -438,6 +444,7 @@ def test_instance_cell_not_placed_fails():
 def test_one_failing_cell_fails_the_run(tmp_path, capsys):
     Sketch().row("DAAA").ring().write(tmp_path)
     shutil.copy(BUILD / "gds" / "nmos8.gds", tmp_path / "gds")
+    shutil.copy(BUILD / "records" / "nmos8.json", tmp_path / "records")
     code, out = run(capsys, "--build", tmp_path, ROOT / "designs" / "nmos8.toml", DESCRIPTION)
     assert code == 1
     assert "nmos8: pass" in out and "synthetic: instance M1: end dummies: no dummy at the right end" in out
@@ -454,12 +461,12 @@ def test_built_cells_pass():
     lines = result.stdout.splitlines()
     assert len(lines) == len(designs)
     for path, line in zip(designs, lines):
-        module = PRIMITIVES[description.read(path).instances[0].primitive]
-        items = [check.ITEMS[item] for item in check.asked(module)]
+        instance = description.read(path).instances[0]
+        items = [check.ITEMS[item] for item in check.asked(PRIMITIVES[instance.primitive])]
         if items:
-            assert line.endswith(f": {', '.join(items)})") and ": pass (instance " in line, line
+            assert line.endswith(f": pass (instance {instance.name}: {', '.join(items)}; RF rings)"), line
         else:
-            assert line.endswith(": pass, no instance's primitive asks for a layout check"), line
+            assert line.endswith(": pass (RF rings)"), line
 
 
 # spiral shields, on copies of the built cells
@@ -732,7 +739,7 @@ def test_command_checks_the_shield(tmp_path, capsys):
     built_record(SHIELDED)
     design = shielded_build(tmp_path, (BUILD / "records" / f"{SHIELDED}.json").read_bytes())
     code, out = run(capsys, "--build", tmp_path, design)
-    assert code == 0 and out == f"{SHIELDED}: pass (instance L1: spiral continuity, spiral shield)\n"
+    assert code == 0 and out == f"{SHIELDED}: pass (instance L1: spiral continuity, spiral shield; RF rings)\n"
 
 
 def test_command_fails_on_a_missing_record(tmp_path, capsys):
@@ -740,8 +747,8 @@ def test_command_fails_on_a_missing_record(tmp_path, capsys):
     code, out = run(capsys, "--build", tmp_path, design)
     path = tmp_path / "records" / f"{SHIELDED}.json"
     assert code == 1
-    assert out.splitlines()[0] == (f"{SHIELDED}: instance L1: spiral shield: no record {path}, which says whether each "
-                                   "spiral is shielded")
+    assert out.splitlines()[0] == (f"{SHIELDED}: instance L1: spiral shield: no record {path}, which lists the "
+                                   "cell's devices")
 
 
 def with_device(data, **changed):

@@ -1,4 +1,4 @@
-"""Guard rings, end dummies, common-centroid gates, spiral continuity and shields of each built cell, from its GDS."""
+"""Guard rings, end dummies, centroids, spiral continuity, shields and RF rings of each built cell, from its GDS."""
 
 import argparse
 import os
@@ -11,7 +11,7 @@ import klayout.db as db
 from rfcells import description as reader
 from rfcells import kit as kits
 from rfcells.cells import PRIMITIVES
-from rfcells.checks import continuity, shield
+from rfcells.checks import continuity, records, rf_ring, shield
 
 # primitive attribute and its item
 ITEMS = {
@@ -115,8 +115,13 @@ class Drawn:
             index = layout.find_layer(*kit.LAYERS[name])
             region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).transformed(trans)
             self.regions[name] = region.merged()
-        index = layout.find_layer(*kit.LAYERS[kit.SPIRAL.LABEL_LAYER])
-        self.pin_labels = db.Texts() if index is None else db.Texts(cell.begin_shapes_rec(index)).transformed(trans)
+
+        def texts(name):
+            index = layout.find_layer(*kit.LAYERS[name])
+            return db.Texts() if index is None else db.Texts(cell.begin_shapes_rec(index)).transformed(trans)
+
+        self.pin_labels = texts(kit.SPIRAL.LABEL_LAYER)
+        self.labels = texts(kit.RF_LABEL_LAYER)
 
         activ = self.regions[kit.DIFFUSION_LAYER]
         poly = self.regions[kit.GATE_LAYER]
@@ -373,26 +378,37 @@ def check_description(path, build):
     if top is None:
         return desc.name, [f"layout {gds} has no top cell {desc.name}"], []
 
+    try:
+        record = records.read(os.path.join(build, "records", f"{desc.name}.json"), desc.name)
+    except records.RecordError as error:
+        record = error
+
     failures = []
     passed = []
-    spirals = shield.recorded(os.path.join(build, "records", f"{desc.name}.json"), desc, kit.SPIRAL.MODEL)
+    spirals = shield.recorded(record, desc, kit.SPIRAL.MODEL)
     for instance in desc.instances:
         items = asked(PRIMITIVES[instance.primitive])
         if not items:
             continue
-        devices = spirals if isinstance(spirals, shield.RecordError) else spirals.get(instance.name, [])
+        devices = spirals if isinstance(spirals, records.RecordError) else spirals.get(instance.name, [])
         found = check_instance(layout, kit, top, f"{desc.name}_{instance.name}", items, instance.parameters, devices)
         failures += [f"instance {instance.name}: {failure}" for failure in found]
         if not found:
             passed.append(f"instance {instance.name}: {', '.join(ITEMS[item] for item in items)}")
+
+    # A ring round several instances makes RF devices of them all, so this item takes the whole top cell.
+    found = rf_ring.failures(Drawn(layout, top, db.ICplxTrans(), kit), record)
+    failures += [f"{rf_ring.ITEM}: {failure}" for failure in found]
+    if not found:
+        passed.append(rf_ring.ITEM)
     return desc.name, failures, passed
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rfcells.checks.layout",
                                      description="Check guard rings, end dummies, common-centroid gates, "
-                                                 "spiral continuity and shields in the built layout of each "
-                                                 "description.")
+                                                 "spiral continuity, shields and RF rings in the built layout of "
+                                                 "each description.")
     parser.add_argument("--build", default="build", help="folder that holds gds/CELL.gds")
     parser.add_argument("descriptions", nargs="+", help="cell descriptions, designs/CELL.toml")
     arguments = parser.parse_args(argv)
@@ -404,10 +420,8 @@ def main(argv=None):
             print(f"{name}: {failure}")
         if failures:
             failed += 1
-        elif passed:
-            print(f"{name}: pass ({'; '.join(passed)})")
         else:
-            print(f"{name}: pass, no instance's primitive asks for a layout check")
+            print(f"{name}: pass ({'; '.join(passed)})")
     if failed:
         print(f"layout check failed on {failed} of {len(arguments.descriptions)} cells")
         return 1

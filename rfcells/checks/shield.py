@@ -1,39 +1,17 @@
 """Each spiral's Metal1 ground shield in a drawn instance of the layout check, held against the cell's record."""
 
-import json
-
 import klayout.db as db
 
-from rfcells.record import Record
+from rfcells.checks.records import RecordError, parameters
 
 
-class RecordError(ValueError):
-    pass
-
-
-def read_record(path, cell):
-    """The record that the build wrote for the cell, which must name the cell."""
-    try:
-        with open(path) as handle:
-            record = Record.from_dict(json.load(handle))
-    except FileNotFoundError:
-        raise RecordError(f"no record {path}, which says whether each spiral is shielded") from None
-    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-        raise RecordError(f"record {path} can't be read ({type(error).__name__}: {error})") from None
-    if record.cell_name != cell:
-        raise RecordError(f"record {path} is of cell {record.cell_name!r}, not {cell}")
-    return record
-
-
-def recorded(path, desc, model):
+def recorded(record, desc, model):
     """The record's devices of the given model by instance, or the RecordError met in reading the record.
 
     The tiler names each device INSTANCE_DEVICE, so a device goes to the longest instance name that starts it.
     """
-    try:
-        record = read_record(path, desc.name)
-    except RecordError as error:
-        return error
+    if isinstance(record, RecordError):
+        return record
     names = [instance.name for instance in desc.instances]
     found = {}
     for device in record.devices:
@@ -45,9 +23,7 @@ def recorded(path, desc, model):
 
 def shielded(device):
     """shield=1 in the record for a shielded spiral, 0 or left out for a plain one."""
-    if not isinstance(device.params, dict):
-        raise RecordError(f"device {device.name} has parameters {device.params!r} in the record, not a table")
-    value = device.params.get("shield", 0)
+    value = parameters(device).get("shield", 0)
     if isinstance(value, bool) or value not in (0, 1):
         raise RecordError(f"device {device.name} has shield={value!r} in the record, not 0 or 1")
     return value == 1
