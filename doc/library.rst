@@ -863,14 +863,17 @@ runs it before signoff. For each instance it reads the placed cell from
 ``build/gds/NAME.gds``, flattens it into the top cell's coordinates and
 judges the drawn shapes. The description's parameters and the record never
 stand in for the layout. They only say what the layout must hold, the record
-whether a spiral is shielded and the description its turns.
+whether a spiral is shielded and which nmos devices are RF devices, and the
+description the spiral's turns.
 
 A primitive declares what the check must find with module attributes, and
 an instance is checked only for the items its primitive declares. The
 multi-finger device, the current mirror, both pairs and the resistor row
 declare a guard ring and end dummies, and the common-centroid pair declares
 its centroid too. The spiral declares its continuity and its shield, and the
-MIM array declares nothing.
+MIM array declares nothing. The RF rings item belongs to no primitive. It
+takes the whole top cell of every description, flattened, because a ring
+drawn round several instances makes RF devices of them all.
 
 .. list-table::
    :header-rows: 1
@@ -912,6 +915,14 @@ MIM array declares nothing.
        shield, tie and ring holds no hole, which would be a closed loop round
        the turns' flux, and this holds for a plain spiral's ring too. A
        missing or garbled record fails.
+   * - none, every cell
+     - RF rings
+     - Every rfnmos text lies in a closed ptap ring, and no closed ptap ring
+       holds an RF ring and anything else, since the kit's deck would then
+       make every nmos inside it an RF device. The nmos gates inside the RF
+       marker are as many as the ng of the record's nmos devices with
+       rfmode=1, dummies included, and those outside it as many as the ng of
+       the other nmos devices.
 
 A gate is GatPoly over Activ, a resistor body is a PolyRes shape and its
 heads are the GatPoly that touches it, and tap Activ is Activ that no
@@ -920,12 +931,22 @@ Activ outside the gates, Cont, Metal1, Via1, Metal2, Via2 and Metal3. The
 mirror's reference and output units share one gate net, so the centroid item
 can't tell them apart and the mirror doesn't declare it.
 
+The RF rings item follows the kit's LVS deck. Its ptap is Activ in pSD
+outside NWell and not under GatPoly, and a ring of it is closed when the
+merged ptap has a hole. The RF marker is the merged ptap with its holes
+filled, wherever it touches a text rfnmos on TEXT in any case, and an RF
+ring is the innermost closed ring whose filled area holds such a text. An
+nmos gate is GatPoly over Activ outside NWell, one per finger. A cell with
+neither an rfnmos text nor a device with rfmode=1 in its record passes the
+item. A missing or garbled record fails it, and so does rfmode=1 on a
+device other than nmos.
+
 A passing cell prints one line. Each failure prints as ``CELL: instance
-NAME: item: what failed``, with its place in micrometres in the top cell,
-and the check then exits with 1. A missing description, a missing or
-unreadable GDS and an instance cell that the GDS lacks or doesn't place
-once in the top cell fail in the same way. The six faults
-``guard_ring_removed``, ``dummy_removed``, ``cc_order_mirrored``,
+NAME: item: what failed``, or ``CELL: RF rings: what failed``, with its
+place in micrometres in the top cell, and the check then exits with 1. A
+missing description, a missing or unreadable GDS and an instance cell that
+the GDS lacks or doesn't place once in the top cell fail in the same way.
+The six faults ``guard_ring_removed``, ``dummy_removed``, ``cc_order_mirrored``,
 ``spiral_via_removed``, ``shield_removed`` and ``shield_loop_closed`` in
 ``signoff/primitives.toml`` must make the check fail. They build the layouts
 alone (``make layouts``), because the extraction refuses some of them before

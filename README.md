@@ -11,7 +11,7 @@ On a fresh machine of the project's kind, with `PDK_ROOT` pointing at the proces
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from its description, extracts the cells that hold spirals with `rfcells/pex.py`, and runs `signoff run` on each configuration in `signoff/` |
-| `make layout-check` | builds every layout and checks its guard rings, end dummies, common-centroid gates, spiral continuity and spiral shields with the project's own layout check |
+| `make layout-check` | builds every layout and checks its guard rings, end dummies, common-centroid gates, spiral continuity, spiral shields and RF rings with the project's own layout check |
 | `make layouts` | builds every layout, netlist and record without the extraction, which is all that the layout check reads |
 | `make models/inductor2.lib` | writes the spiral model's ngspice library with `rfcells/spiral_model.py` from the kit's ITF file; the file is committed |
 | `make check` | the test command, which builds everything from source, runs pytest, runs the layout check, runs `signoff run` whole on every configuration, and then runs the tests in `tests/after_signoff`, which read signoff's report |
