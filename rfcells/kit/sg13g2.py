@@ -193,10 +193,6 @@ RESISTOR_MARKER_LAYER = "PolyRes"
 TAP_METAL_LAYER = "Metal1"
 CONNECTION_STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
 
-# The kit's deck makes every nmos gate inside a ptap ring that carries this text an RF device, in any case.
-RF_LABEL_LAYER = "TEXT"
-RF_LABEL = "rfnmos"
-
 
 def root():
     """Kit folder under PDK_ROOT, which must exist."""
