@@ -54,8 +54,8 @@ def test_label_is_matched_in_any_case(text):
 
 def test_label_removed_fails():
     assert failures(Sketch().row("DAAD").ring(), row_devices("M1", 2)) == [
-        "0 nmos gates lie in no RF marker, as no closed ptap ring carries the label, and the record's nmos devices "
-        "with rfmode=1 have 4 in all (ng)",
+        "no closed ptap ring carries the rfnmos label, and the record's nmos devices with rfmode=1 have 4 gates in "
+        "all (ng)",
         "4 nmos gates lie outside the RF markers, the first at (1.260, 0.840; 1.460, 2.840) um, and the record's "
         "other nmos devices have 0 in all (ng)"]
 

@@ -75,13 +75,13 @@ def failures(drawn, record):
     gates = ((regions[kit.GATE_LAYER] & regions[kit.DIFFUSION_LAYER]) - regions[kit.N_WELL_LAYER]).merged()
     inside = (gates & marker).merged()
     outside = sorted((gates - marker).merged().each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
-    if inside.count() != rf:
-        if marker.is_empty():
-            where = "no RF marker, as no closed ptap ring carries the label"
-        else:
-            where = "the RF marker at " + ", ".join(drawn.box(polygon.bbox()) for polygon in marker.each())
-        found.append(f"{plural(inside.count(), 'nmos gate')} lie in {where}, and the record's nmos devices with "
-                     f"rfmode=1 have {rf} in all (ng)")
+    if marker.is_empty() and rf:
+        found.append(f"no closed ptap ring carries the {kit.RF_LABEL} label, and the record's nmos devices with "
+                     f"rfmode=1 have {plural(rf, 'gate')} in all (ng)")
+    elif inside.count() != rf:
+        where = ", ".join(drawn.box(polygon.bbox()) for polygon in marker.each())
+        found.append(f"{plural(inside.count(), 'nmos gate')} lie in the RF marker at {where}, and the record's nmos "
+                     f"devices with rfmode=1 have {rf} in all (ng)")
     if len(outside) != plain:
         first = f", the first at {drawn.box(outside[0].bbox())}" if outside else ""
         found.append(f"{plural(len(outside), 'nmos gate')} lie outside the RF markers{first}, and the record's other "
