@@ -1012,8 +1012,9 @@ NAME: item: what failed``, or ``CELL: RF rings: what failed``, with its
 place in micrometres in the top cell, and the check then exits with 1. A
 missing description, a missing or unreadable GDS and an instance cell that
 the GDS lacks or doesn't place once in the top cell fail in the same way.
-The six faults ``guard_ring_removed``, ``dummy_removed``, ``cc_order_mirrored``,
-``spiral_via_removed``, ``shield_removed`` and ``shield_loop_closed`` in
+The seven faults ``guard_ring_removed``, ``dummy_removed``, ``cc_order_mirrored``,
+``spiral_via_removed``, ``shield_removed``, ``shield_loop_closed`` and
+``rf_label_removed`` in
 ``signoff/primitives.toml`` must make the check fail. They build the layouts
 alone (``make layouts``), because the extraction refuses some of them before
 the check could run. ``cc_order_mirrored`` repeats the first half of the one-row order where
@@ -1023,12 +1024,15 @@ end of the topmost crossing of spiral_4n. ``shield_removed`` draws
 spiral_8n_shielded and spiral_lg_shielded without their shields and keeps
 ``shield=1`` in their records. ``shield_loop_closed`` joins the outermost
 strips of the two upper combs across the gap on the y axis at the shield's top
-edge, which closes a loop through the hub.
+edge, which closes a loop through the hub. ``rf_label_removed`` draws the RF
+devices without the rfnmos text on their rings and keeps rfmode=1 in their
+records, and the check fails on the four RF cells with "no closed ptap ring
+carries the rfnmos label".
 
 Test cells
 ==========
 
-Twenty-four test cells span the sizes that the seven primitives accept.
+Twenty-eight test cells span the sizes that the eight primitives accept.
 signoff's drc and lvs hold each of them. Its pex extracts the transistor
 cells with wire resistance and the resistor and MIM cells with capacitance
 only, because Magic's resistance extraction can fail on a cell with no MOS.
@@ -1060,6 +1064,20 @@ areas are signoff's figures from ``signoff run signoff/primitives.toml``.
    * - pmos16_long
      - sixteen sg13_lv_pmos fingers of 2 um by 5 um
      - 489.26
+   * - rfnmos2
+     - RF device of two sg13_lv_nmos fingers of 5 um by 0.13 um, the least
+       finger count
+     - 24.04
+   * - rfnmos6
+     - RF device of six fingers of 5 um by 0.13 um, the LNA's M3
+     - 38.38
+   * - rfnmos24
+     - RF device of 24 fingers of 5 um by 0.13 um, the LNA's M1
+     - 102.92
+   * - rfnmos200
+     - RF device of 200 fingers of 5 um by 0.13 um in four rows of 50, the
+       LNA's M2
+     - 712.57
    * - mirror1to1
      - 2 reference and 2 output units of two 1.35 um by 0.5 um fingers, the
        mirror's least finger width

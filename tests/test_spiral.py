@@ -393,7 +393,7 @@ def run(capsys, *arguments):
 def test_command_checks_continuity_of_a_spiral(capsys):
     read_layout("spiral_4n")
     code, out = run(capsys, "--build", BUILD, ROOT / "designs" / "spiral_4n.toml")
-    assert code == 0 and "spiral_4n: pass (instance L1: spiral continuity, spiral shield)" in out
+    assert code == 0 and "spiral_4n: pass (instance L1: spiral continuity, spiral shield; RF rings)" in out
 
 
 def test_command_fails_on_a_missing_spiral_layout(tmp_path, capsys):
