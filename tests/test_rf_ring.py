@@ -1,6 +1,7 @@
 import klayout.db as db
 import pytest
 
+from conftest import built_layout, built_record
 from rfcells.checks import layout as check
 from rfcells.checks import rf_ring
 from rfcells.kit import sg13g2
@@ -76,6 +77,47 @@ def test_ring_round_the_rf_ring_and_a_plain_row(opened):
     else:
         assert " encloses the RF ring at " in found[0] and " and 4 gates beside it, the first at " in found[0]
         assert found[0].endswith(DECK)
+
+
+@pytest.mark.parametrize("opened", [False, True], ids=["closed", "opened"])
+def test_ring_round_built_rf_and_plain_cells(opened):
+    layout = db.Layout()
+    layout.dbu = sg13g2.DBU
+    top = layout.create_cell("nested")
+    devices = []
+    left = 0
+    for name in ("rfnmos6", "nmos8"):
+        source = built_layout(name)
+        cell = layout.create_cell(name)
+        cell.copy_tree(source.top_cell())
+        box = cell.bbox()
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(left - box.left, -box.bottom)))
+        left += box.width() + 2 * MARGIN
+        devices += built_record(name).devices
+
+    # outer ptap ring, its top side cut when opened
+    hole = top.bbox().enlarged(MARGIN, MARGIN)
+    outer = hole.enlarged(RING, RING)
+    sides = [db.Box(outer.left, outer.bottom, outer.right, hole.bottom),
+             db.Box(outer.left, hole.bottom, hole.left, hole.top),
+             db.Box(hole.right, hole.bottom, outer.right, hole.top)]
+    middle = hole.center().x
+    if opened:
+        sides += [db.Box(outer.left, hole.top, middle - MARGIN, outer.top),
+                  db.Box(middle + MARGIN, hole.top, outer.right, outer.top)]
+    else:
+        sides.append(db.Box(outer.left, hole.top, outer.right, outer.top))
+    for side in sides:
+        top.shapes(layout.layer(*sg13g2.LAYERS["Activ"])).insert(side)
+        grow = sg13g2.RULES["pSD.c1"]
+        top.shapes(layout.layer(*sg13g2.LAYERS["pSD"])).insert(side.enlarged(grow, grow))
+
+    found = rf_ring.failures(check.Drawn(layout, top, db.ICplxTrans(), sg13g2), Record("nested", devices=devices))
+    if opened:
+        assert found == []
+    else:
+        assert " encloses the RF ring at " in found[0] and found[0].endswith(DECK)
+        assert "18 nmos gates lie in the RF marker at " in found[1]
 
 
 def test_ring_round_the_rf_ring_alone_passes():
