@@ -5,6 +5,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from spicelib import RawRead
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
 LIBRARIES = {"mos": "cornerMOSlv.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib"}
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -47,16 +50,27 @@ def read_figure(text, name):
     return float(found[0])
 
 
+class KitNgspice(NGspiceSimulator):
+    """spicelib's ngspice without a compatibility mode, since the kit's cards are written for ngspice itself."""
+
+
+KitNgspice.set_compatibility_mode(None)
+
+
+def write_spiceinit(folder, models):
+    # ngspice reads .spiceinit from its working folder, so the OSDI models load from here
+    init = ["set num_threads=1", "set numdgt=10"]
+    init += [f"osdi {Path(models) / 'osdi' / name}" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(init) + "\n")
+
+
 def run_ngspice(deck_text, folder, models, program="ngspice"):
     """ngspice's output for the deck, run in batch in the given folder."""
     if shutil.which(program) is None:
         raise FileNotFoundError(f"{program} is not on PATH")
 
-    # ngspice reads .spiceinit from its working folder, so the OSDI models load from here
     folder = Path(folder)
-    init = ["set num_threads=1", "set numdgt=10"]
-    init += [f"osdi {Path(models) / 'osdi' / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_spiceinit(folder, models)
 
     deck = folder / "deck.sp"
     deck.write_text(deck_text)
@@ -65,3 +79,18 @@ def run_ngspice(deck_text, folder, models, program="ngspice"):
     if result.returncode != 0 or ERROR.search(output):
         raise RuntimeError(f"ngspice failed on {deck}:\n{output}")
     return output
+
+
+def run_spicelib(deck_text, folder, models):
+    """The raw file of a deck of dot analyses, which spicelib runs with ngspice in the given folder."""
+    folder = Path(folder)
+    write_spiceinit(folder, models)
+    deck = folder / "deck.sp"
+    deck.write_text(deck_text)
+    status = KitNgspice.run(deck, cwd=folder, exe_log=True)
+    logs = [deck.with_suffix(".exe.log"), deck.with_suffix(".log")]
+    output = "".join(log.read_text() for log in logs if log.is_file())
+    raw = deck.with_suffix(".raw")
+    if status != 0 or ERROR.search(output) or not raw.is_file():
+        raise RuntimeError(f"ngspice failed on {deck} under spicelib:\n{output}")
+    return RawRead(raw)

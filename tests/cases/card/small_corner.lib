@@ -1,0 +1,10 @@
+* transistor corners of the small card
+.LIB mos_tt
+  .param sg13g2_lv_nmos_toxo   = 1.0000
+  .param sg13g2_lv_nmos_toxovo = 1.0000
+.ENDL mos_tt
+
+.LIB mos_ss
+  .param sg13g2_lv_nmos_toxo   = 1.2500
+  .param sg13g2_lv_nmos_toxovo = 1.0000
+.ENDL mos_ss
