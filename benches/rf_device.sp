@@ -94,28 +94,23 @@ set num_threads=1
 
 * gate voltage of each cell at its current, by a sweep of 1 mV steps
 dc vg2 0.1 1.2 1m
-meas dc vgs2 find v(g2) when i(vd2c)=0.53m
-alter vg2 dc = vgs2
+meas dc rfnmos2_vgs_v find v(g2) when i(vd2c)=0.53m
+alter vg2 dc = rfnmos2_vgs_v
 dc vg6 0.1 1.2 1m
-meas dc vgs6 find v(g6) when i(vd6c)=1.6m
-alter vg6 dc = vgs6
+meas dc rfnmos6_vgs_v find v(g6) when i(vd6c)=1.6m
+alter vg6 dc = rfnmos6_vgs_v
 dc vg24 0.1 1.2 1m
-meas dc vgs24 find v(g24) when i(vd24c)=1.8m
-alter vg24 dc = vgs24
+meas dc rfnmos24_vgs_v find v(g24) when i(vd24c)=1.8m
+alter vg24 dc = rfnmos24_vgs_v
 dc vg200 0.1 1.2 1m
-meas dc vgs200 find v(g200) when i(vd200c)=1.8m
-alter vg200 dc = vgs200
+meas dc rfnmos200_vgs_v find v(g200) when i(vd200c)=1.8m
+alter vg200 dc = rfnmos200_vgs_v
 
 op
-let rfnmos2_vgs_v = v(g2)
-let rfnmos6_vgs_v = v(g6)
-let rfnmos24_vgs_v = v(g24)
-let rfnmos200_vgs_v = v(g200)
 let rfnmos2_id_ma = 1e3 * i(vd2c)
 let rfnmos6_id_ma = 1e3 * i(vd6c)
 let rfnmos24_id_ma = 1e3 * i(vd24c)
 let rfnmos200_id_ma = 1e3 * i(vd200c)
-print rfnmos2_vgs_v rfnmos6_vgs_v rfnmos24_vgs_v rfnmos200_vgs_v
 print rfnmos2_id_ma rfnmos6_id_ma rfnmos24_id_ma rfnmos200_id_ma
 
 * Gate admittance of each device, 1 V on the gates. Cgg is its imaginary part over omega, the form of the design
