@@ -6,10 +6,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-CARD = "sg13g2_lv_nmos_psp_rf"
-PARAMETER_FILE = "sg13g2_moslv_parm.lib"
-CORNER_FILE = "cornerMOSlv.lib"
-PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+from rfcells import kit as kits
+
 EPSILON0 = 8.8541878128e-12
 MICROMETRE = 1e-6
 NEEDED = ("toxo", "toxovo", "epsroxo", "lov", "lap", "wot", "dlq", "dwq")
@@ -138,7 +136,7 @@ class Card:
         return Expression(self.settings[key].strip("'"), f"{self.path}: {self.name} {key}").value(names)
 
 
-def read_card(path, name=CARD):
+def read_card(path, name):
     """The settings of one .model card, each as the text that the file gives."""
     path = Path(path)
     if not path.is_file():
@@ -177,21 +175,18 @@ def read_card(path, name=CARD):
     return Card(str(path), name, settings)
 
 
-def read_corner(path, corner):
-    """The .param values of the kit's transistor corner section mos_CORNER."""
+def read_corner(path, section):
+    """The .param values of one .LIB section of a corner file."""
     path = Path(path)
-    if corner not in PROCESS_CORNERS:
-        raise CardError(f"no transistor corner {corner!r} in the kit, only {', '.join(PROCESS_CORNERS)}")
     if not path.is_file():
         raise CardError(f"{path}: no such corner file")
 
-    section = f"mos_{corner}"
     values = None
     for line in path.read_text().splitlines():
         text = line.strip()
         start = SECTION_START.match(text)
         if start:
-            values = {} if start.group(1).lower() == section else None
+            values = {} if start.group(1).lower() == section.lower() else None
             continue
         if SECTION_END.match(text):
             if values is not None:
@@ -226,11 +221,13 @@ def hand(card, corner, finger_width, length, fingers, rfmode=1, pre_layout=1):
     for key in ("toxo", "toxovo", "epsroxo"):
         if value[key] <= 0:
             raise CardError(f"{card.path}: card {card.name} gives {key} = {value[key]:g}")
+    if value["lov"] < 0:
+        raise CardError(f"{card.path}: card {card.name} gives lov = {value['lov']:g}")
 
     # charge length and width of one finger, as the model takes them
     charge_length = length - 2 * value["lap"] + value["dlq"]
     charge_width = finger_width - 2 * value["wot"] + value["dwq"]
-    if charge_length <= 0 or charge_width <= 0 or value["lov"] < 0:
+    if charge_length <= 0 or charge_width <= 0:
         raise CardError(f"{card.path}: card {card.name} leaves no gate on {finger_width:g} m by {length:g} m")
 
     oxide = EPSILON0 * value["epsroxo"] / value["toxo"]
@@ -244,32 +241,32 @@ def hand(card, corner, finger_width, length, fingers, rfmode=1, pre_layout=1):
     return GateCapacitance(cgs=2 / 3 * channel + overlap, cgd=overlap, cgb=0.0)
 
 
-def kit_hand(finger_width, length, fingers, corner="tt", rfmode=1, pre_layout=1, models=None):
-    """The hand figure from the kit's own card and corner file, the kit found under PDK_ROOT."""
-    if models is None:
-        from rfcells.kit import sg13g2
-
-        models = sg13g2.ngspice_models()
-    models = Path(models)
-    card = read_card(models / PARAMETER_FILE)
-    return hand(card, read_corner(models / CORNER_FILE, corner), finger_width, length, fingers, rfmode, pre_layout)
+def kit_hand(kit, finger_width, length, fingers, corner="tt", rfmode=1, pre_layout=1):
+    """The hand figure from the kit's own card and corner file."""
+    if corner not in kit.MOS_CORNERS:
+        raise CardError(f"no transistor corner {corner!r} in {kit.NAME}, only {', '.join(kit.MOS_CORNERS)}")
+    models = Path(kit.ngspice_models())
+    card = read_card(models / kit.MOS_PARAMETER_FILE, kit.RF_NMOS_CARD)
+    corner_values = read_corner(models / kit.MOS_CORNER_FILE, kit.MOS_CORNERS[corner])
+    return hand(card, corner_values, finger_width, length, fingers, rfmode, pre_layout)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rfcells.gate_capacitance",
                                      description="Print the hand figure of an RF nmos's gate capacitance in "
                                                  "saturation from the kit's card.")
+    parser.add_argument("--kit", required=True, help="the process kit, e.g. ihp-sg13g2")
     parser.add_argument("--fingers", type=int, required=True)
     parser.add_argument("--finger-width", type=float, required=True, metavar="UM")
     parser.add_argument("--length", type=float, default=0.13, metavar="UM")
-    parser.add_argument("--corner", default="tt", choices=PROCESS_CORNERS, help="the kit's transistor corner")
+    parser.add_argument("--corner", default="tt", help="the kit's transistor corner")
     parser.add_argument("--rfmode", type=int, default=1, choices=(0, 1))
     parser.add_argument("--pre-layout", type=int, default=1, choices=(0, 1))
     args = parser.parse_args(argv)
     try:
-        figure = kit_hand(args.finger_width * MICROMETRE, args.length * MICROMETRE, args.fingers, args.corner,
-                          args.rfmode, args.pre_layout)
-    except (CardError, RuntimeError) as error:
+        figure = kit_hand(kits.load(args.kit), args.finger_width * MICROMETRE, args.length * MICROMETRE,
+                          args.fingers, args.corner, args.rfmode, args.pre_layout)
+    except (CardError, kits.KitError, RuntimeError) as error:
         parser.exit(1, f"{error}\n")
     for name in ("cgs", "cgd", "cgb", "cgg"):
         print(f"{name}_ff = {getattr(figure, name) * 1e15:.4g}")

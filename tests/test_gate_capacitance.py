@@ -8,9 +8,11 @@ import pytest
 from conftest import CASES
 from rfcells import gate_capacitance
 from rfcells.gate_capacitance import CardError, Expression, hand, kit_hand, read_card, read_corner
+from rfcells.kit import sg13g2
 from spice import kit_models, model_header, run_spicelib
 
 CARDS = CASES / "card"
+CARD = "sg13g2_lv_nmos_psp_rf"
 EPSILON0 = 8.8541878128e-12
 UM = 1e-6
 NM = 1e-9
@@ -19,12 +21,12 @@ FREQUENCY = 2.44e9
 
 @pytest.fixture
 def small():
-    return read_card(CARDS / "small.lib")
+    return read_card(CARDS / "small.lib", CARD)
 
 
 @pytest.fixture
 def small_tt():
-    return read_corner(CARDS / "small_corner.lib", "tt")
+    return read_corner(CARDS / "small_corner.lib", "mos_tt")
 
 
 def test_small_card_by_hand(small, small_tt):
@@ -60,7 +62,7 @@ def test_small_card_without_rfmode(small, small_tt):
 
 def test_corner_scales_the_oxide_of_the_channel_alone(small, small_tt):
     typical = hand(small, small_tt, 5 * UM, 0.13 * UM, 24)
-    slow = hand(small, read_corner(CARDS / "small_corner.lib", "ss"), 5 * UM, 0.13 * UM, 24)
+    slow = hand(small, read_corner(CARDS / "small_corner.lib", "mos_ss"), 5 * UM, 0.13 * UM, 24)
     assert slow.cgd == pytest.approx(typical.cgd, rel=1e-12)
     assert slow.cgs - slow.cgd == pytest.approx((typical.cgs - typical.cgd) / 1.25, rel=1e-12)
 
@@ -70,6 +72,34 @@ def test_charge_length_just_above_nothing_passes_and_just_below_fails(small, sma
     assert hand(small, small_tt, 5 * UM, 40.1 * NM, 24).cgg > 0
     with pytest.raises(CardError, match="leaves no gate"):
         hand(small, small_tt, 5 * UM, 39.9 * NM, 24)
+
+
+def altered_card(tmp_path, old, new):
+    text = (CARDS / "small.lib").read_text()
+    assert old in text
+    path = tmp_path / "card.lib"
+    path.write_text(text.replace(old, new))
+    return read_card(path, CARD)
+
+
+@pytest.mark.parametrize("setting", ["toxo = '2e-09*sg13g2_lv_nmos_toxo'", "toxovo = '2e-09*sg13g2_lv_nmos_toxovo'",
+                                     "epsroxo = 4.0"])
+def test_oxide_just_above_nothing_passes_and_nothing_fails(tmp_path, small_tt, setting):
+    key = setting.split()[0]
+    thin = altered_card(tmp_path, setting, f"{key} = 1e-15")
+    assert hand(thin, small_tt, 5 * UM, 0.13 * UM, 24).cgg > 0
+    none = altered_card(tmp_path, setting, f"{key} = 0")
+    with pytest.raises(CardError, match=f"gives {key} = 0"):
+        hand(none, small_tt, 5 * UM, 0.13 * UM, 24)
+
+
+def test_overlap_of_nothing_passes_and_below_nothing_fails(tmp_path, small_tt):
+    setting = "lov = '3e-08 -((1-pre_layout)*1e-08 )'"
+    none = altered_card(tmp_path, setting, "lov = 0")
+    assert hand(none, small_tt, 5 * UM, 0.13 * UM, 24).cgd == 0
+    below = altered_card(tmp_path, setting, "lov = -1e-12")
+    with pytest.raises(CardError, match="gives lov = -1e-12"):
+        hand(below, small_tt, 5 * UM, 0.13 * UM, 24)
 
 
 @pytest.mark.parametrize("fingers, width, length", [(0, 5 * UM, 0.13 * UM), (24, 0.0, 0.13 * UM), (24, 5 * UM, 0.0)])
@@ -87,12 +117,12 @@ def test_card_of_another_name_is_not_read(small):
     ("missing_toxo.lib", "has no toxo"),
     ("garbled_toxo.lib", "ends too soon"),
     ("garbled_number.lib", "cannot read '4,0'"),
-    ("garbled_lov.lib", "where '\\)' belongs|ends too soon"),
+    ("garbled_lov.lib", "ends too soon"),
     ("twice_toxo.lib", "sets toxo twice"),
 ])
 def test_missing_or_garbled_card_value_fails(case, message, small_tt):
     with pytest.raises(CardError, match=message):
-        hand(read_card(CARDS / case), small_tt, 5 * UM, 0.13 * UM, 24)
+        hand(read_card(CARDS / case, CARD), small_tt, 5 * UM, 0.13 * UM, 24)
 
 
 def test_missing_card_fails():
@@ -102,31 +132,35 @@ def test_missing_card_fails():
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(CardError, match="no such model file"):
-        read_card(tmp_path / "nokit.lib")
+        read_card(tmp_path / "nokit.lib", CARD)
     with pytest.raises(CardError, match="no such corner file"):
-        read_corner(tmp_path / "nokit.lib", "tt")
+        read_corner(tmp_path / "nokit.lib", "mos_tt")
 
 
 def test_text_outside_a_setting_fails(tmp_path):
     path = tmp_path / "card.lib"
     path.write_text(".model sg13g2_lv_nmos_psp_rf pspnqs103va type = +1\n+ toxo = 2e-09 epsroxo\n")
     with pytest.raises(CardError, match="outside any setting"):
-        read_card(path)
+        read_card(path, CARD)
 
 
-@pytest.mark.parametrize("case, corner, message", [
-    ("garbled_corner.lib", "ss", "cannot read '1.25x0'"),
-    ("open_corner.lib", "ss", "no complete section mos_ss"),
-    ("small_corner.lib", "ff", "no complete section mos_ff"),
-    ("small_corner.lib", "nokit", "no transistor corner 'nokit'"),
+@pytest.mark.parametrize("case, section, message", [
+    ("garbled_corner.lib", "mos_ss", "cannot read '1.25x0'"),
+    ("open_corner.lib", "mos_ss", "no complete section mos_ss"),
+    ("small_corner.lib", "mos_ff", "no complete section mos_ff"),
 ])
-def test_missing_or_garbled_corner_fails(case, corner, message):
+def test_missing_or_garbled_corner_fails(case, section, message):
     with pytest.raises(CardError, match=message):
-        read_corner(CARDS / case, corner)
+        read_corner(CARDS / case, section)
 
 
 def test_corner_of_a_garbled_file_still_reads_before_the_fault():
-    assert read_corner(CARDS / "garbled_corner.lib", "tt")["sg13g2_lv_nmos_toxo"] == 1.0
+    assert read_corner(CARDS / "garbled_corner.lib", "mos_tt")["sg13g2_lv_nmos_toxo"] == 1.0
+
+
+def test_corner_that_the_kit_lacks_fails(kit_root):
+    with pytest.raises(CardError, match="no transistor corner 'nokit'"):
+        kit_hand(sg13g2, 5 * UM, 0.13 * UM, 24, "nokit")
 
 
 def test_card_value_needing_a_name_not_given_fails(small):
@@ -158,15 +192,15 @@ def models(kit_root):
 
 
 def test_kit_card_reads_the_oxide_as_the_file_writes_it(models):
-    text = (models / "models" / gate_capacitance.PARAMETER_FILE).read_text()
+    text = (models / "models" / sg13g2.MOS_PARAMETER_FILE).read_text()
     card = text[text.index(".model sg13g2_lv_nmos_psp_rf"):]
     written = float(re.search(r"toxo\s*=\s*'([0-9.e+-]+)\*sg13g2_lv_nmos_toxo'", card).group(1))
-    corners = (models / "models" / gate_capacitance.CORNER_FILE).read_text()
+    corners = (models / "models" / sg13g2.MOS_CORNER_FILE).read_text()
     typical = corners[corners.index(".LIB mos_tt\n"):]
     factor = float(re.search(r"sg13g2_lv_nmos_toxo\s*=\s*([0-9.]+)", typical).group(1))
 
-    read = read_card(models / "models" / gate_capacitance.PARAMETER_FILE)
-    corner = read_corner(models / "models" / gate_capacitance.CORNER_FILE, "tt")
+    read = read_card(models / "models" / sg13g2.MOS_PARAMETER_FILE, sg13g2.RF_NMOS_CARD)
+    corner = read_corner(models / "models" / sg13g2.MOS_CORNER_FILE, "mos_tt")
     assert read.value("toxo", corner) == pytest.approx(written * factor, rel=1e-12)
     assert read.value("epsroxo", corner) == pytest.approx(3.9)
 
@@ -189,12 +223,19 @@ def test_hand_figure_against_ngspice(models, tmp_path, fingers, pre_layout):
     current = raw.get_trace("i(vg)").get_wave(0)[0]
     simulated = -current.imag / (2 * math.pi * FREQUENCY)
 
-    figure = kit_hand(5 * UM, 0.13 * UM, fingers, "tt", 1, pre_layout, models / "models")
+    figure = kit_hand(sg13g2, 5 * UM, 0.13 * UM, fingers, "tt", 1, pre_layout)
     assert 0.8 < figure.cgg / simulated < 1.2
 
 
 def test_command_prints_the_figure(kit_root, capsys):
-    gate_capacitance.main(["--fingers", "24", "--finger-width", "5", "--corner", "tt"])
+    gate_capacitance.main(["--kit", "ihp-sg13g2", "--fingers", "24", "--finger-width", "5", "--corner", "tt"])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == {"cgs_ff", "cgd_ff", "cgb_ff", "cgg_ff"}
-    assert float(printed["cgg_ff"]) == pytest.approx(kit_hand(5 * UM, 0.13 * UM, 24).cgg * 1e15, rel=1e-3)
+    assert float(printed["cgg_ff"]) == pytest.approx(kit_hand(sg13g2, 5 * UM, 0.13 * UM, 24).cgg * 1e15, rel=1e-3)
+
+
+def test_command_fails_plainly_on_an_unknown_kit(capsys):
+    with pytest.raises(SystemExit) as stop:
+        gate_capacitance.main(["--kit", "nokit", "--fingers", "24", "--finger-width", "5"])
+    assert stop.value.code == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().err

@@ -142,6 +142,12 @@ MIN_LENGTH = 130
 RF_LABEL = "rfnmos"
 RF_LABEL_LAYER = "TEXT"
 
+# ngspice files of the low-voltage MOS, the PSP card of the RF nmos and the sections of the process corners
+MOS_PARAMETER_FILE = "sg13g2_moslv_parm.lib"
+MOS_CORNER_FILE = "cornerMOSlv.lib"
+RF_NMOS_CARD = "sg13g2_lv_nmos_psp_rf"
+MOS_CORNERS = {corner: f"mos_{corner}" for corner in ("tt", "ss", "ff", "sf", "fs")}
+
 # passive models and PCells
 RESISTOR_MODELS = {"rppd": "rppd", "rsil": "rsil"}
 RESISTOR_PCELLS = {"rppd": "rppd", "rsil": "rsil"}
