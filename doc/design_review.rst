@@ -32,11 +32,13 @@ settle it.
        for each spiral, and row ``nf`` (``lna:spec:nf*``).
    * - Gate capacitance on the extracted netlist
      - Every extraction writes pre_layout=0, and the kit's model cards then
-       drop the gate's fringe capacitance, so a first stage sized on the
-       schematic loses its input match once extracted (E1).
-     - The RF devices' gate capacitance bench (issue 18, item 4) and the
-       first stage's retune on its extracted netlist (issue 19, items 2 and
-       3).
+       shorten the gate's overlap and charge length, so a first stage sized
+       on the schematic loses its input match once extracted (E1). M1's Cgg
+       falls from 143 to 93 fF, and the sizing takes 110 fF with the wiring
+       of rfnmos24 ("The library's primitives", section What the sizing
+       reads).
+     - The first stage's retune on its extracted netlist (issue 19, items 2
+       and 3).
    * - Self-resonance of the spirals near 8 nH
      - No plain or shielded spiral near 8 nH meets both bars of the spiral
        rows ("The library's primitives", section Test spirals). The shield
@@ -54,11 +56,15 @@ settle it.
      - The sizing study's bias table (``open:lna:sizing``,
        ``open:lna:study``) and rows ``idd`` and ``nf`` at ff_hot
        (``lna:spec:idd*``, ``lna:spec:nf*``).
-   * - RF recognition in LVS
-     - The kit's deck makes every gate inside an rfnmos ring an RF device,
-       dummies included, and a closed ptap ring round an RF ring does the
-       same to every nmos inside it (E3, E4).
-     - The RF devices (issue 18, items 1 to 3).
+   * - Gate resistance of the RF model
+     - rfmode=1 puts 40 ohm (rgo) in series with each instance's gate,
+       whatever its fingers. One instance of M1 reads 42 ohm at its gate,
+       and signoff's extraction, which writes each finger as a device, 13
+       ohm ("The library's primitives", section Gate capacitance). The
+       block's netlist keeps one instance per device, and the NF that the
+       40 ohm costs has not been measured.
+     - The first stage's comparison of one instance per device with a
+       netlist of Magic's fingers (issue 19, item 4, D2).
    * - One substrate node in the plain model
      - The plain model's two ports share one substrate node, which gives NF
        a little better than a node per port would (the fourth reading's
@@ -503,9 +509,9 @@ the library's spiral model, and its RF devices were marked for the kit's LVS.
 A fourth reading, recorded in "Design review of the architecture" (section
 Fourth reading), found five more cases. Its reviewer ran copies of the study's
 decks in ngspice and the kit's KLayout LVS deck on labelled test cells, and
-ran E1 again on one device. We ran nothing for this table. None of the parts
-involved is built yet, so each entry names the item of an open issue that will
-cover it.
+ran E1 again on one device. The shielded spiral now covers E2 and E5 and the
+RF devices cover E3 and E4. Of E1 the gate capacitance bench is built, and the
+first stage's retune on its extracted netlist is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -530,9 +536,13 @@ cover it.
        bench measures their gate capacitance on the schematic and on the
        extracted netlist, and the sizing code takes the extracted value. The
        first stage is retuned once on its own extracted netlist.
-     - Not built yet. The gate capacitance bench on the RF test cells
-       (issue 18, item 4), and the first stage's S11 and NF rows on its
-       extracted netlist with the retune there (issue 19, items 2 and 3).
+     - Bench ``rf_device`` (``benches/rf_device.sp``) prints the gate
+       capacitance of the four RF test cells on the schematic, with
+       pre_layout=0 alone and extracted, and "The library's primitives",
+       section The RF device, gives the figures and what the sizing code
+       takes. ``tests/test_gate_capacitance.py`` holds the hand figure
+       against an .ac of one kit device. Not built yet: the first stage's
+       S11 and NF rows on its extracted netlist with the retune there.
    * - E2
      - No check sees a shield. LVS reads it as VSS metal, DRC passes with it
        or without it, and the extraction takes the spiral's model from the
@@ -559,10 +569,13 @@ cover it.
      - The netlister and the extraction write rfmode=1 on every device that
        an RF ring holds. An RF test cell with dummies goes through signoff,
        and a fault removes its label.
-     - Not built yet. The RF device with rfmode=1 on every device of its
-       ring (issue 18, item 1), its test cells in
-       ``signoff/primitives.toml`` and fault ``rf_label_removed`` (issue 18,
-       item 2).
+     - The RF device ``rf_mosfet`` writes rfmode=1 on its device and every
+       dummy, which ``tests/test_rf_mosfet.py`` holds in the records and
+       netlists. rfnmos2, rfnmos6, rfnmos24 and rfnmos200 pass signoff's
+       drc, lvs and pex in ``signoff/primitives.toml``. signoff's LVS does
+       not hold rfmode (pending row ``open:tool:lvs_rfmode``), so the layout
+       check's RF rings item holds the label against the record, and fault
+       ``rf_label_removed`` must fail it.
    * - E4
      - A closed ptap ring round an RF ring merges with it, and every nmos
        inside becomes an RF device. In the reviewer's LVS run 20 of 20
@@ -573,9 +586,11 @@ cover it.
      - No closed ptap ring in the block encloses more than one device's
        ring. The layout check refuses one, and the datasheet tells the
        tile's user not to enclose the block in one.
-     - Not built yet. The layout check's case with a nested ring, which must
-       fail, and with the outer ring opened, which must pass (issue 18, item
-       3).
+     - The layout check's RF rings item, with its cases in
+       ``tests/test_rf_ring.py``. A closed ptap ring round an RF row and a
+       plain row fails and the same ring opened passes, on sketched rows and
+       on the built rfnmos6 and nmos8. Not built yet: the datasheet's line
+       for the tile's user (``open:view:datasheet``).
    * - E5
      - The model held the shield's resistance and the extraction did not. A
        shield with one tie, drawn as planned, measured 8.5 ohm, 8.0 ohm of it

@@ -198,6 +198,252 @@ every nmos inside becomes an RF device. No cell may hold a closed ptap ring
 that encloses an RF ring and anything else, the layout check refuses one, and
 a tile that holds RF devices must not be enclosed in one.
 
+Gate capacitance
+----------------
+
+The LNA is sized from its devices' gate capacitance, and the kit's cards
+change it with the netlist's form. With pre_layout=0, which every extraction
+writes, the cards shorten the overlap length (lov) by 9 nm and the charge
+length (dlq) by 20 nm and expect the extractor to add the difference back. A
+device written as one finger (ng below 3) with rfmode=1 gets 40 nm more charge
+length, and signoff's extraction writes every finger so. rfmode=1 also puts a
+gate resistance of 40 ohm (rgo) in series with each instance, whatever its
+finger count.
+
+``benches/rf_device.sp`` biases each RF test cell at its LNA current with its
+drain at 0.6 V, finds the gate voltage by a DC sweep in 1 mV steps, and takes
+the gate admittance from an .ac at 2.44 GHz with 1 V on the gate. Beside each
+cell it runs three kit devices of the cell's size that belong to the bench
+alone: one instance with pre_layout=1, one with pre_layout=0, and the fingers
+as one-finger devices with pre_layout=0, the form of signoff's extraction. It
+prints Cgg as the imaginary part of the admittance over omega and in series
+form, -1/(omega Im(1/Y)), with the input resistance Re(1/Y). We quote the
+series form, which the 40 ohm leaves whole. The hand figure comes from
+``python -m rfcells.gate_capacitance``, which reads the oxide thickness, the
+overlap length and the charge offsets from the kit's RF card and takes Cgs as
+2/3 Cox W L with the overlap, Cgd as the overlap and Cgb as zero. It holds in
+strong inversion, where ``tests/test_gate_capacitance.py`` holds it within
+20 % of an .ac of one kit device, and it reads high at the LNA's currents,
+because M1 and M2 sit in moderate and weak inversion there.
+
+The table gives Cgg in fF from ``signoff sim signoff/primitives.toml rf_device
+--corner C --schematic`` (schematic, pre_layout=0 and single fingers) and from
+the same command without ``--schematic`` (extracted), and gm in mS from the
+drain current at 1 MHz. The drain currents read 0.53, 1.60, 1.80 and 1.80 mA
+in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - schematic, pre_layout=1
+     - pre_layout=0 alone
+     - single fingers, pre_layout=0
+     - extracted
+     - hand
+     - gm, schematic
+     - gm, extracted
+   * - rfnmos2
+     - tt
+     - 16.5
+     - 11.6
+     - 11.6
+     - 13.8
+     - 19.2
+     - 3.91
+     - 3.89
+   * - rfnmos2
+     - ss_hot
+     - 16.1
+     - 11.3
+     - 11.3
+     - 13.4
+     - 18.5
+     - 3.53
+     - 3.51
+   * - rfnmos2
+     - ff_cold
+     - 17.4
+     - 12.3
+     - 12.3
+     - 14.4
+     - 20.0
+     - 4.23
+     - 4.20
+   * - rfnmos6
+     - tt
+     - 38.8
+     - 24.8
+     - 34.9
+     - 39.2
+     - 44.1
+     - 11.77
+     - 11.63
+   * - rfnmos6
+     - ss_hot
+     - 37.4
+     - 23.9
+     - 33.9
+     - 38.2
+     - 42.4
+     - 10.63
+     - 10.51
+   * - rfnmos6
+     - ff_cold
+     - 40.8
+     - 26.1
+     - 36.8
+     - 41.1
+     - 46.0
+     - 12.73
+     - 12.56
+   * - rfnmos24
+     - tt
+     - 143.1
+     - 93.4
+     - 125.2
+     - 141.4
+     - 176.5
+     - 20.65
+     - 20.51
+   * - rfnmos24
+     - ss_hot
+     - 136.7
+     - 89.3
+     - 119.4
+     - 135.6
+     - 169.7
+     - 19.49
+     - 19.36
+   * - rfnmos24
+     - ff_cold
+     - 152.4
+     - 99.3
+     - 134.7
+     - 150.9
+     - 183.8
+     - 22.15
+     - 21.98
+   * - rfnmos200
+     - tt
+     - 1013.0
+     - 686.0
+     - 808.4
+     - 958.4
+     - 1471.0
+     - 37.85
+     - 36.89
+   * - rfnmos200
+     - ss_hot
+     - 967.6
+     - 655.6
+     - 769.6
+     - 920.0
+     - 1414.0
+     - 35.96
+     - 35.09
+   * - rfnmos200
+     - ff_cold
+     - 1084.7
+     - 731.2
+     - 879.3
+     - 1028.1
+     - 1532.0
+     - 41.21
+     - 40.08
+
+On the schematic each cell's Cgg equals that of its pre_layout=1 kit device,
+and rfnmos24's 143.1 fF at 1.8 mA (141.8 fF in the first form) and 93.4 fF with
+pre_layout=0 agree with the 142 and 93 fF of "Design review of the
+architecture", section Fourth reading, E1. The extracted figure stands near the
+schematic's for M1 and M3 only by chance. The one-finger terms add 32 fF to
+rfnmos24 and Magic's wiring adds 16 fF, where pre_layout=0 took 50 fF away.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell at tt
+     - Vgs (mV)
+     - Id (mA)
+     - gate input resistance, schematic (ohm)
+     - the same, extracted (ohm)
+     - Cgs, Cgd, schematic (fF)
+     - Cgs, Cgd, extracted (fF)
+   * - rfnmos2
+     - 685
+     - 0.53
+     - 62.4
+     - 44.6
+     - 11.4, 4.7
+     - 8.6, 3.7
+   * - rfnmos6
+     - 686
+     - 1.60
+     - 46.3
+     - 22.1
+     - 24.4, 13.7
+     - 25.3, 10.5
+   * - rfnmos24
+     - 549
+     - 1.80
+     - 42.2
+     - 13.1
+     - 85.9, 52.8
+     - 86.3, 40.5
+   * - rfnmos200
+     - 411
+     - 1.80
+     - 41.0
+     - 3.5
+     - 405.1, 322.2
+     - 485.5, 355.5
+
+The gate resistance differs most between the forms. One instance carries the
+whole 40 ohm, while signoff's extracted fingers share it in parallel, so
+rfnmos24 reads 42 ohm on its schematic and 13 ohm extracted. The project's
+extraction of the block writes one instance per drawn device (the plan's
+section "Extraction of cells with spirals"), and so keeps the 40 ohm. Cgs and
+Cgd are what the gate sees, the gate current with 1 V on the source and then
+on the drain.
+
+What the sizing reads
+~~~~~~~~~~~~~~~~~~~~~
+
+The sizing code reads each device's capacitance from pre_layout=0 plus the
+extracted difference. It runs the device as the block's extraction will write
+it, one instance with its ng, rfmode=1 and pre_layout=0, and adds the wiring
+of its test cell, the extracted figure less the single-finger figure of the
+same run (``CELL_cgg_series_ff - CELL_fingers_cgg_series_ff`` from the
+extracted run of ``rf_device``). Both of those carry the one-finger terms, so
+their difference is the layout's wiring alone. At tt that gives the figures
+below, and the extracted test cell alone would count the one-finger terms,
+which the block's netlist does not carry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - one instance, pre_layout=0 (fF)
+     - wiring of the test cell (fF)
+     - Cgg that the sizing takes (fF)
+   * - M3, rfnmos6
+     - 24.8
+     - 4.3
+     - 29.1
+   * - M1, rfnmos24
+     - 93.4
+     - 16.1
+     - 109.5
+   * - M2, rfnmos200
+     - 686.0
+     - 147.9
+     - 833.9
+
+The gate resistance follows the same form. The sizing and the block's
+netlist keep one instance with its 40 ohm, which the single-finger form and
+signoff's extraction of a cell without spirals divide by the finger count.
+
 The resistor row
 ================
 
