@@ -103,9 +103,10 @@ class RFDevice:
         if len(self.rows) > 1:
             width += 2 * self.strap_step()
         space = STRAP_GAP_PITCHES * row.pitch - width
-        lefts = Drawing(None, self.kit).cut_row(bar.left, bar.right, width, space, 0)
+        drawing = Drawing(None, self.kit)
+        lefts = drawing.cut_row(bar.left, bar.right, width, space, 0)
         if not lefts:
-            return [Drawing(None, self.kit).snap(bar.center().x)]
+            return [drawing.snap(bar.center().x)]
         return [left + width // 2 for left in lefts]
 
     def strap_step(self):
