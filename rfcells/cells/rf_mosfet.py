@@ -56,9 +56,12 @@ class RFRow(FingerRow):
         return box
 
     def tie_pads(self, drawing, cell, pads, inner):
-        left, right = pads
-        drawing.box(cell, "Metal1", db.Box(inner.left, left.bottom, left.right, left.top))
-        drawing.box(cell, "Metal1", db.Box(right.left, right.bottom, inner.right, right.top))
+        middle = self.core().center().x
+        for pad in pads:
+            if pad.center().x < middle:
+                drawing.box(cell, "Metal1", db.Box(inner.left, pad.bottom, pad.right, pad.top))
+            else:
+                drawing.box(cell, "Metal1", db.Box(pad.left, pad.bottom, inner.right, pad.top))
 
     def dummies(self):
         result = super().dummies()
