@@ -1,0 +1,61 @@
+"""The gate capacitance bench on the RF test cells' schematics, against its own reference devices and the review's figures."""
+
+import re
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+CURRENTS_MA = {"rfnmos2": 0.53, "rfnmos6": 1.6, "rfnmos24": 1.8, "rfnmos200": 1.8}
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def figures(text):
+    """The bench's `name = number` lines, each name once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise ValueError(f"the bench prints {name} twice")
+        found[name] = float(value)
+    return found
+
+
+@pytest.fixture(scope="module")
+def schematic_tt():
+    result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "rf_device", "--corner", "tt", "--schematic"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    log = ROOT / "build" / "signoff" / "primitives.sim.rf_device" / "spec" / "rf_device" / "tt" / "run.log"
+    values = figures(log.read_text())
+    for cell in CURRENTS_MA:
+        for name in ("id_ma", "cgg_series_ff", "device_cgg_series_ff", "layout0_cgg_series_ff", "gm_ms"):
+            assert f"{cell}_{name}" in values, f"the bench printed no {cell}_{name}"
+    return values
+
+
+@pytest.mark.parametrize("cell", sorted(CURRENTS_MA))
+def test_each_cell_runs_at_its_current(schematic_tt, cell):
+    assert schematic_tt[f"{cell}_id_ma"] == pytest.approx(CURRENTS_MA[cell], rel=0.01)
+
+
+@pytest.mark.parametrize("cell", sorted(CURRENTS_MA))
+def test_schematic_equals_its_pre_layout_device(schematic_tt, cell):
+    assert schematic_tt[f"{cell}_cgg_series_ff"] == pytest.approx(schematic_tt[f"{cell}_device_cgg_series_ff"],
+                                                                  rel=0.01)
+    assert schematic_tt[f"{cell}_layout0_cgg_series_ff"] < 0.9 * schematic_tt[f"{cell}_device_cgg_series_ff"]
+
+
+def test_input_device_meets_the_review_figures(schematic_tt):
+    # "Design review of the architecture", section Fourth reading, E1: 142 fF and 93 fF at 1.8 mA, in the first form
+    assert schematic_tt["rfnmos24_cgg_ff"] == pytest.approx(142, rel=0.03)
+    assert schematic_tt["rfnmos24_layout0_cgg_ff"] == pytest.approx(93, rel=0.03)
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(ValueError):
+        figures("a_ff = 1\na_ff = 2\n")
