@@ -1,28 +1,14 @@
 """The gate capacitance bench on the RF test cells' schematics, against its own reference devices and the review's figures."""
 
-import re
 import subprocess
 
 import pytest
 
 from conftest import ROOT
+from spice import read_figure
 
 CURRENTS_MA = {"rfnmos2": 0.53, "rfnmos6": 1.6, "rfnmos24": 1.8, "rfnmos200": 1.8}
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-
-
-def figures(text):
-    """The bench's `name = number` lines, each name once."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        if name in found:
-            raise ValueError(f"the bench prints {name} twice")
-        found[name] = float(value)
-    return found
+NAMES = ("id_ma", "cgg_ff", "cgg_series_ff", "device_cgg_series_ff", "layout0_cgg_ff", "layout0_cgg_series_ff")
 
 
 @pytest.fixture(scope="module")
@@ -31,11 +17,8 @@ def schematic_tt():
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     log = ROOT / "build" / "signoff" / "primitives.sim.rf_device" / "spec" / "rf_device" / "tt" / "run.log"
-    values = figures(log.read_text())
-    for cell in CURRENTS_MA:
-        for name in ("id_ma", "cgg_series_ff", "device_cgg_series_ff", "layout0_cgg_series_ff", "gm_ms"):
-            assert f"{cell}_{name}" in values, f"the bench printed no {cell}_{name}"
-    return values
+    text = log.read_text()
+    return {f"{cell}_{name}": read_figure(text, f"{cell}_{name}") for cell in CURRENTS_MA for name in NAMES}
 
 
 @pytest.mark.parametrize("cell", sorted(CURRENTS_MA))
@@ -55,7 +38,3 @@ def test_input_device_meets_the_review_figures(schematic_tt):
     assert schematic_tt["rfnmos24_cgg_ff"] == pytest.approx(142, rel=0.03)
     assert schematic_tt["rfnmos24_layout0_cgg_ff"] == pytest.approx(93, rel=0.03)
 
-
-def test_figure_printed_twice_fails():
-    with pytest.raises(ValueError):
-        figures("a_ff = 1\na_ff = 2\n")
