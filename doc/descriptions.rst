@@ -281,29 +281,56 @@ A ``[[net]]`` table asks the tiler to join pins of different instances.
      - the pins to join, each written INSTANCE.TERMINAL, such as ``M1.D``
    * - ``layer``
      - string
-     - ``Metal2`` (the default). The reader also takes ``Metal1``,
-       ``Metal3``, ``TopMetal1`` and ``TopMetal2``, which the tiler refuses
-       today.
+     - ``Metal2`` (the default) or ``Metal4`` for a trunk and branch route,
+       ``TopMetal1`` or ``TopMetal2`` for an RF path. The reader also takes
+       ``Metal1``, ``Metal3`` and ``Metal5``, which the tiler refuses.
    * - ``width``
      - number
-     - strap width in micrometres, 0.5 by default, on the kit's 5 nm grid
+     - width of the route in micrometres, 0.5 by default, on the kit's 5 nm
+       grid
+   * - ``waypoints``
+     - list of ``[x, y]``
+     - the corners of an RF path in micrometres in the cell's own
+       coordinates, from the first pin towards the second
 
-The first tiler draws one straight Metal2 strap for each net. The strap runs
-from the leftmost pin's left edge to the rightmost pin's right edge, centred
-in the height that all the pins share and moved down to the 5 nm grid where
-the centre falls between grid points. It needs that shared height to be at
-least the strap's width, and it needs no other Metal2 of any instance in the
-strap's path. The tiler draws no via, so every pin of the net must be on
-Metal2, and each must carry the net of the table's name. The strap is at
-least as wide as the kit's least Metal2 width, 0.2 um by rule M2.a. The
-build stops with the net's name when any of these fails, and when the pins
-don't share a row or the path crosses other metal.
+The tiler routes the nets in the order of the description, and each net
+keeps its space from the instances and from the nets routed before it.
+
+A net on ``Metal2`` is routed as a trunk and branches. The trunk is a
+horizontal Metal2 line in a row that no other metal blocks, and each pin
+that does not lie under the trunk reaches it by a vertical Metal3 branch.
+Where all the pins are Metal2 and share a row as wide as the route, the trunk
+runs along that row and no branch is drawn, as in
+``tests/cases/descriptions/pair_strap.toml``. Otherwise the tiler tries rows
+from the pins' middle outwards, up to 20 um past the outermost pins, and over
+each pin tries branch columns from the one nearest the net's middle. A pin
+on Metal1 or Metal2 gets a via stack under its branch, with a pad on each
+metal between that keeps the least area (0.09 um2 on Metal1, 0.144 um2 on
+Metal2 to Metal5) and grows towards the trunk. Each cut is enclosed by its
+end-cap enclosure across the line and its side enclosure along it, and cut
+arrays keep the 0.29 um space that V1.b1 and Vn.b1 ask past three by three
+cuts. Each branch meets the trunk through the Via2 cuts that fit in the
+crossing. A net on ``Metal4`` is routed the same way with branches on
+Metal5.
+
+A net on ``TopMetal1`` or ``TopMetal2`` is an RF path. It joins exactly two
+pins, leaves the first pin in line with the first waypoint, turns at each
+waypoint and lands on the second pin in line with the last one. Every leg
+must run along an axis. Where a pin lies on a lower metal, the path's end
+square carries a via stack down to it.
+
+Each new shape keeps the space that the kit's rules give for its width and
+run, the wide-line rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR included. The
+net's own pins don't count as obstacles, but the rest of their instance's
+metal does. A route is drawn only once all of it is clear. When no row and
+no column give a clear route, the build stops with the net's name and the
+first blocker it met, which is an instance or an earlier net.
+``designs/nmos_pair_routed.toml`` is the test cell that signoff holds to
+this, two nmos devices on different rows with four nets between them.
 
 The tiler refuses two instances whose bounding boxes overlap. It doesn't
 check the space between instances that touch or nearly touch, which
-signoff's DRC judges. ``tests/cases/descriptions/pair_strap.toml`` is the
-smallest description with a strap, two 2-finger nmos devices whose drains
-are joined by one 0.3 um strap.
+signoff's DRC judges.
 
 Every port is labelled once, on the first instance pin that carries it. The
 label is the pin's shape on the pin purpose of its layer, with a text of the
@@ -486,28 +513,29 @@ same way, with the path first.
      - message
    * - the kit is unknown
      - ``cell.kit: unknown kit 'nokit', this library knows ihp-sg13g2``
-   * - the pins of a net share no row as wide as the strap
-     - ``net D has no row 500 nm wide that all its pins share, which the
-       simple strap needs``
-   * - another instance's metal lies in the strap's path
-     - ``net D is blocked by instance M3``
-   * - a net asks for a layer other than Metal2
-     - ``net D asks for Metal3, and the first tiler straps on Metal2 only``
+   * - no clear route for a net
+     - ``net D can't be routed: its trunk is blocked by instance M3``, or
+       ``its branch from pin M1.D is blocked by instance M3``
+   * - a pin too small for the first cut of its stack
+     - ``net G can't be routed: pin M1.G: no Via1 cut fits in 500 by 280
+       nm``
+   * - a net asks for a layer that the tiler doesn't route on
+     - ``net D asks for Metal3, and the tiler routes on Metal2, Metal4,
+       TopMetal1, TopMetal2``
    * - a net names a terminal that the instance lacks
      - ``net D names no pin M2.X``
    * - a net lists a pin of another net
      - ``net D joins pin M2.S, which carries net S``
-   * - a net lists a Metal1 pin
-     - ``net G joins pin M1.G on Metal1, and the simple strap joins Metal2
-       pins only``
-   * - a strap is narrower than the Metal2 rule
-     - ``net D asks for a 199 nm strap, under the 200 nm Metal2 width of rule
-       M2.a``
-   * - a strap width is off the grid
-     - ``net D asks for a 302 nm strap, off the 5 nm grid``
+   * - a route is narrower than its metal's least width
+     - ``net D asks for a 199 nm route, under the 200 nm least width of
+       Metal2``
+   * - a route width is off the grid
+     - ``net D asks for a 302 nm route, off the 5 nm grid``
+   * - an RF path leg off the axes
+     - ``RF net RF turns off the axes between (1, 10) um and (21, 12) um``
    * - two instances overlap
      - ``instances M1 and M2 overlap``
 
-The reader takes layers for a net that the first tiler refuses, so such a
-net passes the reader and stops the build. It also doesn't compare the
+The reader takes layers for a net that the tiler refuses, so such a net
+passes the reader and stops the build. It also doesn't compare the
 cell's name with the file's name.

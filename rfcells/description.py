@@ -10,9 +10,9 @@ FIELDS = {
     "top": ("cell", "instance", "net"),
     "cell": ("name", "kit", "ports"),
     "instance": ("name", "primitive", "slot", "orientation", "parameters", "pins"),
-    "net": ("name", "pins", "layer", "width"),
+    "net": ("name", "pins", "layer", "width", "waypoints"),
 }
-LAYERS = ("Metal1", "Metal2", "Metal3", "TopMetal1", "TopMetal2")
+LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
 class DescriptionError(ValueError):
@@ -35,6 +35,7 @@ class Net:
     pins: list
     layer: str = "Metal2"
     width: int = 500
+    waypoints: list = field(default_factory=list)  # nm
 
 
 @dataclass
@@ -142,7 +143,15 @@ class Reader:
         for pin in pins:
             if not isinstance(pin, str) or "." not in pin or pin.split(".")[0] not in names:
                 self.fail(f"{where}.pins", f"expected INSTANCE.TERMINAL, got {pin!r}")
-        return Net(label, list(pins), layer, width)
+        waypoints = []
+        points = self.need(table, "waypoints", list, where) if "waypoints" in table else []
+        for point in points:
+            numbers = isinstance(point, list) and len(point) == 2 and all(
+                isinstance(value, (int, float)) and not isinstance(value, bool) for value in point)
+            if not numbers:
+                self.fail(f"{where}.waypoints", f"expected points [x, y] in um, got {point!r}")
+            waypoints.append(tuple(self.nanometres(value, f"{where}.waypoints") for value in point))
+        return Net(label, list(pins), layer, width, waypoints)
 
     def description(self, data):
         self.known(data, "top", "top")

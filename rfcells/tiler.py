@@ -1,4 +1,4 @@
-"""Grid placement, simple straps and port labels."""
+"""Grid placement, routes between instances and port labels."""
 
 import klayout.db as db
 
@@ -6,6 +6,7 @@ from rfcells.cells import PRIMITIVES
 from rfcells.cells.geometry import Drawing, edges
 from rfcells.parameters import SizeError
 from rfcells.record import Device, Pin, Record
+from rfcells.routing import Router, RoutingError
 
 # quarter turns, then mirror
 ROTATIONS = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270": (3, False),
@@ -27,36 +28,28 @@ def moved(pin_box, trans):
     return edges(db.Box(*pin_box).transformed(trans))
 
 
-def strap(drawing, top, net, pins, owners):
-    """Join Metal2 pins of one net that share a row with one straight Metal2 strap."""
-    width = net.width
-    if net.layer != "Metal2":
-        raise TilerError(f"net {net.name} asks for {net.layer}, and the first tiler straps on Metal2 only")
-    least = drawing.rules["M2.a"]
-    if width < least:
-        raise TilerError(f"net {net.name} asks for a {width} nm strap, under the {least} nm Metal2 width of rule M2.a")
-    grid = drawing.kit.GRID
-    if width % grid:
-        raise TilerError(f"net {net.name} asks for a {width} nm strap, off the {grid} nm grid")
+def check_net(kit, net, pins):
+    """The net's layer, width and pins, before any metal is drawn."""
+    if net.layer in kit.RF_ROUTING_LAYERS:
+        layers = (net.layer,)
+    elif net.layer in kit.ROUTING_PAIRS:
+        if net.waypoints:
+            raise TilerError(f"net {net.name} gives waypoints on {net.layer}, and only an RF net on "
+                             f"{' or '.join(kit.RF_ROUTING_LAYERS)} takes them")
+        layers = (net.layer, kit.ROUTING_PAIRS[net.layer])
+    else:
+        known = ", ".join((*kit.ROUTING_PAIRS, *kit.RF_ROUTING_LAYERS))
+        raise TilerError(f"net {net.name} asks for {net.layer}, and the tiler routes on {known}")
+    for layer in layers:
+        least = kit.METALS[layer].width
+        if net.width < least:
+            raise TilerError(f"net {net.name} asks for a {net.width} nm route, under the {least} nm least width "
+                             f"of {layer}")
+    if net.width % kit.GRID:
+        raise TilerError(f"net {net.name} asks for a {net.width} nm route, off the {kit.GRID} nm grid")
     for name, pin in pins.items():
         if pin.name != net.name:
             raise TilerError(f"net {net.name} joins pin {name}, which carries net {pin.name}")
-        if pin.layer != "Metal2":
-            raise TilerError(f"net {net.name} joins pin {name} on {pin.layer}, and the simple strap joins Metal2 pins only")
-    boxes = [db.Box(*pin.box) for pin in pins.values()]
-    bottom = max(box.bottom for box in boxes)
-    top_edge = min(box.top for box in boxes)
-    if top_edge - bottom < width:
-        raise TilerError(f"net {net.name} has no row {width} nm wide that all its pins share, which the simple strap needs")
-    start = drawing.snap_down((bottom + top_edge - width) // 2)
-    strap_box = db.Box(min(box.left for box in boxes), start, max(box.right for box in boxes), start + width)
-    metal_layer = drawing.layer("Metal2")
-    for name, instance in owners.items():
-        metal = db.Region(instance.cell.begin_shapes_rec(metal_layer)).transformed(instance.trans)
-        foreign = metal - db.Region(boxes)
-        if not (foreign & db.Region(strap_box)).is_empty():
-            raise TilerError(f"net {net.name} is blocked by instance {name}")
-    drawing.box(top, "Metal2", strap_box)
 
 
 def label(drawing, top, pin):
@@ -70,6 +63,7 @@ def label(drawing, top, pin):
 def build(layout, kit, description):
     drawing = Drawing(layout, kit)
     top = layout.create_cell(description.name)
+    router = Router(drawing, top)
     devices = []
     pins = {}
     owners = {}
@@ -88,6 +82,7 @@ def build(layout, kit, description):
             if placed.overlaps(instance.bbox()):
                 raise TilerError(f"{description.path}: instances {other} and {inst.name} overlap")
         owners[inst.name] = top.insert(db.CellInstArray(record.cell.cell_index(), trans))
+        router.add_instance(inst.name, owners[inst.name])
         for device in record.devices:
             terminals = {key: inst.pins.get(net, f"{inst.name}_{net}") for key, net in device.terminals.items()}
             devices.append(Device(f"{inst.name}_{device.name}", device.model, terminals, dict(device.params), device.dummy))
@@ -97,14 +92,19 @@ def build(layout, kit, description):
             ring = record.ring
             ring_net = inst.pins.get(record.ring_net, record.ring_net)
 
-    # straps
+    # routes
     for net in description.nets:
         missing = [name for name in net.pins if name not in pins]
         if missing:
             raise TilerError(f"{description.path}: net {net.name} names no pin {', '.join(missing)}")
+        joined = {name: pins[name] for name in net.pins}
         try:
-            strap(drawing, top, net, {name: pins[name] for name in net.pins}, owners)
-        except TilerError as error:
+            check_net(kit, net, joined)
+            if net.layer in kit.RF_ROUTING_LAYERS:
+                router.path(net, joined)
+            else:
+                router.route(net, joined)
+        except (TilerError, RoutingError) as error:
             raise TilerError(f"{description.path}: {error}") from None
 
     # port labels

@@ -2,7 +2,7 @@
 
 import os
 
-from rfcells.kit import inductor2, shield
+from rfcells.kit import inductor2, routing, shield
 from rfcells.kit import stack as stack_reader
 
 NAME = "ihp-sg13g2"
@@ -90,14 +90,17 @@ RULES = {
     "V1.b": 220,
     "V1.c": 10,
     "V1.c1": 50,
+    "V1.b1": 290,
     "M2.a": 200,
     "M2.b": 210,
+    "M2.c": 5,
     "M2.c1": 50,
     "M2.e": 240,
     "Vn.a": 190,
     "Vn.b": 220,
     "Vn.c": 5,
     "Vn.c1": 50,
+    "Vn.b1": 290,
     "Mn.a": 200,
     "Mn.b": 210,
     "Mn.c": 5,
@@ -125,6 +128,14 @@ RULES = {
     "Sal.e": 200,
     "EXTB.c": 310,
     "LU.b": 20000,
+    "M1.d": 90000,
+    "M1.f": 600,
+    "Mn.f": 600,
+    "TV2.a": 900,
+    "TV2.b": 1060,
+    "TV2.c": 500,
+    "TV2.d": 500,
+    "TM2.bR": 5000,
 }
 
 AREA_RULES = ("Mn.d",)
@@ -132,6 +143,35 @@ LEAST_WIDTH = {"TopMetal1": RULES["TM1.a"], "TopMetal2": RULES["TM2.a"]}
 
 GRID = 5
 PLACEMENT_GRID = (480, 420)
+
+# Routing metals bottom up. The wide rules are M1.e and M1.f, Mn.e and Mn.f, and TM2.bR, with their widths and
+# runs from the kit's DRC deck.
+METALS = {
+    "Metal1": routing.Metal("Metal1", RULES["M1.a"], RULES["M1.b"],
+                            ((300, 1000, RULES["M1.e"]), (10000, 10000, RULES["M1.f"])), RULES["M1.d"]),
+    **{name: routing.Metal(name, RULES["Mn.a"], RULES["Mn.b"],
+                           ((390, 1000, RULES["Mn.e"]), (10000, 10000, RULES["Mn.f"])), RULES["Mn.d"])
+       for name in ("Metal2", "Metal3", "Metal4", "Metal5")},
+    "TopMetal1": routing.Metal("TopMetal1", RULES["TM1.a"], RULES["TM1.b"]),
+    "TopMetal2": routing.Metal("TopMetal2", RULES["TM2.a"], RULES["TM2.b"], ((5000, 50000, RULES["TM2.bR"]),)),
+}
+
+# Cuts with their end-cap and side enclosures by the metal below and above. Arrays keep the wider space of V1.b1
+# and Vn.b1, which holds past three by three cuts.
+CUTS = (
+    routing.Cut("Via1", "Metal1", "Metal2", RULES["V1.a"], RULES["V1.b1"], (RULES["V1.c1"], RULES["V1.c"]),
+                (RULES["M2.c1"], RULES["M2.c"])),
+    *(routing.Cut(f"Via{level}", f"Metal{level}", f"Metal{level + 1}", RULES["Vn.a"], RULES["Vn.b1"],
+                  (RULES["Vn.c1"], RULES["Vn.c"]), (RULES["Mn.c1"], RULES["Mn.c"])) for level in (2, 3, 4)),
+    routing.Cut("TopVia1", "Metal5", "TopMetal1", RULES["TV1.a"], RULES["TV1.b"], (RULES["TV1.c"],) * 2,
+                (RULES["TV1.d"],) * 2),
+    routing.Cut("TopVia2", "TopMetal1", "TopMetal2", RULES["TV2.a"], RULES["TV2.b"], (RULES["TV2.c"],) * 2,
+                (RULES["TV2.d"],) * 2),
+)
+
+# trunk layer and its branch layer
+ROUTING_PAIRS = {"Metal2": "Metal3", "Metal4": "Metal5"}
+RF_ROUTING_LAYERS = ("TopMetal1", "TopMetal2")
 
 MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 MOS_PCELLS = {"nmos": "nmos", "pmos": "pmos"}

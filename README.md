@@ -1,6 +1,6 @@
 # rfcells
 
-rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and later a LEF. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the interdigitated and common-centroid pairs, the resistor row, the MIM array, the spiral with its model and the project's extraction of cells that hold spirals, the description reader, a first tiler, the netlister and the layout check, with their test cells held by signoff.
+rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and later a LEF. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the interdigitated and common-centroid pairs, the resistor row, the MIM array, the spiral with its model and the project's extraction of cells that hold spirals, the description reader, the tiler with its trunk and branch routes and RF paths, the netlister and the layout check, with their test cells held by signoff.
 
 `doc/descriptions.rst` explains how to describe a cell, and `doc/library.rst` how the primitives are drawn.
 
@@ -52,7 +52,7 @@ Each test cell has its description in `designs/`. `doc/library.rst` lists them w
 
 | primitive | cells |
 |---|---|
-| `mosfet` | `nmos2_min`, `pmos2_min`, `nmos8`, `pmos8`, `nmos16_long`, `pmos16_long` |
+| `mosfet` | `nmos2_min`, `pmos2_min`, `nmos8`, `pmos8`, `nmos16_long`, `pmos16_long`, and routed by the tiler `nmos_pair_routed` |
 | `rf_mosfet` | `rfnmos2`, `rfnmos6`, `rfnmos24`, `rfnmos200` |
 | `current_mirror` | `mirror1to1`, `mirror1to2`, `mirror1to4`, `mirror1to8` |
 | `common_centroid_pair` | `pair_cc`, `pair_cc_rows` |
