@@ -321,8 +321,8 @@ square carries a via stack down to it.
 
 Each new shape keeps the space that the kit's rules give for its width and
 run, the wide-line rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR included. The
-net's own pins don't count as obstacles, but the rest of their instance's
-metal does. A route is drawn only once all of it is clear. When no row and
+net's own pins and the instance metal joined to them don't count as
+obstacles. A route is drawn only once all of it is clear. When no row and
 no column give a clear route, the build stops with the net's name and the
 first blocker it met, which is an instance or an earlier net.
 ``designs/nmos_pair_routed.toml`` is the test cell that signoff holds to

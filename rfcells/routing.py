@@ -44,7 +44,7 @@ class Router:
         for layer in self.metals:
             region = db.Region(instance.cell.begin_shapes_rec(self.drawing.layer(layer))).transformed(instance.trans)
             if not region.is_empty():
-                self.owners[layer].append((f"instance {name}", region))
+                self.owners[layer].append((f"instance {name}", region.merged()))
 
     def blocker(self, layer, box, net, own):
         """The owner of the first metal of another net that lies too close to box, or None."""
@@ -55,7 +55,7 @@ class Router:
         for owner, region in self.owners[layer]:
             if owner == f"net {net}":
                 continue
-            foreign = region - own[layer]
+            foreign = region.merged().not_interacting(own[layer])
             for space, wide in spaces:
                 near = foreign if wide is None else wider(foreign, wide)
                 if not (near & db.Region(box.enlarged(space, space))).is_empty():

@@ -239,6 +239,18 @@ def test_metal1_pins_of_two_devices_join_through_via_stacks(kit_root, tmp_path):
         assert top.shapes(layout.layer(*sg13g2.LAYERS[layer])).size() >= 2, layer
 
 
+def test_two_spirals_join_by_an_rf_path_along_its_waypoints(kit_root, tmp_path):
+    result = build_cell(CASES / "descriptions" / "spiral_pair_joined.toml", tmp_path)
+    assert result.returncode == 0, result.stderr
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "spiral_pair_joined.gds"))
+    top = layout.cell("spiral_pair_joined")
+    legs = {(shape.box.left, shape.box.bottom, shape.box.right, shape.box.top)
+            for shape in top.shapes(layout.layer(*sg13g2.LAYERS["TopMetal1"])).each()}
+    # down from L1's m port, along y = -10 um, up to L2's p port, each leg 1.64 um wide
+    assert legs == {(109680, -10820, 111320, 1640), (109680, -10820, 801540, -9180), (799900, -10820, 801540, 1640)}
+
+
 @pytest.mark.parametrize("case, message", [
     ("pair_overlap", "instances M1 and M2 overlap"),
     ("pair_two_nets", "net D joins pin M2.S, which carries net S"),

@@ -138,7 +138,7 @@ RULES = {
     "TM2.bR": 5000,
 }
 
-AREA_RULES = ("Mn.d",)
+AREA_RULES = ("M1.d", "Mn.d")
 LEAST_WIDTH = {"TopMetal1": RULES["TM1.a"], "TopMetal2": RULES["TM2.a"]}
 
 GRID = 5
