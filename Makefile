@@ -13,7 +13,7 @@ DESIGNS := $(wildcard designs/*.toml)
 CELLS := $(basename $(notdir $(DESIGNS)))
 # what tools/build_cell.py imports, so that a model or extraction edit rebuilds no layout
 LAYOUT_SOURCES := $(wildcard rfcells/kit/*.py rfcells/cells/*.py) $(addprefix rfcells/,__init__.py description.py \
-	netlist.py parameters.py record.py tiler.py) tools/build_cell.py
+	netlist.py parameters.py record.py routing.py tiler.py) tools/build_cell.py
 # cells that hold a spiral, which signoff takes from the project's own extraction
 SPIRAL_CELLS := $(basename $(notdir $(shell grep -l '^primitive = "spiral"' $(DESIGNS))))
 CONFIGURATIONS := signoff/primitives.toml

@@ -461,12 +461,12 @@ def test_built_cells_pass():
     lines = result.stdout.splitlines()
     assert len(lines) == len(designs)
     for path, line in zip(designs, lines):
-        instance = description.read(path).instances[0]
-        items = [check.ITEMS[item] for item in check.asked(PRIMITIVES[instance.primitive])]
-        if items:
-            assert line.endswith(f": pass (instance {instance.name}: {', '.join(items)}; RF rings)"), line
-        else:
-            assert line.endswith(": pass (RF rings)"), line
+        held = []
+        for instance in description.read(path).instances:
+            items = [check.ITEMS[item] for item in check.asked(PRIMITIVES[instance.primitive])]
+            if items:
+                held.append(f"instance {instance.name}: {', '.join(items)}; ")
+        assert line.endswith(f": pass ({''.join(held)}RF rings)"), line
 
 
 # spiral shields, on copies of the built cells
