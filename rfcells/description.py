@@ -19,6 +19,13 @@ class DescriptionError(ValueError):
     pass
 
 
+def terminals(module, parameters):
+    """A primitive's terminals, which a module with terminals(parameters) sets by its parameters."""
+    if hasattr(module, "terminals"):
+        return tuple(module.terminals(parameters))
+    return module.TERMINALS
+
+
 @dataclass
 class Instance:
     name: str
@@ -120,11 +127,12 @@ class Reader:
                 self.fail(f"{where}.parameters.{key}", "unknown parameter")
 
         pins = self.need(table, "pins", dict, where)
-        for terminal in cell.TERMINALS:
+        names = terminals(cell, parameters)
+        for terminal in names:
             if not self.need(pins, terminal, str, f"{where}.pins"):
                 self.fail(f"{where}.pins.{terminal}", "empty net name")
         for terminal in pins:
-            if terminal not in cell.TERMINALS:
+            if terminal not in names:
                 self.fail(f"{where}.pins.{terminal}", f"{primitive} has no terminal {terminal}")
         return Instance(label, primitive, tuple(slot), orientation, parameters, dict(pins))
 

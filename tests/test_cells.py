@@ -53,7 +53,11 @@ def kit_imports(source, name="source", loader=True):
 def test_each_primitive_declares_terminals_and_parameters(name):
     module = cells.PRIMITIVES[name]
     assert callable(module.build)
-    assert module.TERMINALS and all(isinstance(terminal, str) for terminal in module.TERMINALS)
+
+    # fixed terminals or a function of the parameters, never both
+    assert hasattr(module, "TERMINALS") != callable(getattr(module, "terminals", None))
+    if hasattr(module, "TERMINALS"):
+        assert module.TERMINALS and all(isinstance(terminal, str) for terminal in module.TERMINALS)
     assert module.PARAMETERS and all(isinstance(parameter, Parameter) for parameter in module.PARAMETERS)
     for parameter in module.PARAMETERS:
         assert parameter.unit in ("", "um")
