@@ -44,6 +44,9 @@ def test_good_description_reads():
     ("res_unknown_kind", "instance R1.parameters.kind: expected one of rppd, rsil, got 'rhigh'"),
     ("spiral_shield_number", "instance L1.parameters.shield: expected bool, got 1"),
     ("spiral_shield_word", "instance L1.parameters.shield: expected bool, got 'yes'"),
+    ("ladder_zero_taps", "instance L1.parameters.taps: must be positive, got 0"),
+    ("ladder_missing_tap", "instance L1.pins: missing field 'T7'"),
+    ("ladder_tap_beyond", "instance L1.pins.T3: ladder has no terminal T3"),
 ])
 def test_bad_description_names_file_and_field(case, field):
     path = FOLDER / f"{case}.toml"
