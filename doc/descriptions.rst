@@ -137,6 +137,10 @@ The primitives
      - PLUS, MINUS, B
      - a row of equal rppd or rsil units in series, with a dummy unit at each
        end of a row of more than one, inside a guard ring tied to B
+   * - ``ladder``
+     - TOP, BOTTOM, T1 to Tn, B
+     - the same row of n + 1 units with every node between two units brought
+       out as a tap, T1 next to BOTTOM and Tn next to TOP
 
 D and S of the device, all three terminals of the mirror and DA, DB and S of
 the pairs are Metal2 bands across the cell. G is the device's Metal1 gate
@@ -145,7 +149,10 @@ side of the ring on Metal1. A and B of the MIM array are TopMetal1 buses
 above and below the array, and C is the left edge of its Metal5 bottom
 plate. PLUS and MINUS of the resistor are Metal2 pads over its end
 contacts that reach the cell's edge, and its B is the bottom side of its
-ring on Metal1.
+ring on Metal1. The ladder's terminals depend on its ``taps`` parameter, and
+its description names a net for each of them. TOP, BOTTOM and every tap are
+Metal2 pads over the joins that reach the nearer edge of the cell, and B is
+the bottom side of the ring as in the resistor.
 
 .. list-table::
    :header-rows: 1
@@ -254,6 +261,16 @@ ring on Metal1.
      - ``units``
      -
      - real units in series, the dummies not counted
+     - at least 1
+   * - ``ladder``
+     - ``kind``, ``w``, ``l``, ``bends``
+     -
+     - as for ``resistor``
+     - as for ``resistor``
+   * - ``ladder``
+     - ``taps``
+     -
+     - taps between the ends, one fewer than the units
      - at least 1
 
 The transistor builders set no upper limit. The least finger width is what

@@ -9,11 +9,13 @@ and the schematic that LVS holds it to come from one source.
 
 A primitive is one file in ``rfcells/cells/`` with its terminals, its
 parameters and its ``build()``, and one line in the table of primitives in
-``rfcells/cells/__init__.py``. The description reader and the tiler both take
-the primitive from that table. The reader turns every length from micrometres
-into whole nanometres, and ``build()`` receives the kit that the description
-names, so no cell imports a kit module. "Cell descriptions" explains how a
-cell is described.
+``rfcells/cells/__init__.py``. The terminals are a fixed ``TERMINALS``
+tuple, or a ``terminals(parameters)`` function where the parameters set
+them, as the ladder's tap count does. The description reader and the tiler
+both take the primitive from that table. The reader turns every length from
+micrometres into whole nanometres, and ``build()`` receives the kit that the
+description names, so no cell imports a kit module. "Cell descriptions"
+explains how a cell is described.
 
 The finger row
 ==============
@@ -519,6 +521,128 @@ w=-2.17 um in one run and 8.51 um in the next, and signoff's LVS stops on a
 size under zero before it drops shorted dummies. Tied at one head, each
 dummy comes out as a device of its drawn size, l=16.36 um and w=1 um in
 res_rppd_bent_row like the real units, and LVS compares it as one.
+
+The ladder
+==========
+
+The ladder is the resistor row with every node brought out. ``ladder`` in
+``rfcells/cells/ladder.py`` hands ``UnitRow`` the nodes BOTTOM, T1 to Tn and
+TOP, all of them as taps, so a ladder of n taps has n + 1 real units, a
+dummy at each end, the same ptap ring and a Metal2 pad over every join. T1
+is the node one unit above BOTTOM. The builder refuses a ladder of no taps
+and every unit size that the resistor refuses.
+
+ladder15 is the reference ladder of the flash converter. It holds 16 rppd
+units of 1 um by 4 um with no bend, the unit of res_rppd, so 15 taps divide
+the reference into sixteenths. With straight units the joins alternate
+between the two sides of the row, so the odd taps reach the top edge of the
+cell and the even taps, BOTTOM and TOP reach its bottom edge. The cell is
+22.8 um by 6.56 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer and edge
+     - what it is
+   * - TOP
+     - Metal2, bottom edge
+     - high end of the reference
+   * - BOTTOM
+     - Metal2, bottom edge
+     - low end of the reference
+   * - T1, T3 to T15
+     - Metal2, top edge
+     - odd taps, Tk at k/16 of the reference above BOTTOM
+   * - T2, T4 to T14
+     - Metal2, bottom edge
+     - even taps
+   * - VSS
+     - Metal1, bottom side of the ring
+     - bulk of every unit and one head of each dummy
+
+The kit's rppd mismatch model varies the sheet resistance by 1.5 % over the
+square root of the unit's area in um2, and its width and length by 0.01 um
+over the square root of its length and of its width. For our unit these
+are 0.75 %, 0.49 % and 0.25 % of the body, 0.93 % together. The body is
+1028 ohm of the unit's 1098 ohm, and the heads don't vary, so each unit
+varies by s = 0.87 %. With independent units the error of tap k has a
+standard deviation of s sqrt(k (16 - k) / 16) LSB, largest at T8 with 2 s =
+0.017 LSB. The worst of the 15 taps follows the largest excursion of a
+Brownian bridge, and the worst over 20 samples comes to about 0.05 LSB by
+that estimate. The limit of 0.25 LSB is 14 standard deviations of T8, so
+the unit of res_rppd leaves a wide margin and we kept it.
+
+The bench ``benches/ladder.sp`` holds TOP at the supply, BOTTOM and VSS at
+ground, reads the taps in an operating point and prints ``inl_lsb``, the
+largest of abs(V(Tk) / LSB - k) over the 15 taps with LSB = V(TOP) / 16. It
+also prints the current into TOP. These figures come from ``signoff sim
+signoff/primitives.toml ladder --corner CORNER --samples 20`` and, without
+mismatch, ``--samples 0`` at each corner. ``signoff run
+signoff/primitives.toml --only drc,lvs,pex,spec`` gave the same 0.0508 LSB
+at tt, where signoff draws the samples of the row ladder_inl, and passed
+drc, lvs and pex on ladder15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - current into TOP (uA)
+     - 68.33
+     - 58.92
+     - 79.51
+   * - supply over that current (kohm)
+     - 17.56
+     - 19.35
+     - 15.85
+   * - inl_lsb without mismatch (LSB)
+     - 7.1e-6
+     - 6.8e-6
+     - 7.4e-6
+   * - inl_lsb, worst of 20 samples (LSB)
+     - 0.0508
+     - 0.0513
+     - 0.0502
+   * - inl_lsb, best of 20 samples (LSB)
+     - 0.0114
+     - 0.0115
+     - 0.0113
+
+Sample 11 is the worst at each corner, because the samples take the same
+draws. The model draws each unit's deviations about a mean of one standard
+deviation rather than zero. That common part raises every unit by about
+0.5 % and moves no tap, and the 20 samples at tt draw 67.59 to 68.25 uA, all
+under the 68.33 uA without mismatch.
+
+``tests/test_ladder.py`` runs the bench on the schematic netlist at tt
+without mismatch, through spicelib, and holds every tap within 1e-4 LSB of
+its sixteenth. It then makes one end unit 5 um or 3 um long in a copy of the
+netlist. By the resistor cells' hand sum under "Results", such a unit
+changes by delta = 258.4 / 1103.8 ohm either way, and the tap beside it
+moves by 15 delta / (16 + delta) LSB. The test allows 10 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - planted unit
+     - hand (LSB)
+     - ngspice (LSB)
+     - worst tap
+   * - R0, 5 um
+     - 0.2163
+     - 0.2163
+     - T1
+   * - R15, 5 um
+     - 0.2163
+     - 0.2163
+     - T15
+   * - R0, 3 um
+     - 0.2228
+     - 0.2227
+     - T1
 
 The MIM array
 =============
@@ -1145,6 +1269,14 @@ Ports
      - B
      - Metal1
      - the guard ring, which also holds one head of each dummy
+   * - ladder
+     - TOP, BOTTOM, T1 to Tn
+     - Metal2
+     - the ends and every join, out to the nearer edge of the cell
+   * - ladder
+     - B
+     - Metal1
+     - the guard ring, as in the resistor
    * - mim_array
      - A
      - TopMetal1
@@ -1180,8 +1312,8 @@ description the spiral's turns.
 
 A primitive declares what the check must find with module attributes, and
 an instance is checked only for the items its primitive declares. The
-multi-finger device, the current mirror, both pairs and the resistor row
-declare a guard ring and end dummies, and the common-centroid pair declares
+multi-finger device, the current mirror, both pairs, the resistor row and
+the ladder declare a guard ring and end dummies, and the common-centroid pair declares
 its centroid too. The spiral declares its continuity and its shield, and the
 MIM array declares nothing. The RF rings item belongs to no primitive. It
 takes the whole top cell of every description, flattened, because a ring
@@ -1278,10 +1410,11 @@ carries the rfnmos label".
 Test cells
 ==========
 
-Twenty-eight test cells span the sizes that the eight primitives accept.
+Twenty-nine test cells span the sizes that the nine primitives accept.
 signoff's drc and lvs hold each of them. Its pex extracts the transistor
-cells with wire resistance and the resistor and MIM cells with capacitance
-only, because Magic's resistance extraction can fail on a cell with no MOS.
+cells with wire resistance and the resistor, ladder and MIM cells with
+capacitance only, because Magic's resistance extraction can fail on a cell
+with no MOS.
 The spiral cells take the project's extraction, which "Extraction" under "The
 spiral" above describes, and "Test spirals" there gives their sizes. The
 areas are signoff's figures from ``signoff run signoff/primitives.toml``.
@@ -1359,6 +1492,10 @@ areas are signoff's figures from ``signoff run signoff/primitives.toml``.
    * - res_rppd_bent_row
      - four such units in series, with a dummy at each end
      - 186.28
+   * - ladder15
+     - sixteen rppd units of 1 um by 4 um with 15 taps, with a dummy at each
+       end
+     - 149.57
    * - mim
      - 4 by 4 cap_cmim units of 10 um by 10 um in two halves of 8, in a ring
        of 20 dummies
@@ -1387,7 +1524,9 @@ Results
 
 These figures come from ``signoff run signoff/primitives.toml``, which runs
 ``benches/mirror.sp`` on the extracted mirror1to4, the offset benches on the
-extracted pairs and ``benches/mim.sp`` on the extracted mim. The offset
+extracted pairs, ``benches/mim.sp`` on the extracted mim and
+``benches/ladder.sp`` on the extracted ladder15, whose figures "The ladder"
+gives. The offset
 benches feed 50 uA into each device with its gate tied to its drain and print
 the difference of the two gate voltages in millivolts. "Test spirals" gives
 the spiral bench's figures, and the other cells have no bench. signoff draws

@@ -113,7 +113,7 @@ def tap_errors(taps):
 
 
 def test_hand_figures_of_the_planted_units():
-    # delta = 256.9 / 1103.8 either way, and 15 delta / (16 + delta) for a longer and a shorter unit
+    # delta = 258.4 / 1103.8 either way, and 15 delta / (16 + delta) for a longer and a shorter unit
     assert hand_inl(5.0) == pytest.approx(0.2163, abs=1e-4)
     assert hand_inl(3.0) == pytest.approx(0.2228, abs=1e-4)
     assert hand_inl(4.0) == 0

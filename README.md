@@ -1,6 +1,6 @@
 # rfcells
 
-rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and later a LEF. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the interdigitated and common-centroid pairs, the resistor row, the MIM array, the spiral with its model and the project's extraction of cells that hold spirals, the description reader, a first tiler, the netlister and the layout check, with their test cells held by signoff.
+rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and later a LEF. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the interdigitated and common-centroid pairs, the resistor row and the tapped ladder, the MIM array, the spiral with its model and the project's extraction of cells that hold spirals, the description reader, a first tiler, the netlister and the layout check, with their test cells held by signoff.
 
 `doc/descriptions.rst` explains how to describe a cell, and `doc/library.rst` how the primitives are drawn.
 
@@ -59,4 +59,5 @@ Each test cell has its description in `designs/`. `doc/library.rst` lists them w
 | `interdigitated_pair` | `pair_id` |
 | `mim_array` | `mim` |
 | `resistor` | `res_rppd`, `res_rsil`, `res_rppd_bent`, `res_rppd_bent_row` |
+| `ladder` | `ladder15` |
 | `spiral` | `spiral_1n4`, `spiral_4n`, `spiral_8n`, and with the Metal1 ground shield `spiral_8n_shielded`, `spiral_lg_shielded` |
