@@ -17,6 +17,7 @@ LAYERS = {
     "GatPoly.pin": (5, 2),
     "Cont": (6, 0),
     "nSD": (7, 0),
+    "nSD.block": (7, 21),
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
@@ -52,6 +53,7 @@ LAYERS = {
     "IND.text": (27, 25),
     "TEXT": (63, 0),
     "NWell": (31, 0),
+    "PWell.block": (46, 21),
     "nBuLay": (32, 0),
     "Substrate": (40, 0),
     "SalBlock": (28, 0),
@@ -86,6 +88,7 @@ RULES = {
     "M1.b": 180,
     "M1.c1": 50,
     "M1.e": 220,
+    "M1.f": 600,
     "V1.a": 190,
     "V1.b": 220,
     "V1.c": 10,
@@ -104,6 +107,7 @@ RULES = {
     "Mn.c1": 50,
     "Mn.d": 144000,
     "Mn.e": 240,
+    "Mn.f": 600,
     "TV1.a": 420,
     "TV1.b": 420,
     "TV1.c": 100,
@@ -112,6 +116,7 @@ RULES = {
     "TM1.b": 1640,
     "TM2.a": 2000,
     "TM2.b": 2000,
+    "TM2.bR": 5000,
     "PWB.f": 240,
     "Mim.a": 1140,
     "Mim.b": 600,
@@ -128,6 +133,19 @@ RULES = {
 }
 
 AREA_RULES = ("Mn.d",)
+
+# Wide-line spacing. A rule holds where a line is wider than its width over a parallel run longer than its run
+# (nm), and the deck names it on each layer as below. The deck takes TM2.bR's wide lines from TopMetal2 outside
+# IND only, and the deck's rule table says the rule is not checked within IND regions.
+WIDE_SPACING = {
+    "M1.e": {"layers": {"Metal1": "M1.e"}, "width": 300, "run": 1000},
+    "M1.f": {"layers": {"Metal1": "M1.f"}, "width": 10000, "run": 10000},
+    "Mn.e": {"layers": {"Metal2": "M2.e", "Metal3": "M3.e", "Metal4": "M4.e", "Metal5": "M5.e"},
+             "width": 390, "run": 1000},
+    "Mn.f": {"layers": {"Metal2": "M2.f", "Metal3": "M3.f", "Metal4": "M4.f", "Metal5": "M5.f"},
+             "width": 10000, "run": 10000},
+    "TM2.bR": {"layers": {"TopMetal2": "TM2.bR"}, "width": 5000, "run": 50000, "exempt": "IND"},
+}
 LEAST_WIDTH = {"TopMetal1": RULES["TM1.a"], "TopMetal2": RULES["TM2.a"]}
 
 GRID = 5
@@ -198,6 +216,10 @@ N_WELL_LAYER = "NWell"
 RESISTOR_MARKER_LAYER = "PolyRes"
 TAP_METAL_LAYER = "Metal1"
 CONNECTION_STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+
+# LU.b layers by role, besides the diffusion, p implant and n-well above
+N_IMPLANT_BLOCK_LAYER = "nSD.block"
+P_WELL_BLOCK_LAYER = "PWell.block"
 
 
 def root():
