@@ -20,7 +20,7 @@ CONFIGURATIONS := signoff/primitives.toml
 MODEL_SOURCES := rfcells/spiral_model.py $(wildcard rfcells/spiral/*.py rfcells/kit/*.py) signoff/primitives.limits.toml
 ITF := $(PDK_ROOT)/$(KIT)/libs.tech/parasitics/itf/sg13g2_typ.itf
 
-.PHONY: all build layouts signoff test layout-check report-test check clean
+.PHONY: all build layouts signoff test layout-check rules-check report-test check clean
 
 all: build signoff
 
@@ -60,7 +60,10 @@ report-test: signoff
 layout-check: layouts $(VENV)/installed
 	$(PYTHON) -m rfcells.checks.layout --build build $(DESIGNS)
 
-check: test layout-check signoff report-test
+rules-check: layouts $(VENV)/installed
+	$(PYTHON) -m rfcells.checks.rules --kit $(KIT) $(CELLS:%=build/gds/%.gds)
+
+check: test layout-check rules-check signoff report-test
 
 clean:
 	rm -rf build
