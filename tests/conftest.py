@@ -11,6 +11,11 @@ CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build"
 
 
+def pytest_configure(config):
+    config.addinivalue_line("markers", "slow: runs signoff or another outside tool for up to a minute; make check "
+                                       "runs it with the rest")
+
+
 @pytest.fixture
 def kit_root():
     root = os.environ.get("PDK_ROOT")
