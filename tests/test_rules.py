@@ -3,6 +3,7 @@ import json
 import re
 import shutil
 import subprocess
+import types
 
 import pytest
 
@@ -16,6 +17,8 @@ SPEC.loader.exec_module(layouts)
 
 CASE_LIST = layouts.all_cases()
 CELLS = sorted(path.stem for path in (ROOT / "designs").glob("*.toml"))
+SPIRAL_CELLS = sorted(path.stem for path in (ROOT / "designs").glob("*.toml")
+                      if 'primitive = "spiral"' in path.read_text())
 LINE = re.compile(r"^(\S+): (\S+) on (\S+) at \((-?\d+\.\d{3}), (-?\d+\.\d{3})\) um: (.+)$")
 
 # one grid step, in um
@@ -138,6 +141,18 @@ def test_built_cell_passes(cell):
         pytest.fail(f"{path} is missing, so run make layouts first")
     name, found = rules.check(str(path), sg13g2)
     assert [violation.line(name) for violation in found] == []
+
+
+@pytest.mark.parametrize("cell", SPIRAL_CELLS)
+def test_built_spiral_needs_the_inductor_exemption(cell):
+    path = BUILD / "gds" / f"{cell}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing, so run make layouts first")
+    unexempted = types.SimpleNamespace(**vars(sg13g2))
+    unexempted.WIDE_SPACING = {rule: {key: value for key, value in entry.items() if key != "exempt"}
+                               for rule, entry in sg13g2.WIDE_SPACING.items()}
+    _, found = rules.check(str(path), unexempted)
+    assert found and {violation.rule for violation in found} == {"TM2.bR"}
 
 
 # against signoff's DRC

@@ -10,8 +10,8 @@ import klayout.db as db
 
 from rfcells import kit as kits
 
-# Sides of the polygon that stands in for the LU.b circle. Its flats lie at most 1.5 nm inside the circle at
-# 20 um, so a diffusion just inside the distance may fail by that much and never one outside it passes.
+# Sides of the polygon that stands in for the LU.b circle. Its flats lie at most 1.5 nm inside the 20 um circle,
+# so the check may fail a diffusion that close inside the distance but never passes one outside it.
 CIRCLE_SIDES = 256
 
 
