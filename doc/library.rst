@@ -1275,6 +1275,94 @@ devices without the rfnmos text on their rings and keeps rfmode=1 in their
 records, and the check fails on the four RF cells with "no closed ptap ring
 carries the rfnmos label".
 
+The rule script
+===============
+
+``make rules-check`` runs ``python -m rfcells.checks.rules`` on every built
+layout, and ``make check`` runs it before signoff. It reads
+``build/gds/NAME.gds``, flattens the top cell and judges the wide-line spacing
+rules and the latch-up rule LU.b. The kit module holds their values under the
+kit's rule names, the lines' width and run in ``WIDE_SPACING`` and the spaces
+and the tie distance in ``RULES``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - layers
+     - where it holds
+     - value
+   * - M1.e
+     - Metal1
+     - beside a line wider than 0.3 um over a parallel run longer than 1 um
+     - least space 0.22 um
+   * - M1.f
+     - Metal1
+     - beside a line wider than 10 um over a run longer than 10 um
+     - least space 0.6 um
+   * - Mn.e, reported as M2.e to M5.e
+     - Metal2 to Metal5
+     - beside a line wider than 0.39 um over a run longer than 1 um
+     - least space 0.24 um
+   * - Mn.f, reported as M2.f to M5.f
+     - Metal2 to Metal5
+     - beside a line wider than 10 um over a run longer than 10 um
+     - least space 0.6 um
+   * - TM2.bR
+     - TopMetal2
+     - beside a line wider than 5 um outside IND, over a run longer than 50 um
+     - least space 5 um
+   * - LU.b
+     - Activ
+     - every part of the N+ diffusion in the p-well
+     - greatest distance 20 um to a substrate tie
+
+Each violation prints as one line, ``CELL: RULE on LAYER at (X, Y) um:`` and
+what was found, with the place in micrometres in the top cell. A clean layout
+prints one line, and any violation makes the script exit with 1. A missing
+file, a file that KLayout can't read, a layout with no shapes and a layout
+with more than one top cell fail in the same way.
+
+The kit's KLayout DRC deck holds the same rules in its tables 5.16 Metal1,
+5.17 Metaln, 5.25 TopMetal2 and 7.2 Latch-up, and signoff's drc runs them,
+TM2.bR included, because signoff keeps the deck's recommended rules on. We
+follow the deck's derivations. A wide line is what is left of the metal after
+an opening by half the width, and a violation is a space below the value
+between any metal and a wide line whose facing edges project onto each other
+over more than the run. The deck's separation check misses two wide lines
+that face each other, because each wide edge lies on a metal edge that
+shields it. We add a space check between the wide parts, so two Metal2 lines
+1 um wide and 0.23 um apart over 5 um fail here. signoff's drc passed them in
+a run on a layout of those two lines alone.
+
+The deck takes TM2.bR's wide lines from TopMetal2 outside the inductor marker
+IND, and its rule table says that the rule is not checked within IND regions.
+We exempt the same lines. The kit's inductor2 spirals draw turns 10 to 12 um
+wide and 2.1 um apart inside IND, and every test spiral fails TM2.bR without
+the exemption. A narrow line inside IND beside a wide line outside it still
+fails, as it does in the deck.
+
+For LU.b, N+ diffusion is Activ outside pSD and nSD.block, and a substrate
+tie is Activ in pSD. Both count only in the p-well, outside NWell and
+PWell.block. This is the deck's derivation without its 1 nm ring at the edge
+of DigiSub, which no cell of ours draws. The deck passes a whole N+ shape as
+soon as it touches the grown ties. We read "any portion" in the rule as it
+stands and fail each part of the N+ diffusion that lies further than 20 um
+from every tie, so a long strip with one end beside a tie fails at its far
+end. The distance is Euclidean. The ties grow by a polygon of 256 sides
+inside the circle, which can fail a diffusion up to 1.5 nm inside the
+distance and never passes one outside it.
+
+``tests/test_rules.py`` holds the script to layouts that
+``tests/cases/rules/layouts.py`` writes as the tests run. Each rule has a
+pair of cases just inside and just outside its width, its run and its space,
+and a pair of wide lines on each side of the space. LU.b has its distance
+along an axis and on a diagonal, a long strip, ties and diffusion in NWell,
+PWell.block and nSD.block, and two far pieces in both orders. A slow test
+runs ``signoff run --only drc`` on a Metal2 layout just outside M2.e and on
+one just inside it, and both judges must agree on the verdict and the place.
+Every built cell passes the script.
+
 Test cells
 ==========
 

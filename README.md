@@ -1,6 +1,6 @@
 # rfcells
 
-rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and later a LEF. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the interdigitated and common-centroid pairs, the resistor row, the MIM array, the spiral with its model and the project's extraction of cells that hold spirals, the description reader, a first tiler, the netlister and the layout check, with their test cells held by signoff.
+rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and later a LEF. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the interdigitated and common-centroid pairs, the resistor row, the MIM array, the spiral with its model and the project's extraction of cells that hold spirals, the description reader, a first tiler, the netlister, the layout check and the rule script, with their test cells held by signoff.
 
 `doc/descriptions.rst` explains how to describe a cell, and `doc/library.rst` how the primitives are drawn.
 
@@ -12,11 +12,12 @@ On a fresh machine of the project's kind, with `PDK_ROOT` pointing at the proces
 |---|---|
 | `make` | builds every layout and netlist from its description, extracts the cells that hold spirals with `rfcells/pex.py`, and runs `signoff run` on each configuration in `signoff/` |
 | `make layout-check` | builds every layout and checks its guard rings, end dummies, common-centroid gates, spiral continuity, spiral shields and RF rings with the project's own layout check |
+| `make rules-check` | builds every layout and checks its wide-line spacing and its N+ diffusion's distance to substrate ties (LU.b) with the project's own rule script |
 | `make layouts` | builds every layout, netlist and record without the extraction, which is all that the layout check reads |
 | `make models/inductor2.lib` | writes the spiral model's ngspice library with `rfcells/spiral_model.py` from the kit's ITF file; the file is committed |
-| `make check` | the test command, which builds everything from source, runs pytest, runs the layout check, runs `signoff run` whole on every configuration, and then runs the tests in `tests/after_signoff`, which read signoff's report |
+| `make check` | the test command, which builds everything from source, runs pytest, runs the layout check and the rule script, runs `signoff run` whole on every configuration, and then runs the tests in `tests/after_signoff`, which read signoff's report |
 
-`make layout-check` and `make check` create the Python environment in `.venv` on first use, with the versions pinned in `pyproject.toml`. `make`, `patch` and `git` come from Debian, and `.ci/run` installs them before it calls `make check`. The LNA has no description yet, so `make` signs off the library's test cells only.
+`make layout-check`, `make rules-check` and `make check` create the Python environment in `.venv` on first use, with the versions pinned in `pyproject.toml`. `make`, `patch` and `git` come from Debian, and `.ci/run` installs them before it calls `make check`. The LNA has no description yet, so `make` signs off the library's test cells only.
 
 ## Tools
 
