@@ -1,7 +1,4 @@
-"""Small layouts for the rule script's tests, which write them to a scratch folder as they run.
-
-python tests/cases/rules/layouts.py FOLDER writes every case to FOLDER/NAME.gds.
-"""
+"""Small layouts for the rule script's tests, written as they run or by `python layouts.py FOLDER`."""
 
 import sys
 from dataclasses import dataclass, field
@@ -98,7 +95,7 @@ def spacing_cases():
 
 
 def sides_cases():
-    """A wide Metal2 line with a narrow line too close on each side, the nearer one first on the left and then on the right."""
+    """A wide Metal2 line with a narrow line too close on each side, the nearer one left and then right."""
     width, run, space = past(390), past(1000), sg13g2.RULES["Mn.e"]
     narrow = NARROW["Metal2"]
     cases = []
@@ -146,11 +143,12 @@ def latch_up_cases():
         cases.append(case)
 
     # far corner of an N+ square on the diagonal from the tie's corner, 19.997 and 20.004 um away
-    for name, offset in (("lu_diagonal_inside", 14140), ("lu_diagonal_outside", 14145)):
+    for name, offset, far in (("lu_diagonal_inside", 14140, False), ("lu_diagonal_outside", 14145, True)):
         corner = TIE + offset
         case = tie(Case(name)).draw("Activ", corner - 500, corner - 500, corner, corner)
+        if far:
+            case.expect("LU.b", corner, corner)
         cases.append(case)
-    cases[-1].expect("LU.b", TIE + 14145, TIE + 14145)
 
     # one long strip with its near end by the tie
     strip = 30000
