@@ -13,24 +13,29 @@ DESIGNS := $(wildcard designs/*.toml)
 CELLS := $(basename $(notdir $(DESIGNS)))
 # what tools/build_cell.py imports, so that a model or extraction edit rebuilds no layout
 LAYOUT_SOURCES := $(wildcard rfcells/kit/*.py rfcells/cells/*.py) $(addprefix rfcells/,__init__.py description.py \
-	netlist.py parameters.py record.py tiler.py) tools/build_cell.py
+	lef.py netlist.py parameters.py record.py tiler.py) tools/build_cell.py
 # cells that hold a spiral, which signoff takes from the project's own extraction
 SPIRAL_CELLS := $(basename $(notdir $(shell grep -l '^primitive = "spiral"' $(DESIGNS))))
 CONFIGURATIONS := signoff/primitives.toml
 MODEL_SOURCES := rfcells/spiral_model.py $(wildcard rfcells/spiral/*.py rfcells/kit/*.py) signoff/primitives.limits.toml
 ITF := $(PDK_ROOT)/$(KIT)/libs.tech/parasitics/itf/sg13g2_typ.itf
 
-.PHONY: all build layouts signoff test layout-check report-test check clean
+.PHONY: all build layouts views signoff test layout-check report-test check clean
 
 all: build signoff
 
 build: layouts $(SPIRAL_CELLS:%=build/extracted/%.spice)
 
-# layouts, netlists and records alone, which the layout check reads
+# layouts, netlists, records and LEF without the extraction, all that the layout check reads
 layouts: $(CELLS:%=build/gds/%.gds)
 
+# committed LEF views, which signoff holds equal to the built ones
+views: $(CELLS:%=build/lef/%.lef)
+	mkdir -p views
+	cp $^ views/
+
 # The kit's PCell library writes its preprocessed modules to TMPDIR under fixed names, so each build gets its own.
-build/gds/%.gds build/netlist/%.spice build/records/%.json &: designs/%.toml $(LAYOUT_SOURCES)
+build/gds/%.gds build/netlist/%.spice build/records/%.json build/lef/%.lef &: designs/%.toml $(LAYOUT_SOURCES)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -zz -r tools/build_cell.py -rd description=$< -rd build=build; \
 	status=$$?; rm -rf "$$tmp"; exit $$status

@@ -199,6 +199,19 @@ RESISTOR_MARKER_LAYER = "PolyRes"
 TAP_METAL_LAYER = "Metal1"
 CONNECTION_STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
 
+# LEF views, in the layer names and database units of the kit's technology LEF
+TECHNOLOGY_LEF = ("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+LEF_DATABASE_UNITS = 1000
+LEF_METALS = {
+    "Metal1": "Metal1",
+    "Metal2": "Metal2",
+    "Metal3": "Metal3",
+    "Metal4": "Metal4",
+    "Metal5": "Metal5",
+    "TopMetal1": "TopMetal1",
+    "TopMetal2": "TopMetal2",
+}
+
 
 def root():
     """Kit folder under PDK_ROOT, which must exist."""
@@ -238,6 +251,10 @@ def ngspice_models():
 
 def ngspice_osdi():
     return os.path.join(root(), "libs.tech", "ngspice", "osdi")
+
+
+def technology_lef():
+    return os.path.join(root(), *TECHNOLOGY_LEF)
 
 
 def magic_rc():
