@@ -20,12 +20,12 @@ def step(layout, kit):
     """LEF database units in one layout unit, which must be a whole number."""
     units = kit.LEF_DATABASE_UNITS
     ratio = layout.dbu * units
-    if ratio < 0.5 or abs(ratio - round(ratio)) > 1e-6:
+    if round(ratio) < 1 or abs(ratio - round(ratio)) > 1e-6:
         raise LefError(f"layout unit {layout.dbu} um is no whole number of the LEF database unit 1/{units} um")
     return round(ratio)
 
 
-def metal_layer(layout, kit, name):
+def layer_index(layout, kit, name):
     return layout.find_layer(*kit.LAYERS[name])
 
 
@@ -33,10 +33,10 @@ def labelled_pins(layout, top, kit):
     """Pin shapes under each label on a metal's pin purpose, by label text."""
     found = {}
     for metal in kit.LEF_METALS:
-        index = metal_layer(layout, kit, f"{metal}.pin")
+        index = layer_index(layout, kit, f"{metal}.pin")
         if index is None:
             continue
-        shapes = [shape for shape in top.shapes(index).each()]
+        shapes = list(top.shapes(index).each())
         pieces = [shape.polygon for shape in shapes if not shape.is_text()]
         for shape in shapes:
             if not shape.is_text():
@@ -52,7 +52,7 @@ def labelled_pins(layout, top, kit):
 
 def supply_use(layout, top, kit, pins):
     """GROUND for the net of a ptap ring, POWER for the net of an ntap ring, which lies in the n-well."""
-    index = metal_layer(layout, kit, kit.N_WELL_LAYER)
+    index = layer_index(layout, kit, kit.N_WELL_LAYER)
     well = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
     shapes = db.Region([piece for _, piece in pins])
     return "POWER" if (shapes - well).is_empty() else "GROUND"
@@ -125,7 +125,7 @@ def write(layout, name, ports, kit, ring_net=None, source=None):
     # obstructions
     obstructions = []
     for metal, lef_name in kit.LEF_METALS.items():
-        index = metal_layer(layout, kit, metal)
+        index = layer_index(layout, kit, metal)
         if index is None:
             continue
         pins = db.Region([piece for port in ports for layer, piece in labels[port] if layer == metal])
