@@ -5,7 +5,7 @@ Cell descriptions
 A cell is described in a TOML file, ``designs/NAME.toml``. The description
 names the cell and its kit, lists its ports, places instances of the
 library's primitives on a grid and names the nets that the tiler should
-strap. ``make`` builds every description into three files in ``build/``.
+strap. ``make`` builds every description into four files in ``build/``.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,30 @@ strap. ``make`` builds every description into three files in ``build/``.
    * - ``build/records/NAME.json``
      - the record of the cell's ports, devices and guard ring, which the
        tests compare with the netlist
+   * - ``build/lef/NAME.lef``
+     - the cell's LEF abstract, a macro NAME with a pin for each port and
+       the rest of its metal as obstructions
 
 For each description ``make`` runs ``klayout -zz -r tools/build_cell.py``
 with the kit's PCells registered, and it builds again when the description
 or any layout source changes. ``make build/gds/NAME.gds`` builds one cell.
 The build stops at the first fault it finds, prints it after ``error:`` and
-writes none of the three files.
+writes none of the four files.
+
+The LEF gives the macro the size of the top cell's bounding box and the
+class BLOCK. Each port becomes a pin on the shape that carries its label on
+the metal's pin purpose. The pins are INOUT, and their use is SIGNAL except
+for the port on the net of the cell's tap ring, which is GROUND for a ptap
+ring and POWER for an ntap ring in the n-well, as a standard cell's body
+ties are. All other metal of the flattened cell from Metal1 to TopMetal2 is
+an obstruction, written as a rectangle where a piece is one and as a
+polygon otherwise. A piece with a hole, such as a guard ring, is cut into
+convex pieces, since LEF has no holes. The layer names and the database
+unit are the kit's technology LEF's. The build stops if a port has no
+label, a label lies on no pin shape or names no port, or the layout's unit
+is no whole number of LEF database units. ``make views`` copies the built
+LEF of every cell to ``views/``, where it is committed, and signoff holds
+the two equal.
 
 Lengths are written in micrometres, as ``2.0`` or ``2``. The reader turns
 each length, a parameter or a strap width, into whole nanometres once, and
@@ -367,6 +385,10 @@ the command that ``make`` runs, on this description.
    * - ``build/records/mirror1to4.json``
      - the same 22 devices with the dummies marked, the three port pins and
        a ring of 59.28 um by 5.955 um tied to VSS
+   * - ``build/lef/mirror1to4.lef``
+     - macro mirror1to4 of 59.34 um by 6.015 um with the Metal2 pins IN and
+       OUT of use SIGNAL and VSS of use GROUND, and the rest of Metal1 and
+       Metal2 as obstructions
 
 The reference units U2, U7, U12 and U17 give the row the order
 BBABBBBABBBBABBBBABB.
