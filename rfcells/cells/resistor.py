@@ -205,19 +205,44 @@ class UnitRow:
         rules = self.rules
         via = rules["V1.a"]
         middle = unit.poly.center().y
-        pins = []
+        pads = {}
         for net in self.taps:
             metal = node_boxes[net]
             if metal.center().y < middle:
-                pad = db.Box(metal.left, outer.bottom, metal.right, metal.top)
+                pads[net] = db.Box(metal.left, outer.bottom, metal.right, metal.top)
             else:
-                pad = db.Box(metal.left, metal.bottom, metal.right, outer.top)
+                pads[net] = db.Box(metal.left, metal.bottom, metal.right, outer.top)
+        self.space_pads(pads)
+
+        pins = []
+        for net in self.taps:
+            metal, pad = node_boxes[net], pads[net]
             drawing.box(cell, "Metal2", pad)
             y = metal.center().y - via // 2
             for x in drawing.cut_row(metal.left, metal.right, via, rules["V1.b"], rules["V1.c1"]):
                 drawing.box(cell, "Via1", db.Box(x, y, x + via, y + via))
             pins.append(Pin(net, "Metal2", edges(pad)))
         return pins
+
+    def space_pads(self, pads):
+        """Narrow neighbouring pads on one side of the row until they keep Mn.e, which wide Metal2 needs."""
+        # Pads over neighbouring joins stand one Metal1 space apart, under Mn.e, and the Via1 cuts keep V1.c1
+        # from the Metal1, so each pad may give up that much less the side enclosure M2.c.
+        space = self.rules["Mn.e"]
+        most = self.rules["V1.c1"] - self.rules["M2.c"]
+        order = sorted(pads, key=lambda net: pads[net].left)
+        for index, left in enumerate(order):
+            for right in order[index + 1:]:
+                a, b = pads[left], pads[right]
+                short = space - (b.left - a.right)
+                if short <= 0 or a.top <= b.bottom or b.top <= a.bottom:
+                    continue
+                cut = self.snap_up((short + 1) // 2)
+                if cut > most:
+                    raise RuntimeError(f"tap pads {left} and {right} stand {b.left - a.right} nm apart, too close "
+                                       f"to meet Mn.e by narrowing")
+                pads[left] = db.Box(a.left, a.bottom, a.right - cut, a.top)
+                pads[right] = db.Box(b.left + cut, b.bottom, b.right, b.top)
 
     def devices(self):
         model = self.kit.RESISTOR_MODELS[self.kind]

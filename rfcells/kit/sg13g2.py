@@ -159,16 +159,19 @@ LEAST_WIDTH = {"TopMetal1": RULES["TM1.a"], "TopMetal2": RULES["TM2.a"]}
 GRID = 5
 PLACEMENT_GRID = (480, 420)
 
-# Routing metals bottom up. The wide rules are M1.e and M1.f, Mn.e and Mn.f, and TM2.bR, with their widths and
-# runs from the kit's DRC deck.
+
+def wide(*rules):
+    """The wide-line rules of one layer as (width, run, space)."""
+    return tuple((WIDE_SPACING[rule]["width"], WIDE_SPACING[rule]["run"], RULES[rule]) for rule in rules)
+
+
+# routing metals bottom up
 METALS = {
-    "Metal1": routing.Metal("Metal1", RULES["M1.a"], RULES["M1.b"],
-                            ((300, 1000, RULES["M1.e"]), (10000, 10000, RULES["M1.f"])), RULES["M1.d"]),
-    **{name: routing.Metal(name, RULES["Mn.a"], RULES["Mn.b"],
-                           ((390, 1000, RULES["Mn.e"]), (10000, 10000, RULES["Mn.f"])), RULES["Mn.d"])
+    "Metal1": routing.Metal("Metal1", RULES["M1.a"], RULES["M1.b"], wide("M1.e", "M1.f"), RULES["M1.d"]),
+    **{name: routing.Metal(name, RULES["Mn.a"], RULES["Mn.b"], wide("Mn.e", "Mn.f"), RULES["Mn.d"])
        for name in ("Metal2", "Metal3", "Metal4", "Metal5")},
     "TopMetal1": routing.Metal("TopMetal1", RULES["TM1.a"], RULES["TM1.b"]),
-    "TopMetal2": routing.Metal("TopMetal2", RULES["TM2.a"], RULES["TM2.b"], ((5000, 50000, RULES["TM2.bR"]),)),
+    "TopMetal2": routing.Metal("TopMetal2", RULES["TM2.a"], RULES["TM2.b"], wide("TM2.bR")),
 }
 
 # Cuts with their end-cap and side enclosures by the metal below and above. Arrays keep the wider space of V1.b1
