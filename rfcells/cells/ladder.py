@@ -1,13 +1,12 @@
 """A tapped row of equal rppd or rsil units, the resistor ladder of a flash converter."""
 
+from rfcells.cells import resistor
 from rfcells.cells.resistor import UnitRow
 from rfcells.parameters import Parameter, SizeError
 
+# the resistor row's unit parameters, its unit count given by the taps
 PARAMETERS = (
-    Parameter("kind", str, choices=("rppd", "rsil"), about="resistor type"),
-    Parameter("w", float, "um", about="width of one unit"),
-    Parameter("l", float, "um", about="length of each straight stripe of one unit, the PCell's l"),
-    Parameter("bends", int, about="bends in one unit, the PCell's b", least=0),
+    *(parameter for parameter in resistor.PARAMETERS if parameter.name != "units"),
     Parameter("taps", int, about="taps between the ends, one fewer than the units"),
 )
 GUARD_RING = True
