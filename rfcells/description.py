@@ -8,7 +8,7 @@ from rfcells.cells import PRIMITIVES
 ORIENTATIONS = ("R0", "R90", "R180", "R270", "MX", "MY")
 FIELDS = {
     "top": ("cell", "instance", "net"),
-    "cell": ("name", "kit", "ports"),
+    "cell": ("name", "kit", "ports", "layout"),
     "instance": ("name", "primitive", "slot", "orientation", "parameters", "pins"),
     "net": ("name", "pins", "layer", "width", "waypoints"),
 }
@@ -53,6 +53,7 @@ class Description:
     ports: list
     instances: list
     nets: list = field(default_factory=list)
+    layout: bool = True  # false for a block whose build writes only its netlist and record
 
 
 class Reader:
@@ -168,6 +169,7 @@ class Reader:
         name = self.need(cell, "name", str, "cell")
         kit = self.need(cell, "kit", str, "cell")
         ports = self.need(cell, "ports", list, "cell")
+        layout = self.need(cell, "layout", bool, "cell") if "layout" in cell else True
         for port in ports:
             if not isinstance(port, str) or not port:
                 self.fail("cell.ports", f"expected net names, got {port!r}")
@@ -184,7 +186,7 @@ class Reader:
         for port in ports:
             if port not in wired:
                 self.fail("cell.ports", f"port {port} is on no instance pin")
-        return Description(self.path, name, kit, list(ports), instances, nets)
+        return Description(self.path, name, kit, list(ports), instances, nets, layout)
 
 
 def read(path):

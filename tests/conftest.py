@@ -11,6 +11,12 @@ CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build"
 
 
+def laid_out_designs():
+    """The committed descriptions whose build draws a layout, every one but a block still on its schematic."""
+    from rfcells import description
+    return [path for path in sorted((ROOT / "designs").glob("*.toml")) if description.read(path).layout]
+
+
 def pytest_configure(config):
     config.addinivalue_line("markers", "slow: runs signoff or another outside tool for up to a minute; make check "
                                        "runs it with the rest")

@@ -47,6 +47,7 @@ def test_good_description_reads():
     ("ladder_zero_taps", "instance L1.parameters.taps: must be positive, got 0"),
     ("ladder_missing_tap", "instance L1.pins: missing field 'T7'"),
     ("ladder_tap_beyond", "instance L1.pins.T3: ladder has no terminal T3"),
+    ("layout_word", "cell.layout: expected bool, got 'no'"),
 ])
 def test_bad_description_names_file_and_field(case, field):
     path = FOLDER / f"{case}.toml"
@@ -54,6 +55,11 @@ def test_bad_description_names_file_and_field(case, field):
         description.read(path)
     assert str(error.value).startswith(f"{path}: ")
     assert field in str(error.value)
+
+
+def test_layout_reads_true_unless_given_false():
+    assert description.read(FOLDER / "good.toml").layout is True
+    assert description.read(FOLDER / "schematic_only.toml").layout is False
 
 
 def test_shield_left_out_reads_false():

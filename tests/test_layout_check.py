@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import BUILD, CASES, ROOT, built_layout, built_record
+from conftest import BUILD, CASES, ROOT, built_layout, built_record, laid_out_designs
 from rfcells.cells import PRIMITIVES, current_mirror, mosfet
 from rfcells import description
 from rfcells.checks import layout as check
@@ -453,7 +453,7 @@ def test_one_failing_cell_fails_the_run(tmp_path, capsys):
 # the built cells
 
 def test_built_cells_pass():
-    designs = sorted((ROOT / "designs").glob("*.toml"))
+    designs = laid_out_designs()
     assert designs
     result = subprocess.run([sys.executable, "-m", "rfcells.checks.layout", "--build", str(BUILD), *map(str, designs)],
                             capture_output=True, text=True, cwd=ROOT)

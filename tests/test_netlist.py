@@ -4,7 +4,7 @@ import re
 import klayout.db as db
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, laid_out_designs
 from rfcells import description, netlist
 from rfcells.kit import sg13g2
 from rfcells.parameters import micrometres
@@ -69,7 +69,7 @@ def test_finger_counts(cell, fingers, dummies):
     assert len(spare) == dummies and all(device.params["ng"] == 1 for device in spare)
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", [path.stem for path in laid_out_designs()])
 def test_drawn_gates_equal_the_netlist_fingers(cell):
     record, text = built(cell)
     layout = db.Layout()

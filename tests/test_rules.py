@@ -7,7 +7,7 @@ import types
 
 import pytest
 
-from conftest import BUILD, CASES, ROOT
+from conftest import BUILD, CASES, ROOT, laid_out_designs
 from rfcells.checks import rules
 from rfcells.kit import sg13g2
 
@@ -16,9 +16,8 @@ layouts = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(layouts)
 
 CASE_LIST = layouts.all_cases()
-CELLS = sorted(path.stem for path in (ROOT / "designs").glob("*.toml"))
-SPIRAL_CELLS = sorted(path.stem for path in (ROOT / "designs").glob("*.toml")
-                      if 'primitive = "spiral"' in path.read_text())
+CELLS = [path.stem for path in laid_out_designs()]
+SPIRAL_CELLS = [path.stem for path in laid_out_designs() if 'primitive = "spiral"' in path.read_text()]
 LINE = re.compile(r"^(\S+): (\S+) on (\S+) at \((-?\d+\.\d{3}), (-?\d+\.\d{3})\) um: (.+)$")
 
 # one grid step, in um

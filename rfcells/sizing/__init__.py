@@ -1,0 +1,1 @@
+"""Sizing of the blocks from ngspice runs."""

@@ -1,0 +1,141 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy
+import pytest
+
+from rfcells import gate_capacitance
+from rfcells import kit as kits
+from rfcells.sizing import lna
+from rfcells.spice import read_figure
+from rfcells.spiral.process import Process
+
+ROOT = Path(__file__).resolve().parents[1]
+M1_CURRENT = 2.5e-3
+M1_NAMES = [f"XM1_M{k}" for k in range(6)]
+
+
+def m1_lines(nodes=("d", "g", "s", "b")):
+    return lna.rf_lines("M1", nodes, 24, 6, 5.0, 0.13)
+
+
+@pytest.fixture(scope="module")
+def m1(tmp_path_factory):
+    runner = lna.Runner(tmp_path_factory.mktemp("m1"))
+    return runner, lna.device_alone(runner, m1_lines(), M1_NAMES, M1_CURRENT, 0.6)
+
+
+def drain_current(runner, vgs):
+    deck = f"""* drain current at one gate voltage
+{runner.header()}
+Vd d 0 0.6
+Vg g 0 {vgs}
+Vs s 0 0
+Vb b 0 0
+{chr(10).join(m1_lines())}
+.control
+op
+let id = -i(vd)
+echo "id = $&id"
+.endc
+.end
+"""
+    return read_figure(runner.printed("current", deck), "id")
+
+
+def test_gm_against_the_slope_of_two_currents(m1):
+    runner, device = m1
+    step = 2e-3
+    slope = (drain_current(runner, device.vgs + step) - drain_current(runner, device.vgs - step)) / (2 * step)
+    assert device.gm == pytest.approx(slope, rel=0.02)
+
+
+def test_cgs_with_overlap_against_the_card_by_hand(m1):
+    _, device = m1
+    kit = kits.load(lna.KIT)
+    hand = gate_capacitance.kit_hand(kit, 5e-6, 0.13e-6, 4)
+    rows = 6
+    # The hand figure leaves out the fringe and the depletion of the overlaps, so it reads high in moderate inversion.
+    assert 0.5 < device.cgs / (rows * hand.cgs) < 1.0
+    assert device.cgd > rows * hand.cgd * 0.5
+
+
+def test_a_current_out_of_reach_fails(tmp_path):
+    runner = lna.Runner(tmp_path)
+    with pytest.raises(RuntimeError):
+        lna.device_alone(runner, m1_lines(), M1_NAMES, 1.0, 0.6)
+
+
+def test_hand_input_match_against_an_ac_of_the_first_stage(m1):
+    """gm Ls / Ctot = 50 ohm and the series resonance at 2.44 GHz, held against ideal Lg and Ls on M1."""
+    runner, device = m1
+    cex = lna.Choices().cex
+    ctot = device.cgs + cex
+    ls = lna.Z0 * ctot / device.gm
+    lg = 1 / (lna.OMEGA ** 2 * ctot) - ls
+    deck = f"""* input of M1 with ideal Lg and Ls from the hand formulas
+{runner.header()}
+VD D 0 0.6
+VB VB 0 {device.vgs}
+RB VB G1 1e6
+VIN IN 0 dc 0 ac 1
+CBLOCK IN A 1
+LG A G1 {lg}
+CEX G1 S1 {cex}
+LS S1 0 {ls}
+{chr(10).join(m1_lines(("D", "G1", "S1", "0")))}
+.ac lin 141 1.8g 3.2g
+.end
+"""
+    raw = runner.raw("input", deck)
+    frequency = numpy.real(raw.get_trace("frequency").get_wave(0))
+    impedance = 1 / -raw.get_trace("i(vin)").get_wave(0)
+    resonance = numpy.interp(0, impedance.imag, frequency)
+    at_centre = numpy.interp(lna.FREQUENCY, frequency, impedance.real)
+    assert resonance == pytest.approx(lna.FREQUENCY, rel=0.15)
+    # Cgd to the grounded drain divides the degeneration's real part down, by about a quarter here.
+    assert 0.6 < at_centre / lna.Z0 < 1.1
+
+
+def test_mim_side_gives_the_capacitance():
+    side = lna.mim_side(200e-15, 4)
+    assert lna.mim_capacitance(side, 4) == pytest.approx(200e-15, rel=0.01)
+    assert round(side * 100) == pytest.approx(side * 100)
+
+
+@pytest.fixture(scope="module")
+def process():
+    return Process.of(kits.load(lna.KIT))
+
+
+def test_spiral_pick_takes_the_higher_q_in_either_order(process, monkeypatch):
+    families = [(8, 2.1, 5), (12, 2.1, 4)]
+    picks = []
+    for order in (families, families[::-1]):
+        monkeypatch.setitem(lna.FAMILIES, "lg", order)
+        picks.append(lna.pick_spiral("lg", 9e-9, process))
+    assert picks[0] == picks[1]
+    assert (picks[0].w, picks[0].turns) == (12, 4)
+    assert lna.effective(picks[0], process) == pytest.approx(9e-9, rel=0.001)
+
+
+def test_spiral_pick_keeps_under_the_fill_block_limit(process, monkeypatch):
+    monkeypatch.setitem(lna.FAMILIES, "lg", [(16, 2.1, 4)])
+    with pytest.raises(lna.SizingError, match="no lg spiral"):
+        lna.pick_spiral("lg", 11e-9, process)
+    found = lna.pick_spiral("lg", 10e-9, process)
+    assert found.outer() <= lna.largest_outer()
+
+
+def test_no_m2_in_range_is_refused(tmp_path):
+    choices = replace(lna.Choices(), m2_row_fingers=(25,))
+    with pytest.raises(lna.SizingError, match="puts La in"):
+        lna.size(tmp_path, choices)
+
+
+def test_committed_description_and_targets_are_the_sizing_output(tmp_path):
+    sizes = lna.size(tmp_path)
+    assert lna.description(sizes) == (ROOT / "designs" / "lna.toml").read_text()
+    assert lna.targets(sizes) == (ROOT / "benches" / "lna_targets.toml").read_text()
+    assert math.isclose(sizes.figures["zin"].real, lna.Z0, abs_tol=lna.MATCH_TOLERANCE)

@@ -1,6 +1,6 @@
 # rfcells
 
-rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and a LEF abstract. Its first customer is a 2.4 GHz cascode LNA at 1.2 V. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the interdigitated and common-centroid pairs, the resistor row and the tapped ladder, the MIM array, the spiral with its model and the project's extraction of cells that hold spirals, the description reader, the tiler with its trunk and branch routes and RF paths, the netlister, the LEF writer, the layout check and the rule script, with their test cells held by signoff.
+rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and a LEF abstract. Its first customer is a 2.4 GHz cascode LNA at 1.2 V, whose schematic is described from the library's primitives in `designs/lna.toml`, sized by `rfcells/sizing/lna.py` and signed off on the schematic until it is laid out. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the interdigitated and common-centroid pairs, the resistor row and the tapped ladder, the MIM array, the spiral with its model and the project's extraction of cells that hold spirals, the description reader, the tiler with its trunk and branch routes and RF paths, the netlister, the LEF writer, the layout check and the rule script, with their test cells held by signoff.
 
 `doc/descriptions.rst` explains how to describe a cell, and `doc/library.rst` how the primitives are drawn.
 
@@ -10,15 +10,17 @@ On a fresh machine of the project's kind, with `PDK_ROOT` pointing at the proces
 
 | command | what it does |
 |---|---|
+| `make lna` | builds the LNA's netlist from its description and signs the block off with `signoff run signoff/lna.toml` |
 | `make` | builds every layout and netlist from its description, extracts the cells that hold spirals with `rfcells/pex.py`, and runs `signoff run` on each configuration in `signoff/` |
 | `make layout-check` | builds every layout and checks its guard rings, end dummies, common-centroid gates, spiral continuity, spiral shields, RF rows and RF rings with the project's own layout check |
 | `make rules-check` | builds every layout and checks its wide-line spacing and its N+ diffusion's distance to substrate ties (LU.b) with the project's own rule script |
 | `make layouts` | builds every layout, netlist, record and LEF without the extraction, which is all that the layout check reads |
 | `make views` | builds every LEF and copies it to `views/`, where it is committed and signoff holds it equal to the built one |
+| `python -m rfcells.sizing.lna --write designs/lna.toml` | sizes the LNA from ngspice runs at tt, prints the sizing beside the source paper's values, and writes the block's description and `benches/lna_targets.toml`; both files are committed |
 | `make models/inductor2.lib` | writes the spiral model's ngspice library with `rfcells/spiral_model.py` from the kit's ITF file; the file is committed |
 | `make check` | the test command, which builds everything from source, runs pytest, runs the layout check and the rule script, runs `signoff run` whole on every configuration, and then runs the tests in `tests/after_signoff`, which read signoff's report |
 
-`make layout-check`, `make rules-check` and `make check` create the Python environment in `.venv` on first use, from the `python3` on `PATH`, with the versions pinned in `pyproject.toml`. It takes Python 3.11, 3.12 or 3.13, because the pinned versions install on all three. The layout code itself runs in KLayout's own Python. `make`, `patch` and `git` come from Debian, and `.ci/run` installs them before it calls `make check`. The LNA has no description yet, so `make` signs off the library's test cells only.
+`make layout-check`, `make rules-check` and `make check` create the Python environment in `.venv` on first use, from the `python3` on `PATH`, with the versions pinned in `pyproject.toml`. It takes Python 3.11, 3.12 or 3.13, because the pinned versions install on all three. The layout code itself runs in KLayout's own Python. `make`, `patch` and `git` come from Debian, and `.ci/run` installs them before it calls `make check`. The LNA's description says `layout = false`, so its build writes the netlist and record only, and `signoff/lna.toml` holds every row on the schematic.
 
 ## Tools
 
