@@ -1,0 +1,29 @@
+* LNA third-order intercept: two equal tones at 2.43 and 2.45 GHz behind 50 ohm into 50 ohm, one transient at
+* each level
+.include "$HEADER"
+.include "$NETLIST"
+$COUPLING
+
+Vsup VDD 0 dc $VDD
+Vss VSS 0 dc 0
+xdut RFIN RFOUT VDD VSS lna
+
+Vs1 TONE VSS dc 0 sin(0 1m 2.43e9)
+Vs2 SOURCE TONE dc 0 sin(0 1m 2.45e9)
+Rs SOURCE RFIN 50
+RL RFOUT VSS 50
+
+.options method=gear maxord=2 reltol=1e-4
+.save v(rfout)
+
+.control
+set appendwrite
+foreach amplitude $AMPLITUDES
+  alter @vs1[sin] = [ 0 $$amplitude 2.43e9 ]
+  alter @vs2[sin] = [ 0 $$amplitude 2.45e9 ]
+  tran $STEP $STOP $START $STEP
+  write iip3.raw v(rfout)
+end
+.endc
+
+.end
