@@ -151,8 +151,12 @@ def simulate(deck_text, setup, name, raws):
 def read_raw(path):
     if not path.is_file():
         raise BenchError(f"ngspice wrote no {path.name}")
+    # spicelib reads the data only when a vector is asked for, so every vector is read here
     try:
         raw = RawRead(path, verbose=False)
+        for plot in raw.plots:
+            for name in plot.get_trace_names():
+                plot.get_wave(name)
     except Exception as error:
         raise BenchError(f"{path} is not a readable raw file: {error}") from None
     if raw.get_nr_plots() == 0:

@@ -14,12 +14,12 @@ op
 write startup_op.raw i(vsup)
 
 * 10 us ramp, held 20 us
-tran 10n 30u 0 10n
+tran 50n 30u 0 50n
 write startup_fast.raw i(vsup)
 
 * 10 ms ramp, held 20 us
 alter @vsup[pwl] = [ 0 0 10m $VDD ]
-tran 10u 10.02m 0 1u
+tran 10u 10.02m 0 10u
 write startup_slow.raw i(vsup)
 .endc
 
