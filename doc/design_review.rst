@@ -205,9 +205,9 @@ the part it belongs to.
      - The source resistor is held at 290 K with ``dtemp``, or its noise is
        rescaled to 290 K, because instance ``temp=`` in ngspice 45 gives the
        wrong noise. The load resistor is noiseless.
-     - The noise post-processing test with one NF point at 85 C worked by
-       hand, and rows ``nf`` and ``nf_check`` on the LNA's noise bench, not
-       built yet.
+     - The noise bench's test at 85 C against the hand figure
+       (``tests/test_lna_bench.py``), and rows ``nf`` and ``nf_check`` on the
+       LNA's noise bench, which wait for the block.
    * - R7
      - The kit's LVS deck counts a spiral's turns as separate TopMetal2
        pieces and derives d from that count. A one-piece spiral of our own
@@ -389,9 +389,10 @@ carry when they land. In the cases, e is the source EMF of the 50 ohm input.
      - serious
      - The startup bench ramps the supply in 10 us and in 10 ms at every
        corner and reports the larger absolute error as ``idd_err_pct``.
-     - Row ``startup`` on the LNA's startup bench with both ramps, and a
-       post-processing test in which a reading of -100 % fails, not built
-       yet.
+     - Row ``startup`` on the LNA's startup bench with both ramps, which
+       waits for the block. The figure is an absolute error, and a test
+       reads 100 % from a ramp that never starts
+       (``tests/test_lna_bench.py``).
    * - C5
      - Both stages share one VDD without decoupling, and every bench treats
        it as ideal. At 13 dB gain the load sees 2.2e and M3's drain, at
@@ -411,8 +412,8 @@ carry when they land. In the cases, e is the source EMF of the 50 ohm input.
        the loads, and the tank's Cd returns to VDD. The LNA's sp bench feeds
        the supply through 1 nH and 0.5 ohm for S21 and mu, and the datasheet
        gives that inductance as a condition of use.
-     - Rows ``s21`` and ``stability`` on the LNA's sp bench with the supply
-       inductance, not built yet.
+     - Rows ``s21`` and ``stability`` on the LNA's sp bench, which feeds the
+       supply through 1 nH and 0.5 ohm and waits for the block.
 
 Cases from a third reading of the plan
 ======================================
