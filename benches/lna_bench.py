@@ -231,7 +231,11 @@ def cell_lines(netlist_text, cell=CELL):
 
 
 def spiral_instance(netlist_text, nets, cell=CELL):
-    """The one inductor2 instance of the cell between the two nets, in either order, and whether it is reversed."""
+    """The one inductor2 instance of the cell between the two nets, in either order, and whether it is reversed.
+
+    Net names compare in any case, as ngspice reads them.
+    """
+    wanted = [net.casefold() for net in nets]
     matches = []
     for line in cell_lines(netlist_text, cell):
         words = line.split()
@@ -240,11 +244,11 @@ def spiral_instance(netlist_text, nets, cell=CELL):
         plain = [word for word in words[1:] if "=" not in word]
         if len(plain) < 2 or plain[-1].lower() != SPIRAL:
             continue
-        terminals = plain[:-1]
+        terminals = [net.casefold() for net in plain[:-1]]
         if len(terminals) != 3:
             raise BenchError(f"spiral {words[0]} has {len(terminals)} terminals, not p m sub")
-        if {terminals[0], terminals[1]} == set(nets) and terminals[0] != terminals[1]:
-            matches.append((words[0], terminals[0] != nets[0]))
+        if {terminals[0], terminals[1]} == set(wanted) and terminals[0] != terminals[1]:
+            matches.append((words[0], terminals[0] != wanted[0]))
     if len(matches) != 1:
         raise BenchError(f"{len(matches)} {SPIRAL} instances of {cell} lie between {nets[0]} and {nets[1]}, "
                          f"not one")
@@ -302,6 +306,7 @@ def sp_bench(setup, long=False):
     s11_ac, s21_ac = rf.s_from_terminated_ac(vector(ac, "v(rfin)"), vector(ac, "v(rfout)"), vector(ac, "v(source)"))
     s11 = rf.in_band(frequency, s["s_1_1"])
     s21 = rf.in_band(frequency, s["s_2_1"])
+    wide_two_port = two_port(wide)
     return {
         "s11_max_db": rf.worst_in_band(frequency, rf.db20(s["s_1_1"])),
         "s21_db": float(rf.db20(rf.at_frequency(frequency, s["s_2_1"], rf.CENTRE_HZ))),
@@ -309,7 +314,8 @@ def sp_bench(setup, long=False):
         "s12_max_db": rf.worst_in_band(frequency, rf.db20(s["s_1_2"])),
         "ac_delta_db": max(rf.largest_difference_db(s11, rf.in_band(frequency, s11_ac)),
                            rf.largest_difference_db(s21, rf.in_band(frequency, s21_ac))),
-        "mu_min": rf.smallest_mu(two_port(wide)),
+        "mu_min": rf.smallest_mu(wide_two_port),
+        "mu_min_ghz": float(wide_two_port.f[np.argmin(rf.mu_factor(wide_two_port))] / 1e9),
     }
 
 

@@ -102,6 +102,7 @@ def test_spiral_found_by_its_nets_in_either_order():
     assert bench.spiral_instance(NETLIST, ("VSS", "S1")) == ("XLS_L1", True)
     assert bench.spiral_instance(NETLIST, ("VDD", "D3")) == ("XLD2_L1", False)
     assert bench.spiral_instance(NETLIST, ("D3", "VDD")) == ("XLD2_L1", True)
+    assert bench.spiral_instance(NETLIST.lower(), ("S1", "VSS")) == ("xls_l1", False)
 
 
 def test_no_spiral_on_a_branch_fails():

@@ -28,7 +28,7 @@ signoff runs each of the LNA's benches as a command, `.venv/bin/python benches/l
 |---|---|
 | op | `idd_ma`, `mirror_err_pct` against the branch currents in `benches/lna_targets.toml`, which the sizing code writes |
 | startup | `idd_err_pct`, the larger absolute error of a 10 us and a 10 ms supply ramp against the operating point |
-| sp | `s11_max_db`, `s21_db`, `s22_max_db`, `s12_max_db`, `ac_delta_db`, `mu_min`, with the supply fed through 1 nH and 0.5 ohm |
+| sp | `s11_max_db`, `s21_db`, `s22_max_db`, `s12_max_db`, `ac_delta_db`, `mu_min` and where it falls (`mu_min_ghz`), with the supply fed through 1 nH and 0.5 ohm |
 | noise | `nf_max_db` with the source resistor at 290 K, `nf_delta_db` against a run with a noiseless source resistor |
 | p1db | `p1db_in_dbm`, and `gain_db` at the sweep's lowest level |
 | iip3 | `iip3_dbm` and `im3_slope` of the worse side, and each side's intercept |
