@@ -13,9 +13,12 @@ import numpy as np
 from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from rfcells import rf
-
+# This project's rfcells comes first. The editable install points at the checkout that created .venv, so a copy
+# of the project with a planted fault would otherwise run the original's arithmetic.
 FOLDER = Path(__file__).resolve().parent
+sys.path.insert(0, str(FOLDER.parent))
+
+from rfcells import rf  # noqa: E402
 TARGETS = FOLDER / "lna_targets.toml"
 BENCHES = ("op", "startup", "sp", "noise", "p1db", "iip3")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
