@@ -423,7 +423,7 @@ def main(argv=None):
         print(f"error: lna_bench {args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.10g}")
     return 0
 
 
