@@ -14,12 +14,12 @@ Rs SOURCE RFIN 50 dtemp=$DTEMP
 RL RFOUT VSS 50 noisy=0
 
 .control
-noise v(RFOUT) vs lin 85 2.4e9 2.4835e9
+noise v(RFOUT) vs lin 168 2.4e9 2.4835e9
 setplot noise1
 write noise_source.raw inoise_spectrum
 
 alter rs noisy=0
-noise v(RFOUT) vs lin 85 2.4e9 2.4835e9
+noise v(RFOUT) vs lin 168 2.4e9 2.4835e9
 setplot noise3
 write noise_noiseless.raw inoise_spectrum
 .endc

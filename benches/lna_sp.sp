@@ -23,7 +23,7 @@ Rs SOURCE RFIN 1T
 RL RFOUT VSS 1T
 
 .control
-sp lin 85 2.4e9 2.4835e9
+sp lin 168 2.4e9 2.4835e9
 write sp_band.raw s_1_1 s_2_1 s_1_2 s_2_2
 
 sp dec 100 0.1e9 10e9
@@ -36,7 +36,7 @@ alter vp1 ac = 0
 alter rs = 50
 alter rl = 50
 alter vs ac = 1
-ac lin 85 2.4e9 2.4835e9
+ac lin 168 2.4e9 2.4835e9
 write ac_band.raw v(rfin) v(rfout) v(source)
 .endc
 

@@ -46,10 +46,10 @@ def worst_in_band(frequency, values, worst="max", band=BAND_HZ):
 
 
 def at_frequency(frequency, values, target):
-    """The value at the sweep's point nearest the target, which must lie within a thousandth of it."""
+    """The value at the sweep's point at the target frequency, to a part in a million."""
     frequency = np.asarray(frequency, dtype=float)
     index = int(np.argmin(np.abs(frequency - target)))
-    if abs(frequency[index] - target) > 1e-3 * target:
+    if abs(frequency[index] - target) > 1e-6 * target:
         raise FigureError(f"the sweep has no point at {target / 1e9:g} GHz")
     return np.asarray(values)[index]
 

@@ -33,7 +33,7 @@ def test_worst_in_band_fails_on_a_value_that_is_not_a_number():
 def test_at_frequency_refuses_a_sweep_without_the_point():
     assert rf.at_frequency([2.43e9, 2.44e9, 2.45e9], [1, 2, 3], 2.44e9) == 2
     with pytest.raises(rf.FigureError):
-        rf.at_frequency([2.40e9, 2.48e9], [1, 2], 2.44e9)
+        rf.at_frequency([2.4395e9, 2.4405e9], [1, 2], 2.44e9)
 
 
 # S-parameters from a terminated .ac run
