@@ -10,8 +10,8 @@ Rsup FEED VDD 0.5
 Vss VSS 0 dc 0
 xdut RFIN RFOUT VDD VSS lna
 
-* .sp ports, each through a switch resistor that the .ac run opens. 1 mohm there moved S11 by about 1e-5, which
-* read as 0.26 dB at a -74 dB null (signoff sim of the draft netlist, ff_cold sample 19), so the switch is 1 uohm.
+* .sp ports, each through a switch resistor that the .ac run opens. One milliohm there moved S11 by about 1e-5, which
+* read as 0.26 dB at a -74 dB null (signoff sim of the draft netlist, ff_cold sample 19), so the switch is one micro-ohm.
 Vp1 P1 VSS dc 0 ac 1 portnum 1 z0 50
 Vp2 P2 VSS dc 0 ac 0 portnum 2 z0 50
 Rport1 P1 RFIN 1u
