@@ -33,6 +33,7 @@ P1DB_HZ = 2.44e9
 TONES_HZ = (2.43e9, 2.45e9)
 COMMON_HZ = 10e6
 SETTLE_S = 100e-9
+SHORT_SETTLE_S = 30e-9
 
 
 @dataclass(frozen=True)
@@ -44,18 +45,20 @@ class Form:
     windows: tuple
 
 
-# The first p1db level is the small-signal reference. The short form steps 3 dB round the locked limit of -20 dBm
-# at a 5 ps step, the long one 1 dB over the whole curve at 2 ps with three windows.
+# The first p1db level is the small-signal reference. The short form steps 4 dB from just under the locked limit
+# of -20 dBm at a 5 ps step after 30 ns, the long one 1 dB over the whole curve at 2 ps with three windows.
 P1DB_WINDOW_S = 50 / P1DB_HZ
-P1DB_SHORT = Form((-40, -22, -19, -16, -13), 5e-12, SETTLE_S + P1DB_WINDOW_S,
-                  ((SETTLE_S, SETTLE_S + P1DB_WINDOW_S),))
+P1DB_SHORT = Form((-40, -22, -18, -14), 5e-12, SHORT_SETTLE_S + P1DB_WINDOW_S,
+                  ((SHORT_SETTLE_S, SHORT_SETTLE_S + P1DB_WINDOW_S),))
 P1DB_LONG = Form((-40,) + tuple(range(-30, -5)), 2e-12, 300e-9,
                  ((SETTLE_S, SETTLE_S + P1DB_WINDOW_S), (200e-9, 200e-9 + P1DB_WINDOW_S),
                   (300e-9 - P1DB_WINDOW_S, 300e-9)))
 
 # Tone levels are each tone's available power, the first two making the figures in both forms. Two tones of
-# -35 dBm peak 6 dB higher, which keeps the pair more than 15 dB below the locked P1dB limit.
-IIP3_SHORT = Form((-40, -35), 2e-12, 300e-9, ((200e-9, 300e-9),))
+# -35 dBm peak 6 dB higher, which keeps the pair more than 15 dB below the locked P1dB limit. The short form keeps
+# the 2 ps step: at 5 ps the IM3 product at -40 dBm sank into the integration error on the block (slope 2.13
+# against 3.01 at 2 ps, at tt).
+IIP3_SHORT = Form((-40, -35), 2e-12, SHORT_SETTLE_S + 100e-9, ((SHORT_SETTLE_S, SHORT_SETTLE_S + 100e-9),))
 IIP3_LONG = Form((-40, -35, -45, -30, -25), 2e-12, 400e-9, ((200e-9, 300e-9), (250e-9, 350e-9), (300e-9, 400e-9)))
 
 

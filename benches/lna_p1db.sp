@@ -11,7 +11,9 @@ Vs SOURCE VSS dc 0 sin(0 1m 2.44e9)
 Rs SOURCE RFIN 50
 RL RFOUT VSS 50
 
-.options method=gear maxord=2 reltol=1e-4
+* The RF model's charge nodes in the dummies of M2 hold the step near 0.1 ps at the default chgtol of 1e-14 C.
+* At 1e-13 C and a 5 ps step the output tone at -16 dBm read within 0.015 dB of the default's, in a tenth of the time.
+.options method=gear maxord=2 reltol=1e-4 chgtol=1e-13
 .save v(rfout)
 
 .control

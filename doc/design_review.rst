@@ -5,7 +5,9 @@ Design review
 Open risks
 ==========
 
-The LNA is not built yet. These are the risks that its plan still carries,
+The LNA's schematic is built, sized by ``rfcells/sizing/lna.py`` and held
+by ``signoff/lna.toml`` on the schematic ("The LNA"). It is not laid out yet.
+These are the risks that it still carries,
 from "shuttle-rf-cells architecture" (sections The LNA, Spiral loss and the
 shielded spiral, and Sizing as code), from the findings below and from the
 pending list ``signoff/pending``. NF is the row that decides the design, so
@@ -36,26 +38,30 @@ settle it.
        on the schematic loses its input match once extracted (E1). M1's Cgg
        falls from 143 to 93 fF, and the sizing takes 120 fF for six rows of
        4 with the wiring of rfnmos24_rows6 ("The library's primitives",
-       section What the sizing reads).
+       section What the sizing reads). The sizing code sizes on the form
+       that signoff simulates while the block has no layout, one instance a
+       row with the schematic's pre_layout, where M1's Cgg is 148 fF.
      - The first stage's retune on its extracted netlist (issue 19, items 2
        and 3).
    * - Self-resonance of the spirals near 8 nH
      - No plain or shielded spiral near 8 nH meets both bars of the spiral
        rows ("The library's primitives", section Test spirals). The shield
        lifts Q at 85 C by 13 to 20 % and lowers the self-resonance to under
-       5 GHz, and the first cut's Ld2 is 8.0 nH.
-     - The sizing code and study (``open:lna:sizing``, ``open:lna:study``),
-       which pick each spiral's size and shield against the block's own
-       rows.
+       5 GHz, and the first cut's Ld2 is 8.0 nH. The sizing code keeps every
+       spiral's self-resonance above 4.4 GHz and took Ld2 at 11.35 nH for a
+       650 ohm match.
+     - The sizing study (``open:lna:study``), which picks each spiral's size
+       and shield against the block's own rows.
    * - The bias law over the paired corners
      - The lock pairs slow transistors with high-resistance passives and
        fast ones with low-resistance passives. Neither a resistor-referenced
        mirror nor a constant-gm reference on rppd then closes over the
        corners (R2, D1), and no tt current meets both NF at ss_hot and IDD
        at the fast, hot crossing.
-     - The sizing study's bias table (``open:lna:sizing``,
-       ``open:lna:study``) and rows ``idd`` and ``nf`` at ff_hot
-       (``lna:spec:idd*``, ``lna:spec:nf*``).
+     - The sizing study's bias table (``open:lna:study``) and rows ``idd``
+       and ``nf`` at ff_hot and ss_hot (``lna:spec:idd*``,
+       ``lna:spec:nf*``), which the first cut misses on the schematic with
+       6.61 mA and 3.77 dB.
    * - Gate resistance of the RF model
      - rfmode=1 puts 40 ohm (rgo) in series with each instance's gate,
        whatever its fingers, a noisy resistor in series with the 50 ohm
@@ -72,9 +78,10 @@ settle it.
        to 3.08 dB, ff_hot 3.72 to 3.08 dB). The RF device now writes
        one instance a row, and its gate feed, which read 9.8 ohm in
        signoff's extraction of rfnmos24, now goes through Metal3 rails.
-     - The sizing code and study, which size the rows of M1 and M2
-       (``open:lna:sizing``, ``open:lna:study``), and the first stage's
-       comparison of the kit's two netlist forms (issue 19).
+     - The sizing study, which sweeps the rows of M1 and M2
+       (``open:lna:study``), and the first stage's comparison of the kit's
+       two netlist forms (issue 19). The sizing code takes M1 as 6 rows of
+       4 and M2 as 4 rows of 70.
    * - Source wiring of the RF rows
      - The extracted row cells lose 3.7 % (rfnmos24_rows6) and 6.7 %
        (rfnmos24_rows8) of gm against their schematics at tt, where the
@@ -151,9 +158,13 @@ the part it belongs to.
        of the whole first stage. The sizing study runs La at half, one and
        two times its value and as a shunt branch. The specification carries
        a stability row (mu from 0.1 to 10 GHz).
-     - The sizing study's report, not built yet. Rows ``s11_band``,
-       ``stability`` and ``p1db`` on the LNA's sp and p1db benches at every
-       corner, not built yet.
+     - The sizing code, which widens M2 to 4 rows of 70 fingers so that La
+       is 4.96 nH and refines Lg and Ls on the first stage with its midpoint
+       network and load, and rows ``s11_band``, ``stability`` and ``p1db``
+       on the LNA's sp and p1db benches, held on the schematic at the four
+       corners (S11 at most -15.8 dB, mu at least 1.00003, P1dB -16.2 to
+       -17.5 dBm). The sizing study's report and the rows on the extracted
+       block are not built yet.
    * - R2
      - With a resistor-referenced mirror and a divider-biased buffer, the two
        currents run at 1.23 and 1.30 times their tt value at ff_cold, and
@@ -163,19 +174,25 @@ the part it belongs to.
      - A constant-gm reference built from rppd biases M1 and M3 through
        mirrors. M1 is sized from its measured gm/Id, 2.8 mA for 28 mS. D1
        below makes the bias law a variable of the sizing study.
-     - The mirror hand check and the rows ``mirror_ratio`` and
-       ``mirror_mismatch`` on ``mirror1to4`` exist now and hold only the
-       mirror that the fix is built from. Rows ``idd``, ``s21``,
-       ``idd_mismatch`` and ``s21_mismatch`` on the LNA's op and sp benches
-       at every corner, not built yet.
+     - Rows ``idd``, ``s21``, ``idd_mismatch`` and ``s21_mismatch`` on the
+       LNA's op and sp benches, held on the schematic at tt, ss_hot, ff_cold
+       and ff_hot by ``signoff/lna.toml``. The constant-gm reference keeps
+       M1 within 3.4 % of its tt current at ss_hot and ff_cold, S21 reads
+       14.5 to 16.8 dB and the 20 mismatch samples 15.5 to 16.3 dB at tt,
+       but IDD reads 6.61 mA at ff_hot (D1, ``lna:spec:idd*``). The mirror
+       hand check and the rows on ``mirror1to4`` hold the mirror that the
+       fix is built from. The rows on the extracted block are not built
+       yet.
    * - R3
      - The constant-gm reference can also rest at zero current, and an
        operating point may settle there and hide it.
      - serious
      - A start-up circuit, and a supply-ramp transient at every corner with
        its own specification row.
-     - Row ``startup`` on the LNA's startup bench at every corner, not built
-       yet. C4 below changes this bench.
+     - Row ``startup`` on the LNA's startup bench, held on the schematic at
+       the four corners of ``signoff/lna.toml``. The block starts from both
+       ramps at every corner, within 1.3e-5 % of its operating point. On
+       the extracted block, not built yet.
    * - R4
      - Neither the corners nor the crossings held the IDD worst case (ff,
        85 C, 1.26 V, fast passives) or the slow, -40 C, 1.14 V case.
@@ -194,8 +211,12 @@ the part it belongs to.
      - The buffer is budgeted from its drain current. Its mirror sets at
        least 1.3 times the peak at ss_hot, and the output match transforms
        50 ohm to 600 to 700 ohm.
-     - The sizing study's budget table, not built yet. Row ``p1db`` on the
-       LNA's p1db bench at every corner, not built yet.
+     - The sizing code, which biases M3 at 1.3 times the peak drain current
+       that P1dB needs into a 650 ohm match (1.83 mA at -20 dBm and 16 dB
+       of S21), and row ``p1db`` on the LNA's p1db bench, which reads -16.2
+       to -17.5 dBm on the schematic at the four corners. The sizing study's
+       budget table and the rows on the extracted block are not built
+       yet.
    * - R6
      - ngspice runs the source resistor at the corner's temperature. At
        ss_hot a true 3.5 dB reads 3.0 dB, or a true 4.0 dB reads 3.48 dB.
@@ -207,7 +228,9 @@ the part it belongs to.
        wrong noise. The load resistor is noiseless.
      - The noise bench's test at 85 C against the hand figure
        (``tests/test_lna_bench.py``), and rows ``nf`` and ``nf_check`` on the
-       LNA's noise bench, which wait for the block.
+       LNA's noise bench, held on the schematic at the four corners. The two
+       noise figures agree within 1e-6 dB, and NF misses at ss_hot with
+       3.77 dB (``lna:spec:nf*``). On the extracted block, not built yet.
    * - R7
      - The kit's LVS deck counts a spiral's turns as separate TopMetal2
        pieces and derives d from that count. A one-piece spiral of our own
@@ -389,10 +412,11 @@ carry when they land. In the cases, e is the source EMF of the 50 ohm input.
      - serious
      - The startup bench ramps the supply in 10 us and in 10 ms at every
        corner and reports the larger absolute error as ``idd_err_pct``.
-     - Row ``startup`` on the LNA's startup bench with both ramps, which
-       waits for the block. The figure is an absolute error, and a test
-       reads 100 % from a ramp that never starts
-       (``tests/test_lna_bench.py``).
+     - Row ``startup`` on the LNA's startup bench with both ramps, held on
+       the schematic at the four corners. The figure is an absolute error,
+       and a test reads 100 % from a ramp that never starts
+       (``tests/test_lna_bench.py``). On the extracted block, not built
+       yet.
    * - C5
      - Both stages share one VDD without decoupling, and every bench treats
        it as ideal. At 13 dB gain the load sees 2.2e and M3's drain, at
@@ -413,7 +437,12 @@ carry when they land. In the cases, e is the source EMF of the 50 ohm input.
        the supply through 1 nH and 0.5 ohm for S21 and mu, and the datasheet
        gives that inductance as a condition of use.
      - Rows ``s21`` and ``stability`` on the LNA's sp bench, which feeds the
-       supply through 1 nH and 0.5 ohm and waits for the block.
+       supply through 1 nH and 0.5 ohm, held on the schematic at the four
+       corners with the decoupling array CS (20 pF) and Cd returned to VDD.
+       The sizing code sets the gain with the same feed. S21 reads 14.5 to
+       16.8 dB, and mu is at least 1.00003, always at 0.1 GHz, a margin that
+       the sizing study must widen. The layout's decoupling array and the
+       rows on the extracted block are not built yet.
 
 Cases from a third reading of the plan
 ======================================
@@ -428,9 +457,10 @@ two small ngspice decks and read signoff's help on extracted netlists. We ran
 no simulation for this table. We worked each case's arithmetic again from its
 stated inputs. The entries say where a number does not follow, and for D1 and
 D2 a record of its own gives the working. The LNA's specification holds NF to
-at most 3.5 dB and IDD to at most 5 mA. The LNA, its sizing study, the
-extraction of transistors and the fourth corner ff_hot belong to later parts,
-so D1, D2 and D4 have no covering test or run yet.
+at most 3.5 dB and IDD to at most 5 mA. The LNA's schematic and the fourth
+corner ff_hot now hold D1's rows. The sizing study and the extraction of
+transistors belong to later parts, so D2 and D4 have no covering test or run
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -463,9 +493,13 @@ so D1, D2 and D4 have no covering test or run yet.
        spirals' resistance at 85 C. The LNA's signoff configuration adds
        that crossing as a fourth corner, ff_hot (ff, 1.26 V, 85 C, fast
        passives), so that CI holds IDD's worst case.
-     - The sizing study's bias table, not built yet. Rows ``idd`` and
-       ``nf`` on the LNA's op and noise benches at ff_hot and ss_hot, not
-       built yet.
+     - Rows ``idd`` and ``nf`` on the LNA's op and noise benches, held on
+       the schematic at ff_hot and ss_hot by ``signoff/lna.toml``, which
+       adds ff_hot as a fourth corner. With the first cut's constant-gm
+       reference on rppd, M1 and M3 run 1.47 and 1.43 times their tt
+       currents at ff_hot, so IDD reads 6.61 mA there, and NF reads 3.77 dB
+       at ss_hot. Both rows stay pending (``lna:spec:idd*``,
+       ``lna:spec:nf*``). The sizing study's bias table is not built yet.
    * - D2
      - Per-finger RF devices with the kit's non-quasi-static model would
        make the extracted transients too slow to run. A 20 ns transient of
@@ -694,8 +728,11 @@ comparison, which are not built yet.
        pre_layout=0.
      - Bench ``rf_gate`` prints Cgg and the gate resistance of each form at
        tt, ss_hot and ff_cold ("The library's primitives", section Rows and
-       gate resistance). Not built yet: the sizing code's device runs
-       (``open:lna:sizing``) and the block's S11 rows.
+       gate resistance). The sizing code's device runs take one instance a
+       row, but with the schematic's pre_layout, because that is the form
+       signoff holds the block to until it is laid out. The retune with
+       pre_layout=0 and the rows' wiring, and the block's S11 rows on its
+       extracted netlist, are not built yet (issue 19).
    * - F3
      - The plan quoted 13 ohm for signoff's one-finger form and asked that
        the rows never read less. The model gives 2.95 ohm for 24 single

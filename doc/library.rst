@@ -644,10 +644,14 @@ and then on the drain.
 What the sizing reads
 ~~~~~~~~~~~~~~~~~~~~~
 
-The sizing code reads each device's gate capacitance and resistance from
-pre_layout=0 plus the extracted difference. It runs the device as the block's
-extraction will write it, one instance a row with its ng, rfmode=1 and
-pre_layout=0, and adds the wiring of its row cell, the extracted figure less
+While the LNA has no layout, ``rfcells/sizing/lna.py`` sizes it on the form
+that signoff simulates, its schematic: one instance a row with its ng,
+rfmode=1 and the schematic's pre_layout ("The LNA", section Sizing). The
+figures below are for the first stage's retune on its extracted netlist
+(issue 19). That retune reads each device's gate capacitance and resistance
+from pre_layout=0 plus the extracted difference. It runs the device as the
+block's extraction will write it, one instance a row with its ng, rfmode=1
+and pre_layout=0, and adds the wiring of its row cell, the extracted figure less
 the single-finger figure of the same run (``CELL_cgg_series_ff -
 CELL_fingers_cgg_series_ff`` and ``CELL_rin_ohm - CELL_fingers_rin_ohm`` from
 the extracted run of ``rf_device``). Both of those carry the one-finger
@@ -663,7 +667,7 @@ exist.
    * - device
      - Cgg, one instance a row, pre_layout=0 (fF)
      - Cgg of the cell's wiring (fF)
-     - Cgg that the sizing takes (fF)
+     - Cgg that the retune takes (fF)
      - Re(1/Y), one instance a row, pre_layout=0 (ohm)
      - Re(1/Y) of the cell's wiring (ohm)
    * - M3, rfnmos6
