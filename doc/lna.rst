@@ -86,19 +86,232 @@ inner diameter solved for the inductance on the library's spiral model: the
 highest Q at 85 C with the self-resonance above 4.4 GHz and the PCell's fill
 block inside GFil.i.
 
-The run that wrote the committed description printed this, with the source
-paper's values for comparison only:
+The run that wrote the committed description printed these lines, among
+others (abridged here; the command prints every step and run count). The
+source paper's values stand beside ours for comparison only.
 
 .. code-block:: text
 
-   M1 at 2.50 mA: 6 rows of 4 fingers, gm 25.9 mS, gds 1.41 mS, Cgs 93.7 fF, Cgd 54.4 fF
-   M3 at 1.83 mA: gm 12.8 mS, Cgg 37.2 fF, Cdd 27.3 fF
-   M2 4 rows of 70 fingers: La = 4.96 nH (w 14 um, s 2.1 um, d 232.41 um, 3 turns)
-   input: Ls 1.82 nH (w 12, d 194.5, 2 turns), Lg 12.54 nH (w 12, d 190.17, 5 turns), Zin 50.0 ohm
-   output match to 650 ohm: Co 377 fF, Ld2 11.35 nH (w 12, d 177.96, 5 turns)
-   tank: Ld 3.00 nH (w 16, d 300.57, 2 turns), Cd 367 fF, Cc 80.8 fF, S21 16.12 dB at 2.44 GHz
-   bias at tt: reference 40.0 uA, M1 2.499 mA, M3 1.826 mA, IDD 4.53 mA
-   ss_hot: M1 2.416 mA, M3 1.790 mA, IDD 4.41 mA
-   ff_cold: M1 2.480 mA, M3 1.765 mA, IDD 4.44 mA
-   ff_hot: M1 3.685 mA, M3 2.615 mA, IDD 6.61 mA
-   source paper (0.35 um): La 2.56 nH (ours 4.96 nH), C2 3 pF (ours Cd 0.37 pF), RB 2 kohm (ours 20 kohm)
+   M3 at 1.83 mA: output P1dB -5.0 dBm into 650 ohm needs a drain peak of 1.41 mA, taken 1.3 times;
+     gm 12.8 mS, Cgg 37.2 fF, Cdd 27.3 fF
+   M1 at 2.51 mA, the rest of 4.5 mA: 6 rows of 4 fingers, gm 25.9 mS, gds 1.41 mS, Cgs 93.7 fF,
+     Cgd 54.4 fF, Re(1/Y11) 8.4 ohm
+   M2 4 rows of 70 fingers: source capacitance 539 fF, with M1's drain 92 fF and La's own 228 fF,
+     La = 4.96 nH (w 14 um, s 2.1 um, d 232.41 um, 3 turns)
+   input by hand: gm 25.9 mS, Cgs 93.7 fF with Cex 200 fF gives Ctot 294 fF, Ls 0.57 nH, Lg 14.98 nH
+   output match to 650 ohm: Co 377 fF, Ld2 11.35 nH (w 12 um, s 2.1 um, d 177.96 um, 5 turns)
+   tank by hand: Ld 3.00 nH (w 16 um, s 2.1 um, d 300.57 um, 2 turns) needs 1419 fF, less M2's drain
+     1197 fF and the divider 22 fF, so Cd 200 fF
+   input refined on the first stage with its load in 3 runs: Zin 50.0-0.0j ohm, Ls 1.82 nH
+     (w 12 um, s 2.1 um, d 194.5 um, 2 turns), Lg 12.54 nH (w 12 um, s 2.1 um, d 190.17 um, 5 turns)
+   gain in 8 runs of the whole block: S21 16.12 dB at 2.44 GHz, peak at 2.440 GHz, with Cd 367 fF
+     and Cc 80.8 fF, which passes 0.68 of the tank's swing against M3's 37 fF
+   bias in 3 runs of the whole block at tt: reference 40.0 uA on 11.32 um of rppd, M1 2.499 mA,
+     M3 1.826 mA, IDD 4.53 mA
+   ss_hot: M1 2.416 mA, M3 1.790 mA, reference 40.5 uA, IDD 4.41 mA
+   ff_cold: M1 2.480 mA, M3 1.765 mA, reference 38.2 uA, IDD 4.44 mA
+   ff_hot: M1 3.685 mA, M3 2.615 mA, reference 60.3 uA, IDD 6.61 mA
+   source paper (0.35 um, for comparison only) against ours:
+     La: paper 2.56 nH, ours 4.96 nH
+     C2: paper 3 pF, ours 0.37 pF (Cd)
+     RB: paper 2 kohm, ours 20 kohm
+
+The hand step's Ls is a third of the refined one. With CEX from gate to
+source and Cgd to the grounded drain, gm Ls/Ctot overstates Re(Zin), and
+the gate resistance, the spirals' loss and the midpoint's feedback move it
+further, which is why the sizing refines Lg and Ls on the first stage. A
+test holds the hand formulas against an .ac of M1 with ideal Lg and Ls
+(Re(Zin) within 0.6 to 1.1 of 50 ohm, the resonance within 15 % of
+2.44 GHz), and another holds the committed description and
+``benches/lna_targets.toml`` equal to what the sizing writes.
+
+Verification
+============
+
+``signoff/lna.toml`` includes the locked LNA limits and adds ff_hot (ff,
+1.26 V, 85 C, fast passives) to tt, ss_hot and ff_cold. Its six benches are
+command benches, ``benches/lna_bench.py BENCH``, which fill the deck
+templates ``benches/lna_BENCH.sp`` with signoff's header and netlist, run
+ngspice and work the figures out with ``rfcells/rf.py``. The layout's
+coupling lines will go into the same templates. Until the block is laid
+out, each row's item ``ROW/schematic`` holds the schematic, and the row's
+own item stays pending.
+
+The figures below come from ``signoff run signoff/lna.toml`` on the
+committed description (SIGNOFF OPEN, 5 min 52 s on this machine's 8
+cores). Mismatch rows take 20 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Margin
+   * - s11_band (dB)
+     - at most -10
+     - -20.13
+     - -16.66
+     - -19.90
+     - -15.80
+     - 5.80
+   * - s21 (dB)
+     - at least 12
+     - 15.92
+     - 14.49
+     - 16.76
+     - 15.87
+     - 2.49
+   * - sp_vs_ac (dB)
+     - at most 0.1
+     - 5e-6
+     - 3e-6
+     - 4e-5
+     - 1e-6
+     - 0.1
+   * - nf (dB)
+     - at most 3.5
+     - 2.92
+     - 3.77
+     - 2.13
+     - 3.26
+     - missed by 0.27
+   * - nf_check (dB)
+     - at most 0.1
+     - 8e-7
+     - 6e-7
+     - 9e-7
+     - 7e-7
+     - 0.1
+   * - idd (mA)
+     - at most 5
+     - 4.53
+     - 4.41
+     - 4.44
+     - 6.61
+     - missed by 1.61
+   * - p1db (dBm)
+     - at least -20
+     - -17.00
+     - -16.17
+     - -17.54
+     - -17.32
+     - 2.46
+   * - iip3 (dBm)
+     - at least -10
+     - -6.61
+     - -5.94
+     - -6.46
+     - -5.85
+     - 3.39
+   * - im3_slope
+     - 2.7 to 3.3
+     - 3.01
+     - 3.20
+     - 3.06
+     - 3.05
+     - 0.10
+   * - stability
+     - at least 1
+     - 1.00004
+     - 1.00005
+     - 1.00003
+     - 1.00004
+     - 3e-5, at 0.1 GHz
+   * - startup (%)
+     - at most 5
+     - 6e-6
+     - 1e-5
+     - 4e-6
+     - 8e-7
+     - 5.0
+   * - idd_mismatch (mA)
+     - at most 5
+     - 4.29 to 4.81
+     -
+     -
+     -
+     - 0.19
+   * - s21_mismatch (dB)
+     - at least 12
+     - 15.54 to 16.29
+     -
+     -
+     -
+     - 3.54
+   * - s22_band (dB), stretch
+     - at most -10
+     - -12.52
+     - -12.42
+     - -10.66
+     - -8.78
+     - missed by 1.22
+   * - s12_band (dB), stretch
+     - at most -30
+     - -43.30
+     - -44.55
+     - -41.91
+     - -43.46
+     - 11.9
+   * - mirror_mismatch (%), stretch
+     - at most 5
+     - 1.2 to 13.3
+     -
+     -
+     -
+     - missed by 8.3
+
+NF at ss_hot and IDD at ff_hot miss, and both rows stay pending with their
+figures. The input match and the tank are tuned at tt, and the slow MIM
+corner at ss_hot (10 % more capacitance) moves both down in frequency. A
+one-point ``.noise`` of an earlier sizing at ss_hot and 2.48 GHz ranked Lg,
+M3 and M2 above M1 among the amplifier's sources, but its per-device
+entries did not add up to the total output noise, so we give no shares.
+The constant-gm reference
+raises M1's and M3's currents 1.47 and 1.43 times from tt at ff_hot, as
+finding D1 foresaw. The sizing study picks the bias law, the spirals'
+geometry and shield, and the gain split (``open:lna:study``). mu passes
+only just, at 0.1 GHz, where the DC blocks leave both ports nearly
+lossless, and the study must give it a real margin.
+
+Bench times
+===========
+
+One corner, run alone with ``signoff sim signoff/lna.toml BENCH --corner
+tt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Short form
+     - Wall time at tt
+   * - op
+     - operating point
+     - 1 s
+   * - startup
+     - ramps in 10 us and 10 ms, each held 20 us
+     - 3 s
+   * - sp
+     - .sp in the band and from 0.1 to 10 GHz, .ac in the band
+     - 1 s
+   * - noise
+     - two .noise runs over the band
+     - 1 s
+   * - p1db
+     - -40, -22, -18 and -14 dBm at a 5 ps step, 30 ns settling and 50 periods
+     - 112 s
+   * - iip3
+     - two tones of -40 and -35 dBm at a 2 ps step, 30 ns settling and 100 ns
+     - 310 s
+
+The RF model's charge nodes in M2's dummies held ngspice's step near 0.1 ps
+at the default charge tolerance, so the transient decks set chgtol to
+1e-13 C, which read the output tone at -16 dBm within 0.015 dB of the
+default in a tenth of the time. At a 5 ps step the two-tone run at -40 dBm
+lost its IM3 product in the integration error (IIP3 -8.60 dBm and slope
+2.13 at tt, against -6.61 dBm and 3.01 at 2 ps), so the short form keeps
+2 ps. The long forms (``--long``) were not run on the block.

@@ -81,15 +81,21 @@ def run_ngspice(deck_text, folder, models, program="ngspice"):
     return output
 
 
-def run_spicelib(deck_text, folder, models):
-    """The raw file of a deck of dot analyses, which spicelib runs with ngspice in the given folder."""
+def run_under_spicelib(deck_text, folder, models):
+    """The deck's path, spicelib's exit status and ngspice's log, from a run in the given folder."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder, models)
     deck = folder / "deck.sp"
     deck.write_text(deck_text)
     status = KitNgspice.run(deck, cwd=folder, exe_log=True)
     logs = [deck.with_suffix(".exe.log"), deck.with_suffix(".log")]
-    output = "".join(log.read_text() for log in logs if log.is_file())
+    return deck, status, "".join(log.read_text() for log in logs if log.is_file())
+
+
+def run_spicelib(deck_text, folder, models):
+    """The raw file of a deck of dot analyses, which spicelib runs with ngspice in the given folder."""
+    deck, status, output = run_under_spicelib(deck_text, folder, models)
     raw = deck.with_suffix(".raw")
     if status != 0 or ERROR.search(output) or not raw.is_file():
         raise RuntimeError(f"ngspice failed on {deck} under spicelib:\n{output}")
@@ -98,14 +104,7 @@ def run_spicelib(deck_text, folder, models):
 
 def run_printed(deck_text, folder, models):
     """The log of a deck whose control block prints its figures, which spicelib runs with ngspice."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder, models)
-    deck = folder / "deck.sp"
-    deck.write_text(deck_text)
-    status = KitNgspice.run(deck, cwd=folder, exe_log=True)
-    logs = [deck.with_suffix(".exe.log"), deck.with_suffix(".log")]
-    output = "".join(log.read_text() for log in logs if log.is_file())
+    deck, status, output = run_under_spicelib(deck_text, folder, models)
     if status != 0 or ERROR.search(output):
         raise RuntimeError(f"ngspice failed on {deck} under spicelib:\n{output}")
     return output
