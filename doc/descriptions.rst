@@ -53,7 +53,7 @@ the primitives and the tiler work in nanometres from there on.
 The cell
 ========
 
-The ``[cell]`` table comes first and holds three fields, all required.
+The ``[cell]`` table comes first and holds three required fields and one optional field.
 
 .. list-table::
    :header-rows: 1
@@ -74,6 +74,13 @@ The ``[cell]`` table comes first and holds three fields, all required.
      - list of strings
      - the cell's ports, in the order of the subcircuit's port list. Each
        must be the net of at least one instance pin.
+   * - ``layout``
+     - true or false, true when left out
+     - false for a block that is not laid out yet. Its build writes only
+       ``build/netlist/NAME.spice`` and ``build/records/NAME.json``, with
+       ``make schematics``, and the layout check, the rule script and
+       ``make views`` leave it out. ``designs/lna.toml`` says false until the
+       LNA is laid out.
 
 Instances
 =========

@@ -2,7 +2,7 @@
 
 rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and a LEF abstract. Its first customer is a 2.4 GHz cascode LNA at 1.2 V, whose schematic is described from the library's primitives in `designs/lna.toml`, sized by `rfcells/sizing/lna.py` and signed off on the schematic until it is laid out. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the interdigitated and common-centroid pairs, the resistor row and the tapped ladder, the MIM array, the spiral with its model and the project's extraction of cells that hold spirals, the description reader, the tiler with its trunk and branch routes and RF paths, the netlister, the LEF writer, the layout check and the rule script, with their test cells held by signoff.
 
-`doc/descriptions.rst` explains how to describe a cell, and `doc/library.rst` how the primitives are drawn.
+`doc/descriptions.rst` explains how to describe a cell, `doc/library.rst` how the primitives are drawn, and `doc/lna.rst` the LNA's schematic, its sizing and its figures on the schematic.
 
 ## Commands
 
