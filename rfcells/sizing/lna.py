@@ -574,7 +574,7 @@ def refine_input(sizes, runner, process, m1):
         z = complex(read_figure(out, "zr"), read_figure(out, "zi"))
         if abs(z - Z0) < MATCH_TOLERANCE:
             break
-        ls = effective(sizes.ls, process) * max(0.5, min(2.0, Z0 / z.real)) if z.real > 0 else ls * 2
+        ls = effective(sizes.ls, process) * (max(0.5, min(2.0, Z0 / z.real)) if z.real > 0 else 2.0)
         lg = effective(sizes.lg, process) - z.imag / OMEGA
         sizes.ls = resize(sizes.ls, ls, process, "ls")
         sizes.lg = resize(sizes.lg, lg, process, "lg")
