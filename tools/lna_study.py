@@ -125,6 +125,16 @@ def run_points(points, corners=STUDY_CORNERS, benches=FAST_BENCHES, workers=8, c
     return points
 
 
+def choice_value(key, text):
+    """A value of the sizing's Choices from the command line, in the type of its default."""
+    default = getattr(lna.Choices(), key)
+    if isinstance(default, str):
+        return text
+    if isinstance(default, int) and not isinstance(default, bool):
+        return int(text)
+    return float(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the LNA's sizing study on the schematic.")
     parser.add_argument("point", nargs="*", help="NAME or NAME:key=value,key=value, a quick look at points")
@@ -139,8 +149,7 @@ def main(argv=None):
         overrides = {}
         for word in filter(None, words.split(",")):
             key, value = word.split("=")
-            overrides[key] = type(getattr(lna.Choices(), key))(float(value) if "." in value or "e" in value
-                                                                else int(value))
+            overrides[key] = choice_value(key, value)
         points.append(Point(name, overrides))
     run_points(points, args.corners.split(","), tuple(args.benches.split(",")), args.workers)
     for point in points:
