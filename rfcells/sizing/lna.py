@@ -66,19 +66,21 @@ class Choices:
     """What the designer sets before the sizing runs, from the first-cut budget."""
 
     finger_width: float = 5.0  # um
+    m1_finger_width: float = 5.0  # um, apart from the others because M1's gate resistance sets part of NF
     length: float = 0.13  # um
     m1_fingers: int = 24
-    m1_rows: int = 6
+    m1_rows: int = 8
     m2_rows: int = 4
     m2_row_fingers: tuple = (25, 30, 35, 40, 45, 50, 55, 60, 65, 70, 75)
     m3_fingers: int = 6
-    cex: float = 0.20e-12
+    cex: float = 0.15e-12
     cc: float = 55e-15
-    rd: float = 500.0
+    rd: float = 900.0
     ld: float = 4.0e-9
     least_cd: float = 0.2e-12
     la_range: tuple = (4.0e-9, 5.0e-9)
-    cin: float = 4.0e-12
+    cin: float = 8.0e-12
+    lg_families: tuple = ()  # (w um, s um, turns) to search in place of the role's own, for the study
     rb: float = 20e3
     bias_decoupling: float = 2.0e-12
     supply_decoupling: float = 20.0e-12
@@ -351,10 +353,10 @@ def solve_diameter(family, target, process):
     return found if found.outer() <= largest_outer() else None
 
 
-def pick_spiral(role, target, process):
+def pick_spiral(role, target, process, families=()):
     """The role's best spiral of the target inductance, with its self-resonance above 4.4 GHz."""
     best = None
-    for family in FAMILIES[role]:
+    for family in families or FAMILIES[role]:
         spiral = solve_diameter(family, target, process)
         if spiral is None:
             continue
@@ -373,10 +375,10 @@ def pick_spiral(role, target, process):
     return best[1]
 
 
-def resize(spiral, target, process, role):
+def resize(spiral, target, process, role, families=()):
     """The same family at a new diameter, or the role's best family where no diameter reaches the target."""
     found = solve_diameter((spiral.w, spiral.s, spiral.turns), target, process)
-    return found if found is not None else pick_spiral(role, target, process)
+    return found if found is not None else pick_spiral(role, target, process, families)
 
 
 def oxide(spiral, process):
@@ -412,7 +414,7 @@ def block_lines(sizes):
     lines += [sizes.lg.line("LG_L1", "IN1", "G1")]
     lines += mim_line("CEX", "G1", "S1", c.cex)
     lines += [sizes.ls.line("LS_L1", "S1", "VSS")]
-    lines += rf_lines("M1", ("D1", "G1", "S1", "VSS"), c.m1_fingers, c.m1_rows, w, length)
+    lines += rf_lines("M1", ("D1", "G1", "S1", "VSS"), c.m1_fingers, c.m1_rows, c.m1_finger_width, length)
     lines += [sizes.la.line("LA_L1", "D1", "X")]
     lines += rf_lines("M2", ("D2", "VDD", "X", "VSS"), c.m2_rows * sizes.m2_row_fingers, c.m2_rows, w, length)
     lines += [sizes.ld.line("LD_L1", "D2", "VDD")]
@@ -517,7 +519,7 @@ def first_stage_deck(sizes, runner, m1):
     lines += [sizes.lg.line("LG_L1", "IN1", "G1")]
     lines += mim_line("CEX", "G1", "S1", c.cex)
     lines += [sizes.ls.line("LS_L1", "S1", "VSS")]
-    lines += rf_lines("M1", ("D1", "G1", "S1", "VSS"), c.m1_fingers, c.m1_rows, c.finger_width, c.length)
+    lines += rf_lines("M1", ("D1", "G1", "S1", "VSS"), c.m1_fingers, c.m1_rows, c.m1_finger_width, c.length)
     lines += [sizes.la.line("LA_L1", "D1", "X")]
     drain = "D2" if sizes.cd else "VDD"
     lines += rf_lines("M2", (drain, "VDD", "X", "VSS"), c.m2_rows * sizes.m2_row_fingers, c.m2_rows,
@@ -560,7 +562,7 @@ def size_input(sizes, runner, process, m1):
                         f"Lg {lg * 1e9:.2f} nH (Cin {c.cin * 1e12:g} pF in series)")
     sizes.figures["hand"] = {"ctot": ctot, "ls": ls, "lg": lg}
     sizes.ls = pick_spiral("ls", ls, process)
-    sizes.lg = pick_spiral("lg", lg, process)
+    sizes.lg = pick_spiral("lg", lg, process, c.lg_families)
 
 
 def refine_input(sizes, runner, process, m1):
@@ -577,7 +579,7 @@ def refine_input(sizes, runner, process, m1):
         ls = effective(sizes.ls, process) * (max(0.5, min(2.0, Z0 / z.real)) if z.real > 0 else 2.0)
         lg = effective(sizes.lg, process) - z.imag / OMEGA
         sizes.ls = resize(sizes.ls, ls, process, "ls")
-        sizes.lg = resize(sizes.lg, lg, process, "lg")
+        sizes.lg = resize(sizes.lg, lg, process, "lg", sizes.choices.lg_families)
     else:
         raise SizingError(f"the input impedance is {z.real:.1f}{z.imag:+.1f}j ohm after {REFINE_STEPS} steps")
     sizes.figures["zin"] = z
@@ -589,7 +591,7 @@ def refine_input(sizes, runner, process, m1):
 
 def tank_deck(sizes, runner, m1):
     c = sizes.choices
-    lines = rf_lines("M1", ("D1", "G1", "VSS", "VSS"), c.m1_fingers, c.m1_rows, c.finger_width, c.length)
+    lines = rf_lines("M1", ("D1", "G1", "VSS", "VSS"), c.m1_fingers, c.m1_rows, c.m1_finger_width, c.length)
     lines += [sizes.la.line("LA_L1", "D1", "X")]
     lines += rf_lines("M2", ("D2", "VDD", "X", "VSS"), c.m2_rows * sizes.m2_row_fingers, c.m2_rows,
                       c.finger_width, c.length)
@@ -678,10 +680,11 @@ def size_bias(sizes, runner):
     c = sizes.choices
     reference = c.reference_ma * 1e-3
     widths = []
-    for fingers, current in ((c.m1_fingers, sizes.m1_current), (c.m3_fingers, sizes.m3_current)):
+    for width, current in ((c.m1_fingers * c.m1_finger_width, sizes.m1_current),
+                           (c.m3_fingers * c.finger_width, sizes.m3_current)):
         # each diode has two fingers; its branch gets enough pmos fingers that they are at least LEAST_DIODE wide
-        branch = 2 * math.ceil(2 * LEAST_DIODE * current / (fingers * c.finger_width * reference) / 2)
-        widths.append((branch, round(fingers * c.finger_width * reference * branch / 2 / current / 2, 2)))
+        branch = 2 * math.ceil(2 * LEAST_DIODE * current / (width * reference) / 2)
+        widths.append((branch, round(width * reference * branch / 2 / current / 2, 2)))
     (sizes.branch_fingers_m1, sizes.mirror_width_m1), (sizes.branch_fingers_m3, sizes.mirror_width_m3) = widths
     for step in range(MIRROR_STEPS):
         op = block_op(sizes, runner)
@@ -750,7 +753,7 @@ def size(folder, choices=Choices()):
     ld2 = size_buffer(sizes, runner)
     sizes.m1_current = choices.idd_budget_ma * 1e-3 - sizes.m3_current - bias_estimate(choices)
     m1 = device_alone(runner, rf_lines("M1", ("d", "g", "s", "b"), choices.m1_fingers, choices.m1_rows,
-                                       choices.finger_width, choices.length),
+                                       choices.m1_finger_width, choices.length),
                       [f"XM1_M{k}" for k in range(choices.m1_rows)], sizes.m1_current, 0.6)
     sizes.figures["m1"] = m1
     sizes.report.append(f"M1 at {sizes.m1_current * 1e3:.2f} mA, the rest of {choices.idd_budget_ma:g} mA: "
@@ -801,8 +804,8 @@ def instances(sizes):
     """Each instance of the block: name, primitive, parameters and pins, in the order of the netlist."""
     c = sizes.choices
 
-    def rf(name, fingers, rows, pins):
-        return name, "rf_mosfet", {"w": c.finger_width, "l": c.length, "fingers": fingers, "rows": rows}, pins
+    def rf(name, fingers, rows, pins, width=c.finger_width):
+        return name, "rf_mosfet", {"w": width, "l": c.length, "fingers": fingers, "rows": rows}, pins
 
     def spiral(name, spiral_size, p, m):
         return name, "spiral", {"w": float(spiral_size.w), "s": float(spiral_size.s), "d": float(spiral_size.d),
@@ -828,7 +831,7 @@ def instances(sizes):
         spiral("LG", sizes.lg, "IN1", "G1"),
         mim("CEX", c.cex, "G1", "S1"),
         spiral("LS", sizes.ls, "S1", "VSS"),
-        rf("M1", c.m1_fingers, c.m1_rows, {"D": "D1", "G": "G1", "S": "S1", "B": "VSS"}),
+        rf("M1", c.m1_fingers, c.m1_rows, {"D": "D1", "G": "G1", "S": "S1", "B": "VSS"}, c.m1_finger_width),
         spiral("LA", sizes.la, "D1", "X"),
         rf("M2", c.m2_rows * sizes.m2_row_fingers, c.m2_rows, {"D": "D2", "G": "VDD", "S": "X", "B": "VSS"}),
         spiral("LD", sizes.ld, "D2", "VDD"),
