@@ -80,7 +80,7 @@ class Choices:
     least_cd: float = 0.2e-12
     la_range: tuple = (4.0e-9, 5.0e-9)
     cin: float = 8.0e-12
-    lg_families: tuple = ()  # (w um, s um, turns) to search in place of the role's own, for the study
+    lg_families: tuple = ()  # (w um, s um, turns) for Lg from the first refinement on, for the study
     rb: float = 20e3
     bias_decoupling: float = 2.0e-12
     supply_decoupling: float = 20.0e-12
@@ -375,10 +375,10 @@ def pick_spiral(role, target, process, families=()):
     return best[1]
 
 
-def resize(spiral, target, process, role, families=()):
+def resize(spiral, target, process, role):
     """The same family at a new diameter, or the role's best family where no diameter reaches the target."""
     found = solve_diameter((spiral.w, spiral.s, spiral.turns), target, process)
-    return found if found is not None else pick_spiral(role, target, process, families)
+    return found if found is not None else pick_spiral(role, target, process)
 
 
 def oxide(spiral, process):
@@ -442,12 +442,17 @@ def rppd_length(resistance, width=1.0):
 
 # steps
 
+def buffer_drive(choices):
+    """Output P1dB in dBm and the buffer's peak drain current in amperes that it needs."""
+    out_dbm = choices.p1db_in_dbm + choices.s21_design_db - 1
+    load_peak = math.sqrt(2 * 1e-3 * 10 ** (out_dbm / 10) / choices.match_resistance)
+    return out_dbm, load_peak / choices.load_share
+
+
 def size_buffer(sizes, runner):
     """M3's current from the peak drain current at P1dB, and the output L-match against its drain capacitance."""
     c = sizes.choices
-    out_dbm = c.p1db_in_dbm + c.s21_design_db - 1
-    load_peak = math.sqrt(2 * 1e-3 * 10 ** (out_dbm / 10) / c.match_resistance)
-    drain_peak = load_peak / c.load_share
+    out_dbm, drain_peak = buffer_drive(c)
     sizes.m3_current = c.buffer_margin * drain_peak
     m3 = device_alone(runner, rf_lines("M3", ("d", "g", "s", "b"), c.m3_fingers, 1, c.finger_width, c.length),
                       ["XM3_M0"], sizes.m3_current, 1.2)
@@ -562,7 +567,7 @@ def size_input(sizes, runner, process, m1):
                         f"Lg {lg * 1e9:.2f} nH (Cin {c.cin * 1e12:g} pF in series)")
     sizes.figures["hand"] = {"ctot": ctot, "ls": ls, "lg": lg}
     sizes.ls = pick_spiral("ls", ls, process)
-    sizes.lg = pick_spiral("lg", lg, process, c.lg_families)
+    sizes.lg = pick_spiral("lg", lg, process)
 
 
 def refine_input(sizes, runner, process, m1):
@@ -579,7 +584,8 @@ def refine_input(sizes, runner, process, m1):
         ls = effective(sizes.ls, process) * (max(0.5, min(2.0, Z0 / z.real)) if z.real > 0 else 2.0)
         lg = effective(sizes.lg, process) - z.imag / OMEGA
         sizes.ls = resize(sizes.ls, ls, process, "ls")
-        sizes.lg = resize(sizes.lg, lg, process, "lg", sizes.choices.lg_families)
+        families = sizes.choices.lg_families
+        sizes.lg = pick_spiral("lg", lg, process, families) if families else resize(sizes.lg, lg, process, "lg")
     else:
         raise SizingError(f"the input impedance is {z.real:.1f}{z.imag:+.1f}j ohm after {REFINE_STEPS} steps")
     sizes.figures["zin"] = z
