@@ -20,7 +20,7 @@ sys.path.insert(0, str(FOLDER.parent))
 
 from rfcells import rf  # noqa: E402
 TARGETS = FOLDER / "lna_targets.toml"
-BENCHES = ("op", "startup", "sp", "noise", "p1db", "iip3")
+BENCHES = ("op", "startup", "sp", "noise", "p1db", "iip3", "midpoint")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 CELL = "lna"
 INSTANCE = "xdut"
@@ -60,6 +60,13 @@ P1DB_LONG = Form((-40,) + tuple(range(-30, -5)), 2e-12, 300e-9,
 # against 3.01 at 2 ps, at tt).
 IIP3_SHORT = Form((-40, -35), 2e-12, SHORT_SETTLE_S + 100e-9, ((SHORT_SETTLE_S, SHORT_SETTLE_S + 100e-9),))
 IIP3_LONG = Form((-40, -35, -45, -30, -25), 2e-12, 400e-9, ((200e-9, 300e-9), (250e-9, 350e-9), (300e-9, 400e-9)))
+
+# The midpoint's swing at the locked P1dB limit of -20 dBm, over whole periods after the tone has settled
+MIDPOINT_NET = "D1"
+MIDPOINT_WINDOW_S = 20 / P1DB_HZ
+MIDPOINT_SHORT = Form((-20,), 5e-12, SHORT_SETTLE_S + MIDPOINT_WINDOW_S,
+                      ((SHORT_SETTLE_S, SHORT_SETTLE_S + MIDPOINT_WINDOW_S),))
+MIDPOINT_LONG = Form((-20,), 2e-12, SETTLE_S + 5 * MIDPOINT_WINDOW_S, ((SETTLE_S, SETTLE_S + 5 * MIDPOINT_WINDOW_S),))
 
 
 class BenchError(RuntimeError):
@@ -261,6 +268,37 @@ def spiral_instance(netlist_text, nets, cell=CELL):
     return matches[0]
 
 
+def cell_ports(netlist_text, cell=CELL):
+    """The ports of one subcircuit, from its .subckt line and any continuations."""
+    ports, inside = None, False
+    for raw in netlist_text.splitlines():
+        line = raw.split(";")[0].strip()
+        if inside and line.startswith("+"):
+            ports += line[1:].split()
+            continue
+        words = line.split()
+        inside = len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower()
+        if inside:
+            ports = words[2:]
+    if ports is None:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    return [word for word in ports if "=" not in word]
+
+
+def require_net(netlist_text, net, cell=CELL):
+    """An inner net of the cell that some instance joins.
+
+    ngspice gives a name that nothing joins a node of its own, and a port has no inner name to probe.
+    """
+    wanted = net.casefold()
+    if wanted in (port.casefold() for port in cell_ports(netlist_text, cell)):
+        raise BenchError(f"{net} is a port of {cell}, not an inner net")
+    for line in cell_lines(netlist_text, cell):
+        if any(word.casefold() == wanted for word in line.split()[1:] if "=" not in word):
+            return
+    raise BenchError(f"no instance of {cell} joins the net {net}")
+
+
 def op_bench(setup, long=False, targets=TARGETS):
     branches = read_targets(targets)
     netlist = setup.netlist.read_text()
@@ -402,8 +440,32 @@ def iip3_bench(setup, long=False):
     return figures
 
 
+def midpoint_bench(setup, long=False, net=MIDPOINT_NET):
+    """The swing of an inner net from .ac and from a transient, both in mV peak, and its impedance at 2.44 GHz."""
+    require_net(setup.netlist.read_text(), net)
+    form = MIDPOINT_LONG if long else MIDPOINT_SHORT
+    (start, _), = form.windows
+    deck = fill("midpoint", setup, NET=net, AMPLITUDE=f"{rf.source_amplitude(form.levels[0]):.9g}",
+                STEP=f"{form.step:.6g}", STOP=f"{form.stop + form.step:.12g}", START=f"{start - 10 * form.step:.12g}")
+    plots = simulate(deck, setup, "lna_midpoint", ["midpoint_swing.raw", "midpoint_tran.raw", "midpoint_z.raw"])
+    return midpoint_figures(*plots, net, form.windows[0])
+
+
+def midpoint_figures(swing, transient, impedance, net, window):
+    """The midpoint's figures from its three runs: the .ac swing, the transient and the .ac impedance."""
+    name = f"v({INSTANCE}.{net})"
+    for plot in (swing, impedance):
+        frequency = axis(plot)
+        if frequency.size != 1 or abs(frequency[0] / P1DB_HZ - 1) > 1e-9:
+            raise BenchError(f"the midpoint's .ac ran at {frequency} Hz, not at {P1DB_HZ:g} Hz alone")
+    z = complex(vector(impedance, name)[0])
+    tone = rf.tone_amplitude(axis(transient), np.real(vector(transient, name)), P1DB_HZ, *window)
+    return {"mid_swing_mv": 1e3 * tone, "mid_swing_ac_mv": 1e3 * abs(complex(vector(swing, name)[0])),
+            "mid_z_re_ohm": z.real, "mid_z_im_ohm": z.imag}
+
+
 RUNNERS = {"op": op_bench, "startup": startup_bench, "sp": sp_bench, "noise": noise_bench, "p1db": p1db_bench,
-           "iip3": iip3_bench}
+           "iip3": iip3_bench, "midpoint": midpoint_bench}
 
 
 def main(argv=None):
@@ -411,12 +473,15 @@ def main(argv=None):
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--long", action="store_true", help="more levels and windows, for the datasheet")
     parser.add_argument("--targets", default=TARGETS, help="branch currents for the op bench")
+    parser.add_argument("--net", default=MIDPOINT_NET, help="the net of the block that the midpoint bench probes")
     args = parser.parse_args(argv)
 
     try:
         setup = settings()
         if args.bench == "op":
             figures = op_bench(setup, args.long, args.targets)
+        elif args.bench == "midpoint":
+            figures = midpoint_bench(setup, args.long, args.net)
         else:
             figures = RUNNERS[args.bench](setup, args.long)
         for name, value in figures.items():

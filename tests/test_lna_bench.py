@@ -38,7 +38,9 @@ def fake_settings(tmp_path):
 
 BENCH_VALUES = {"noise": {"DTEMP": "-68.15"},
                 "p1db": {"AMPLITUDES": "0.01 0.02", "STEP": "5e-12", "STOP": "1.2e-07", "START": "9.9e-08"},
-                "iip3": {"AMPLITUDES": "0.01 0.02", "STEP": "2e-12", "STOP": "3e-07", "START": "1.99e-07"}}
+                "iip3": {"AMPLITUDES": "0.01 0.02", "STEP": "2e-12", "STOP": "3e-07", "START": "1.99e-07"},
+                "midpoint": {"NET": "D1", "AMPLITUDE": "0.0632", "STEP": "5e-12", "STOP": "3.8e-08",
+                             "START": "2.995e-08"}}
 
 
 @pytest.mark.parametrize("name", bench.BENCHES)
@@ -297,3 +299,97 @@ def test_iip3_bench_on_a_cubic_by_hand(tmp_path, kit_root):
     assert figures["iip3_dbm"] == pytest.approx(CUBIC_IIP3 - 0.007, abs=0.02)
     assert figures["iip3_lower_dbm"] == pytest.approx(figures["iip3_upper_dbm"], abs=0.01)
     assert figures["im3_slope"] == pytest.approx(3, abs=0.02)
+
+
+# the midpoint of midpoint.spice: from the source, 100 ohm into D1 with 50 ohm, 1 pF and 10 nH to VSS
+
+MIDPOINT_OMEGA = 2 * math.pi * 2.44e9
+MIDPOINT_SHUNT = 1 / (1 / 50 + 1j * MIDPOINT_OMEGA * 1e-12 + 1 / (1j * MIDPOINT_OMEGA * 10e-9))
+
+
+@pytest.fixture
+def midpoint_run(tmp_path, kit_root):
+    setup = signoff_like(tmp_path, kit_root, CASES / "midpoint.spice")
+    return setup, bench.midpoint_bench(setup)
+
+
+def test_midpoint_swing_by_hand(midpoint_run):
+    _, figures = midpoint_run
+    swing = rf.source_amplitude(-20) * abs(MIDPOINT_SHUNT / (MIDPOINT_SHUNT + 100))
+    assert figures["mid_swing_ac_mv"] == pytest.approx(1e3 * swing, rel=1e-4)
+    assert figures["mid_swing_mv"] == pytest.approx(1e3 * swing, rel=5e-3)
+
+
+def test_midpoint_impedance_by_hand(midpoint_run):
+    _, figures = midpoint_run
+    # The source's own 100 ohm path is in parallel once the source is off. Left on, it would add 0.07 %.
+    impedance = 1 / (1 / MIDPOINT_SHUNT + 1 / 100)
+    assert figures["mid_z_re_ohm"] == pytest.approx(impedance.real, rel=1e-4)
+    assert figures["mid_z_im_ohm"] == pytest.approx(impedance.imag, rel=1e-4)
+    assert figures["mid_z_im_ohm"] < 0
+
+
+def test_midpoint_of_a_net_that_nothing_joins_fails(tmp_path, kit_root):
+    setup = signoff_like(tmp_path, kit_root, CASES / "midpoint.spice")
+    with pytest.raises(bench.BenchError, match="joins the net D9"):
+        bench.midpoint_bench(setup, net="D9")
+    with pytest.raises(bench.BenchError, match="RFIN is a port of lna"):
+        bench.midpoint_bench(setup, net="RFIN")
+
+
+def test_ports_of_a_subcircuit_with_a_continued_line():
+    netlist = ".subckt lna RFIN RFOUT\n+ VDD VSS w=1\nR1 RFIN D1 50\n.ends\n"
+    assert bench.cell_ports(netlist) == ["RFIN", "RFOUT", "VDD", "VSS"]
+    with pytest.raises(bench.BenchError, match="no subcircuit lna"):
+        bench.cell_ports(netlist.replace("lna", "amp"))
+
+
+def test_midpoint_garbled_or_cut_raw_fails(midpoint_run):
+    setup, _ = midpoint_run
+    whole = (setup.folder / "midpoint_tran.raw").read_bytes()
+    cut = setup.folder / "cut.raw"
+    cut.write_bytes(whole[:len(whole) // 2])
+    with pytest.raises(bench.BenchError, match="not a readable raw file"):
+        bench.read_raw(cut)
+
+
+class Plot:
+    """A raw file's plot of named vectors, the first of them its sweep."""
+
+    def __init__(self, **waves):
+        self.waves = {name: np.asarray(values) for name, values in waves.items()}
+
+    def get_trace_names(self):
+        return list(self.waves)
+
+    def get_trace(self, index):
+        wave = self.waves[list(self.waves)[index]]
+        return type("Wave", (), {"get_wave": lambda _self: wave})()
+
+    def get_wave(self, name):
+        return self.waves[name]
+
+
+def midpoint_plots(frequency=(2.44e9,), net="xdut.D1"):
+    time = np.linspace(0, 20e-9, 20001)
+    swing = Plot(frequency=np.array(frequency), **{f"v({net})": np.full(len(frequency), 0.1 + 0j)})
+    transient = Plot(time=time, **{f"v({net})": 0.1 * np.sin(2 * np.pi * 2.44e9 * time)})
+    impedance = Plot(frequency=np.array(frequency), **{f"v({net})": np.full(len(frequency), 30 - 9j)})
+    return swing, transient, impedance
+
+
+def test_midpoint_figures_from_plots():
+    window = (0, 20 / bench.P1DB_HZ)
+    figures = bench.midpoint_figures(*midpoint_plots(), "D1", window)
+    assert figures == pytest.approx({"mid_swing_mv": 100, "mid_swing_ac_mv": 100, "mid_z_re_ohm": 30,
+                                     "mid_z_im_ohm": -9}, rel=1e-3)
+
+
+def test_midpoint_plots_of_another_net_or_sweep_fail():
+    window = (0, 20 / bench.P1DB_HZ)
+    with pytest.raises(bench.BenchError, match="no vector v\\(xdut.D1\\)"):
+        bench.midpoint_figures(*midpoint_plots(net="xdut.D2"), "D1", window)
+    with pytest.raises(bench.BenchError, match="not at 2.44e\\+09 Hz alone"):
+        bench.midpoint_figures(*midpoint_plots(frequency=(2.4e9, 2.44e9)), "D1", window)
+    with pytest.raises(bench.BenchError, match="not at 2.44e\\+09 Hz alone"):
+        bench.midpoint_figures(*midpoint_plots(frequency=(2.45e9,)), "D1", window)
