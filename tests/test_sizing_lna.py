@@ -139,3 +139,36 @@ def test_committed_description_and_targets_are_the_sizing_output(tmp_path):
     assert lna.description(sizes) == (ROOT / "designs" / "lna.toml").read_text()
     assert lna.targets(sizes) == (ROOT / "benches" / "lna_targets.toml").read_text()
     assert math.isclose(sizes.figures["zin"].real, lna.Z0, abs_tol=lna.MATCH_TOLERANCE)
+
+
+def drawn_sizes(choices):
+    """Sizes of the committed kind with no runs behind them, for the description's form."""
+    spiral = lna.Spiral(12.0, 2.1, 190.0, 5)
+    return lna.Sizes(choices, m1_current=2.5e-3, m3_current=1.8e-3, lg=spiral, ls=spiral, la=spiral, ld=spiral,
+                     ld2=spiral, cd=0.37e-12, cc=80e-15, co=0.38e-12)
+
+
+def test_output_loss_off_adds_nothing():
+    sizes = drawn_sizes(lna.Choices())
+    assert lna.Choices().output_loss == 0
+    assert "RLOUT" not in lna.description(sizes)
+    assert not any("RLOUT" in line for line in lna.block_lines(sizes))
+
+
+def test_output_loss_is_an_rppd_from_rfout_to_vss_after_co():
+    sizes = drawn_sizes(replace(lna.Choices(), output_loss=1800.0))
+    names = [name for name, *_ in lna.instances(sizes)]
+    assert names[names.index("CO") + 1] == "RLOUT"
+    _, primitive, parameters, pins = lna.instances(sizes)[names.index("RLOUT")]
+    assert primitive == "resistor" and pins == {"PLUS": "RFOUT", "MINUS": "VSS", "B": "VSS"}
+    assert parameters["l"] == pytest.approx(1800 / lna.RPPD_SHEET, abs=0.01) and parameters["w"] == 1.0
+    assert "XRLOUT_R0 RFOUT VSS VSS rppd w=1u l=6.92u ps=0.18u b=0" in lna.block_lines(sizes)
+    assert 'name = "RLOUT"' in lna.description(sizes)
+    off = lna.description(drawn_sizes(lna.Choices())).splitlines()
+    on = lna.description(sizes).splitlines()
+    assert len(on) == len(off) + 8
+
+
+def test_a_negative_output_loss_is_refused(tmp_path):
+    with pytest.raises(lna.SizingError, match="negative"):
+        lna.size(tmp_path, replace(lna.Choices(), output_loss=-1.0))

@@ -90,6 +90,7 @@ class Choices:
     buffer_margin: float = 1.3
     reference_ma: float = 0.04
     reference_ratio: int = 4  # K of the constant-gm reference
+    output_loss: float = 0.0  # ohm of rppd from RFOUT to VSS, the ports' loss below the band; 0 for none
 
 
 # spiral families per role: (w um, s um, turns), searched by Q at 85 C with d solved for the inductance
@@ -214,6 +215,13 @@ def mim_line(name, plus, minus, capacitance, units=4):
 
 def rppd_line(name, plus, minus, length, width=1.0):
     return [f"X{name}_R0 {plus} {minus} VSS rppd w={width:g}u l={length:g}u ps=0.18u b=0"]
+
+
+def output_loss_lines(choices):
+    """The shunt rppd at RFOUT, or nothing."""
+    if not choices.output_loss:
+        return []
+    return rppd_line("RLOUT", "RFOUT", "VSS", rppd_length(choices.output_loss))
 
 
 # the runs
@@ -422,6 +430,7 @@ def block_lines(sizes):
     lines += rf_lines("M3", ("D3", "G3", "VSS", "VSS"), c.m3_fingers, 1, w, length)
     lines += [sizes.ld2.line("LD2_L1", "VDD", "D3")]
     lines += mim_line("CO", "D3", "RFOUT", sizes.co)
+    lines += output_loss_lines(c)
     lines += rppd_line("RB1", "VB1", "IN1", rppd_length(c.rb))
     lines += rppd_line("RB3", "VB3", "G3", rppd_length(c.rb))
     lines += mim_line("CB1", "VB1", "VSS", c.bias_decoupling)
@@ -505,6 +514,7 @@ def load_lines(sizes):
     lines += rf_lines("M3", ("D3", "G3", "VSS", "VSS"), c.m3_fingers, 1, c.finger_width, c.length)
     lines += [sizes.ld2.line("LD2_L1", "VDD", "D3")]
     lines += mim_line("CO", "D3", "RFOUT", sizes.co)
+    lines += output_loss_lines(c)
     lines += [f"VG3 G3B 0 {m3.vgs}", f"RB3 G3B G3 {c.rb}", f"ROUT RFOUT 0 {Z0}"]
     return lines
 
@@ -743,6 +753,8 @@ def size_gain(sizes, runner):
 
 
 def size(folder, choices=Choices()):
+    if choices.output_loss < 0:
+        raise SizingError(f"the output loss of {choices.output_loss:g} ohm is negative")
     process = Process.of(kits.load(KIT))
     runner = Runner(folder)
     sizes = Sizes(choices)
@@ -823,6 +835,7 @@ def instances(sizes):
             {"D": d, "G": g, "S": s, "B": bulk}
 
     k = c.reference_ratio
+    loss = [rppd("RLOUT", rppd_length(c.output_loss), "RFOUT", "VSS")] if c.output_loss else []
     return [
         mim("CIN", c.cin, "RFIN", "IN1"),
         spiral("LG", sizes.lg, "IN1", "G1"),
@@ -838,6 +851,7 @@ def instances(sizes):
         rf("M3", c.m3_fingers, 1, {"D": "D3", "G": "G3", "S": "VSS", "B": "VSS"}),
         spiral("LD2", sizes.ld2, "VDD", "D3"),
         mim("CO", sizes.co, "D3", "RFOUT"),
+        *loss,
         rppd("RB1", rppd_length(c.rb), "VB1", "IN1"),
         rppd("RB3", rppd_length(c.rb), "VB3", "G3"),
         mim("CB1", c.bias_decoupling, "VB1", "VSS"),
@@ -864,6 +878,7 @@ ROLES = {
     "LD": "load tank inductor", "CD": "load tank capacitor, returned to VDD", "RD": "load tank resistor",
     "CC": "divider capacitor to the buffer's gate", "M3": "common-source buffer",
     "LD2": "output match, shunt inductor to VDD", "CO": "output match, series capacitor and DC block",
+    "RLOUT": "loss at the output port below the band, RFOUT to VSS",
     "RB1": "bias resistor into the gate side of Lg", "RB3": "bias resistor into the buffer's gate",
     "CB1": "decoupling of M1's bias line", "CB3": "decoupling of M3's bias line",
     "CS": "supply decoupling array, VDD to VSS", "MN1": "constant-gm reference, diode",
