@@ -106,13 +106,15 @@ def unilateral(frequency, s22, s11=0.2):
                       np.asarray(s22, dtype=complex))
 
 
-@pytest.mark.parametrize("s22", [(0.9, 0.5, 0.99, 0.8), (0.8, 0.99, 0.5, 0.9)])
-def test_least_mu_in_either_order(s22):
+@pytest.mark.parametrize("s22, least, least_high", [((0.995, 0.5, 0.99, 0.8), 0, 2), ((0.8, 0.99, 0.5, 0.9), 1, 1),
+                                                     ((0.9, 0.8, 0.5, 0.995), 3, 3)])
+def test_least_mu_in_either_order(s22, least, least_high):
     frequency = [0.1e9, 1e9, 3e9, 10e9]
     figures = study.mu_figures(unilateral(frequency, s22))
-    least = int(np.argmax(s22))
-    assert figures["mu_min"] == pytest.approx(1 / 0.99)
+    assert figures["mu_min"] == pytest.approx(1 / s22[least])
     assert figures["mu_min_ghz"] == pytest.approx(frequency[least] / 1e9)
+    assert figures["mu_high_min"] == pytest.approx(1 / s22[least_high])
+    assert figures["mu_high_ghz"] == pytest.approx(frequency[least_high] / 1e9)
     assert figures["mu_low"] == pytest.approx(1 / s22[0])
     assert figures["mu_prime_low"] == pytest.approx(5.0)
 
@@ -120,6 +122,8 @@ def test_least_mu_in_either_order(s22):
 def test_a_sweep_that_starts_elsewhere_or_mu_not_a_number_fails():
     with pytest.raises(study.StudyError, match="starts at 0.2 GHz"):
         study.mu_figures(unilateral([0.2e9, 1e9], [0.5, 0.5]))
+    with pytest.raises(study.StudyError, match="stops below 1 GHz"):
+        study.mu_figures(unilateral([0.1e9, 0.5e9], [0.5, 0.5]))
     with pytest.raises(study.StudyError, match="not a number"), np.errstate(invalid="ignore", divide="ignore"):
         study.mu_figures(unilateral([0.1e9, 1e9], [0.5, 0.5], s11=1.0))
 
@@ -233,3 +237,14 @@ def test_table_prints_an_error_row_across():
 def test_table_with_a_figure_missing_from_a_row_fails():
     with pytest.raises(KeyError):
         study.table([{"case": "x", "corner": "tt"}], (("case", "{}"), ("corner", "{}"), ("NF dB", "{:.2f}")))
+
+
+def test_a_la_row_prints_every_column():
+    figures = {"sp.s11_max_db": -16.25, "sp.mu_low": 1.00004, "sp.mu_min": 1.00004, "sp.mu_min_ghz": 0.1,
+               "sp.mu_high_min": 1.2345, "sp.mu_high_ghz": 2.44, "midpoint.mid_swing_mv": 246.2,
+               "midpoint.mid_swing_ac_mv": 254.2, "midpoint.mid_z_re_ohm": 125.8, "midpoint.mid_z_im_ohm": -70.5,
+               "noise.nf_max_db": 2.669, "sp.s21_db": 16.79}
+    head = {"case": "series, as sized", "La nH": 4.94, "spiral": "w 14 um, s 2.1 um, d 231.74 um, 3 turns"}
+    rows = study.corner_rows([point("la", {"tt": figures})], ("tt",), lambda p: head, study.la_figures)
+    line = study.table(rows, study.LA_COLUMNS).splitlines()[1]
+    assert "1.00004 @ 0.1" in line and "1.2345 @ 2.44" in line and "125.8-70.5j" in line

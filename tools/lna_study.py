@@ -158,6 +158,7 @@ LA_CORNERS = ("tt", "ss_hot", "ff_cold")
 STABILITY_BENCHES = ("sp", "noise")
 STABILITY_CORNERS = ("tt", "ss_hot", "ff_cold", "ff_hot")
 LOW_GHZ = 0.1  # the first point of the sp bench's wide sweep
+HIGH_GHZ = 1.0  # the least mu from here up leaves the ports' low-frequency end out
 BYPASS = 20e-12  # 3.3 ohm at 2.44 GHz against La's 76 ohm
 LA_FAMILIES = ("la", "ld2")  # the ld2 role's 4 and 5 turns reach twice La where La's own families stop
 INSTANCE_NAME = re.compile(r'^name = "(\w+)"$')
@@ -273,7 +274,7 @@ def sweep_folder(point, corner, benches):
 
 
 def mu_figures(two_port):
-    """mu at the sweep's first frequency, its least value and where, and the source-side mu' likewise."""
+    """mu at the sweep's first frequency, its least value and where, also from 1 GHz up, and the source-side mu'."""
     mu = rf.mu_factor(two_port)
     source_side = rf.mu_factor(two_port.flipped())
     if mu.size == 0 or not np.all(np.isfinite(mu)) or not np.all(np.isfinite(source_side)):
@@ -281,7 +282,12 @@ def mu_figures(two_port):
     if abs(two_port.f[0] / 1e9 - LOW_GHZ) > 1e-9:
         raise StudyError(f"the wide sweep starts at {two_port.f[0] / 1e9:g} GHz, not at {LOW_GHZ:g} GHz")
     least = int(np.argmin(mu))
+    high = np.flatnonzero(two_port.f >= HIGH_GHZ * 1e9)
+    if high.size == 0:
+        raise StudyError(f"the wide sweep stops below {HIGH_GHZ:g} GHz")
+    least_high = int(high[np.argmin(mu[high])])
     return {"mu_low": float(mu[0]), "mu_min": float(mu[least]), "mu_min_ghz": float(two_port.f[least] / 1e9),
+            "mu_high_min": float(mu[least_high]), "mu_high_ghz": float(two_port.f[least_high] / 1e9),
             "mu_prime_low": float(source_side[0]), "mu_prime_min": float(np.min(source_side))}
 
 
@@ -363,13 +369,15 @@ def la_cases(text, process):
 
 
 LA_COLUMNS = (("case", "{}"), ("corner", "{}"), ("La nH", "{:.2f}"), ("spiral", "{}"), ("S11 dB", "{:.2f}"),
-              ("mu 0.1GHz", "{:.5f}"), ("mu_min", "{:.5f}"), ("at GHz", "{:.3g}"), ("swing mV", "{:.1f}"),
+              ("mu 0.1GHz", "{:.5f}"), ("mu_min @ GHz", "{}"), ("mu_min 1-10GHz @ GHz", "{}"), ("swing mV", "{:.1f}"),
               ("swing ac mV", "{:.1f}"), ("Z ohm", "{}"), ("NF dB", "{:.2f}"), ("S21 dB", "{:.2f}"))
 
 
 def la_figures(figures):
-    return {"S11 dB": figures["sp.s11_max_db"], "mu 0.1GHz": figures["sp.mu_low"], "mu_min": figures["sp.mu_min"],
-            "at GHz": figures["sp.mu_min_ghz"], "swing mV": figures["midpoint.mid_swing_mv"],
+    return {"S11 dB": figures["sp.s11_max_db"], "mu 0.1GHz": figures["sp.mu_low"],
+            "mu_min @ GHz": f"{figures['sp.mu_min']:.5f} @ {figures['sp.mu_min_ghz']:.3g}",
+            "mu_min 1-10GHz @ GHz": f"{figures['sp.mu_high_min']:.4f} @ {figures['sp.mu_high_ghz']:.3g}",
+            "swing mV": figures["midpoint.mid_swing_mv"],
             "swing ac mV": figures["midpoint.mid_swing_ac_mv"],
             "Z ohm": f"{figures['midpoint.mid_z_re_ohm']:.1f}{figures['midpoint.mid_z_im_ohm']:+.1f}j",
             "NF dB": figures["noise.nf_max_db"], "S21 dB": figures["sp.s21_db"]}
