@@ -92,7 +92,7 @@ class Choices:
     buffer_margin: float = 1.3
     reference_ma: float = 0.04
     reference_ratio: int = 4  # K of the constant-gm reference
-    output_loss: float = 0.0  # ohm of rppd from RFOUT to VSS, the ports' loss below the band; 0 for none
+    output_loss: float = 0.0  # ohm of rppd from RFOUT to VSS at the first-guess sheet, loss below the band; 0 none
 
 
 # spiral families per role: (w um, s um, turns), searched by Q at 85 C with d solved for the inductance
