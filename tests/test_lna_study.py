@@ -72,7 +72,8 @@ def test_rppd_below_500_ohm_is_2_um_wide():
 
 
 def test_loss_candidates_of_the_committed_description(tmp_path):
-    text = study.DESCRIPTION.read_text()
+    text = study.lossless(study.DESCRIPTION.read_text())
+    assert 'name = "RLOUT"' not in text
     candidates = study.loss_candidates(text)
     labels = [label for label, _, _ in candidates]
     assert labels[0] == "none" and candidates[0][2] == text and len(set(labels)) == len(labels)
@@ -248,3 +249,13 @@ def test_a_la_row_prints_every_column():
     rows = study.corner_rows([point("la", {"tt": figures})], ("tt",), lambda p: head, study.la_figures)
     line = study.table(rows, study.LA_COLUMNS).splitlines()[1]
     assert "1.00004 @ 0.1" in line and "1.2345 @ 2.44" in line and "125.8-70.5j" in line
+
+
+def test_remove_instance_drops_its_table_and_comment(tmp_path):
+    text = study.DESCRIPTION.read_text()
+    removed = study.remove_instance(text, "RLOUT")
+    names = [item.name for item in read_back(tmp_path, removed).instances]
+    assert "RLOUT" not in names and "CO" in names and "RB1" in names
+    assert len(text.splitlines()) - len(removed.splitlines()) == 8
+    with pytest.raises(study.StudyError):
+        study.remove_instance(removed, "RLOUT")

@@ -149,8 +149,7 @@ def drawn_sizes(choices):
 
 
 def test_output_loss_off_adds_nothing():
-    sizes = drawn_sizes(lna.Choices())
-    assert lna.Choices().output_loss == 0
+    sizes = drawn_sizes(replace(lna.Choices(), output_loss=0.0))
     assert "RLOUT" not in lna.description(sizes)
     assert not any("RLOUT" in line for line in lna.block_lines(sizes))
 
@@ -164,7 +163,7 @@ def test_output_loss_is_an_rppd_from_rfout_to_vss_after_co():
     assert parameters["l"] == pytest.approx(1800 / lna.RPPD_SHEET, abs=0.01) and parameters["w"] == 1.0
     assert "XRLOUT_R0 RFOUT VSS VSS rppd w=1u l=6.92u ps=0.18u b=0" in lna.block_lines(sizes)
     assert 'name = "RLOUT"' in lna.description(sizes)
-    off = lna.description(drawn_sizes(lna.Choices())).splitlines()
+    off = lna.description(drawn_sizes(replace(lna.Choices(), output_loss=0.0))).splitlines()
     on = lna.description(sizes).splitlines()
     assert len(on) == len(off) + 8
 

@@ -518,6 +518,23 @@ def instance_span(lines, name):
     raise StudyError(f"the description has no instance {name}")
 
 
+def remove_instance(text, name):
+    """The description without one instance and the comment line above it."""
+    lines = text.splitlines()
+    first, last = instance_span(lines, name)
+    if first and lines[first - 1].startswith("#"):
+        first -= 1
+    return "\n".join(lines[:first] + lines[last + 2:]) + "\n"
+
+
+def lossless(text):
+    """The committed block without its output loss, where it has one; nothing is retuned."""
+    try:
+        return remove_instance(text, "RLOUT")
+    except StudyError:
+        return text
+
+
 def edit_instance(text, name, parameters=None, pins=None):
     """The description with some of one instance's parameters or pins changed; each must exist already."""
     lines = text.splitlines()
@@ -743,7 +760,7 @@ def loss_candidates(text):
         return add_instance(base, f"low-frequency loss, {port} to VSS", f"RL{port[2:]}", "resistor",
                             rppd_parameters(resistance), {"PLUS": port, "MINUS": "VSS", "B": "VSS"})
 
-    candidates = [("none", "none, as committed", text)]
+    candidates = [("none", "none", text)]
     candidates += [(f"rb1_{r}", f"RB1 {r / 1000:g} kohm", rb1(r)) for r in (10000, 5000, 2000, 1000)]
     candidates += [(f"cb_series_{r}", f"{r} ohm in series with CB1 and CB3", series_decoupling(r))
                    for r in (200, 1000)]
@@ -809,7 +826,7 @@ def stability_study(corners=STABILITY_CORNERS, workers=2):
     """mu at 0.1 GHz with each low-frequency loss, and its cost in NF, S21, S11 and S22."""
     targets = BASE_TARGETS.read_text()
     cases, words = [], {}
-    for label, text_words, text in loss_candidates(DESCRIPTION.read_text()):
+    for label, text_words, text in loss_candidates(lossless(DESCRIPTION.read_text())):
         point = Point(f"loss_{label}")
         cases.append((point, text, targets))
         words[point.name] = {"label": label, "loss": text_words}

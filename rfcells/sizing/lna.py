@@ -68,14 +68,14 @@ class Choices:
     finger_width: float = 5.0  # um
     m1_finger_width: float = 5.0  # um, apart from the others because M1's gate resistance sets part of NF
     length: float = 0.13  # um
-    m1_fingers: int = 24
-    m1_rows: int = 8
+    m1_fingers: int = 30
+    m1_rows: int = 10
     m2_rows: int = 4
     m2_row_fingers: tuple = (25, 30, 35, 40, 45, 50, 55, 60, 65, 70, 75)
     m3_fingers: int = 6
     cex: float = 0.15e-12
     cc: float = 55e-15
-    rd: float = 900.0
+    rd: float = 1200.0
     ld: float = 4.0e-9
     least_cd: float = 0.2e-12
     la_range: tuple = (4.0e-9, 5.0e-9)
@@ -92,7 +92,7 @@ class Choices:
     buffer_margin: float = 1.3
     reference_ma: float = 0.04
     reference_ratio: int = 4  # K of the constant-gm reference
-    output_loss: float = 0.0  # ohm of rppd from RFOUT to VSS at the first-guess sheet, loss below the band; 0 none
+    output_loss: float = 1500.0  # ohm of rppd from RFOUT to VSS at the first-guess sheet, loss below the band; 0 none
 
 
 # spiral families per role: (w um, s um, turns), searched by Q at 85 C with d solved for the inductance
