@@ -192,12 +192,12 @@ def buffer_choices(**changes):
 
 SWEEPS = (
     Sweep("m1_width", "M1's width at fixed current, rows of 3 fingers of 5 um", "M1 width um",
-          tuple((f"{15 * rows}", {"m1_rows": rows, "m1_fingers": 3 * rows}) for rows in (6, 7, 8, 9, 10))),
-    Sweep("m1_finger", "M1's finger width at 120 um in all", "finger um",
+          tuple((f"{15 * rows}", {"m1_rows": rows, "m1_fingers": 3 * rows}) for rows in (6, 8, 9, 10, 11, 12))),
+    Sweep("m1_finger", "M1's finger width at 150 um in all", "finger um",
           tuple((f"{width:g}, {rows} rows of {fingers // rows}",
                  {"m1_finger_width": width, "m1_fingers": fingers, "m1_rows": rows})
-                for width, fingers, rows in ((3.0, 40, 8), (4.0, 30, 10), (5.0, 24, 8), (6.0, 20, 5),
-                                             (7.5, 16, 4)))),
+                for width, fingers, rows in ((2.5, 60, 10), (3.0, 50, 10), (5.0, 30, 10), (6.0, 25, 5),
+                                             (7.5, 20, 5)))),
     Sweep("m1_current", "M1's current through the budget at tt, M3 held", "budget mA",
           tuple((f"{budget:g}", {"idd_budget_ma": budget}) for budget in (4.1, 4.3, 4.5, 4.7)),
           corners=("ss_hot", "ff_cold", "ff_hot")),
@@ -218,11 +218,12 @@ SWEEPS = (
           benches=FAST_BENCHES + ("p1db",)),
 )
 
-# The committed sizing of issue 10 and the best points of the one-factor runs, against the defaults
+# The first cut of issue 10, the point before M1's tenth row, a lower budget, and the defaults
 CANDIDATES = (
-    ("first_cut", {"m1_rows": 6, "cex": 0.20e-12, "cin": 4.0e-12, "rd": 500.0}),
-    ("rows8_rd700", {"cin": 4.0e-12, "rd": 700.0}),
-    ("rows8_budget43", {"idd_budget_ma": 4.3}),
+    ("first_cut", {"m1_rows": 6, "m1_fingers": 24, "cex": 0.20e-12, "cin": 4.0e-12, "rd": 500.0,
+                   "output_loss": 0.0}),
+    ("rows8_rd900", {"m1_rows": 8, "m1_fingers": 24, "rd": 900.0}),
+    ("budget43", {"idd_budget_ma": 4.3}),
     ("defaults", {}),
 )
 
