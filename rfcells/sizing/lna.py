@@ -40,6 +40,17 @@ CORNERS = {
     "ff_hot": ("ff", 1.26, 85, "bcs", "bcs"),
 }
 
+# the crossings of the supply, temperature and corner ranges that the bias laws are compared at
+CROSSINGS = {
+    "ss_cold": ("ss", 1.14, -40, "wcs", "wcs"),
+    "ff_hot_low": ("ff", 1.14, 85, "bcs", "bcs"),
+    "sf": ("sf", 1.2, 27, "typ", "typ"),
+    "fs": ("fs", 1.2, 27, "typ", "typ"),
+    "ss_hot_bcs": ("ss", 1.14, 85, "bcs", "bcs"),
+    "ff_cold_wcs": ("ff", 1.26, -40, "wcs", "wcs"),
+}
+CORNERS.update(CROSSINGS)
+
 # the source paper's values, for comparison only
 PAPER = (("La", "2.56 nH"), ("C2", "3 pF"), ("RB", "2 kohm"))
 
@@ -51,7 +62,7 @@ MIM_STEP = 0.01  # um
 # iteration counts
 REFINE_STEPS = 8
 LEAST_DIODE = 1.0  # um, a mirror diode's finger
-MIRROR_STEPS = 6
+MIRROR_STEPS = 10
 TANK_STEPS = 5
 GAIN_STEPS = 8
 
@@ -90,6 +101,8 @@ class Choices:
     buffer_margin: float = 1.3
     reference_ma: float = 0.04
     reference_ratio: int = 4  # K of the constant-gm reference
+    bias_law: str = "constant_gm"  # one of BIAS_LAWS
+    blend_share: float = 0.2  # share of the blend's current that its constant-gm core gives
 
 
 # spiral families per role: (w um, s um, turns), searched by Q at 85 C with d solved for the inductance
@@ -164,6 +177,10 @@ class Sizes:
     cc: float = 0.0
     co: float = 0.0
     reference_length: float = 10.0  # um of rppd at 1 um width
+    resistor_length: float = 0.0  # um of rppd, the resistor-referenced mirror's
+    triode_width: float = 0.0  # um a finger, the triode beta multiplier's resistor
+    blend_gm_length: float = 0.0  # um of rppd, the blend's constant-gm core
+    blend_threshold_length: float = 0.0  # um of rppd, the blend's threshold core
     mirror_width_m1: float = 1.0  # um a finger
     mirror_width_m3: float = 1.0
     branch_fingers_m1: int = 2  # fingers of the pmos branch that feeds each mirror's diode
@@ -385,21 +402,151 @@ def oxide(spiral, process):
 
 # the bias generator
 
-def bias_lines(sizes):
+BIAS_LAWS = ("constant_gm", "resistor", "triode", "blend")
+
+# first guesses of each law's sized element at tt, from runs of this block
+RESISTOR_GUESS = 48.0  # um of rppd
+TRIODE_GUESS = 5.0  # um a finger
+# The triode resistor is long, so that one 10 nm step of its width moves the current by under 0.5 %.
+TRIODE_LENGTH = 8.0  # um
+BLEND_GM_GUESS = 11.6  # um of rppd at the whole reference current, divided by the core's share
+BLEND_THRESHOLD_GUESS = 26.0  # um of rppd at the whole reference current, divided by the core's share
+THRESHOLD_WIDTH = 4.0  # um a finger of the threshold core's nmos at the whole reference current
+
+
+@dataclass(frozen=True)
+class BiasDevice:
+    """One device of the bias generator: a MOS with drain, gate and source, or an rppd with its two ends."""
+
+    name: str
+    kind: str  # nmos, pmos or rppd
+    width: float
+    length: float
+    fingers: int
+    pins: tuple
+    role: str
+
+
+def check_bias_law(choices):
+    if choices.bias_law not in BIAS_LAWS:
+        raise SizingError(f"no bias law {choices.bias_law!r}, only {', '.join(BIAS_LAWS)}")
+    if choices.bias_law == "blend" and not 0 < choices.blend_share < 1:
+        raise SizingError(f"the blend's share of its constant-gm core is {choices.blend_share:g}, not between 0 and 1")
+
+
+def bias_mos(name, kind, width, length, fingers, d, g, s, role):
+    return BiasDevice(name, kind, width, length, fingers, (d, g, s), role)
+
+
+def bias_rppd(name, length, plus, minus, role):
+    return BiasDevice(name, "rppd", 1.0, length, 1, (plus, minus), role)
+
+
+def startup_devices(names, node, sense, kick, label=""):
+    pull, release, push = names
+    return [bias_mos(pull, "pmos", 1.0, 10.0, 2, node, "VSS", "VDD", f"{label}start-up pull-up"),
+            bias_mos(release, "nmos", 1.0, 1.0, 2, node, sense, "VSS", f"{label}start-up release"),
+            bias_mos(push, "nmos", 1.0, 1.0, 2, kick, node, "VSS", f"{label}start-up kick into the pmos gates")]
+
+
+def mirror_devices(sizes, feeds):
+    """Each mirror's pmos branch, one per (name for M1, name for M3, gate, width, role), and its nmos diode."""
     c = sizes.choices
+    devices = []
+    for device, diode, node, fingers, width, target in (
+            (0, "MB1", "VB1", sizes.branch_fingers_m1, sizes.mirror_width_m1, "M1's"),
+            (1, "MB3", "VB3", sizes.branch_fingers_m3, sizes.mirror_width_m3, "M3's")):
+        for names, gate, pmos_width, role in feeds:
+            devices.append(bias_mos(names[device], "pmos", pmos_width, 1.0, fingers, node, gate, "VDD",
+                               role.format(target=target)))
+        devices.append(bias_mos(diode, "nmos", width, c.length, 2, node, node, "VSS", f"{target} mirror diode"))
+    return devices
+
+
+def gm_core(c, length, share=1.0, label="constant-gm reference", mirror="reference pmos mirror"):
+    narrow, wide = round(2.0 * share, 2), round(4.0 * share, 2)
+    return [bias_mos("MN1", "nmos", narrow, 1.0, 2, "VN", "VN", "VSS", f"{label}, diode"),
+            bias_mos("MN2", "nmos", narrow, 1.0, 2 * c.reference_ratio, "VP", "VN", "RSN", f"{label}, K times MN1"),
+            bias_rppd("RS", length, "RSN", "VSS", f"{label} resistor"),
+            bias_mos("MP1", "pmos", wide, 1.0, 2, "VN", "VP", "VDD", mirror),
+            bias_mos("MP2", "pmos", wide, 1.0, 2, "VP", "VP", "VDD", f"{mirror}, diode")]
+
+
+def bias_devices(sizes):
+    """The bias generator of the sizing's law: its reference, its start-up where it needs one, and the mirrors."""
+    c = sizes.choices
+    check_bias_law(c)
+    branch = [(("MP3", "MP4"), "VP", 4.0, "mirror branch to {target} bias")]
+    if c.bias_law == "constant_gm":
+        return (gm_core(c, sizes.reference_length) + mirror_devices(sizes, branch)
+                + startup_devices(("MS1", "MS2", "MS3"), "SU", "VN", "VP"))
+    if c.bias_law == "resistor":
+        return ([bias_mos("MP2", "pmos", 4.0, 1.0, 2, "VP", "VP", "VDD", "reference pmos diode"),
+                 bias_rppd("RS", sizes.resistor_length, "VP", "VSS", "reference resistor, pmos diode to VSS")]
+                + mirror_devices(sizes, branch))
+    if c.bias_law == "triode":
+        core = gm_core(c, 0.0, label="triode beta multiplier")
+        core[2] = bias_mos("MR", "nmos", sizes.triode_width, TRIODE_LENGTH, 2, "RSN", "VDD", "VSS",
+                      "triode beta multiplier resistor, gate at VDD")
+        return core + mirror_devices(sizes, branch) + startup_devices(("MS1", "MS2", "MS3"), "SU", "VN", "VP")
+
+    # blend: a constant-gm core and a threshold core, each at its share of the current and of the widths
+    share, rest = c.blend_share, 1 - c.blend_share
+    narrow, wide = round(THRESHOLD_WIDTH * rest, 2), round(4.0 * rest, 2)
+    threshold = [
+        bias_mos("MN3", "nmos", narrow, 1.0, 4, "VG", "RTN", "VSS", "threshold core, gate across RT"),
+        bias_mos("MN4", "nmos", narrow, 1.0, 4, "VQ", "VG", "RTN", "threshold core, follower onto RT"),
+        bias_rppd("RT", sizes.blend_threshold_length, "RTN", "VSS", "threshold core resistor"),
+        bias_mos("MP7", "pmos", wide, 1.0, 2, "VG", "VQ", "VDD", "threshold core pmos mirror"),
+        bias_mos("MP8", "pmos", wide, 1.0, 2, "VQ", "VQ", "VDD", "threshold core pmos mirror, diode")]
+    feeds = [(("MP3", "MP4"), "VP", round(4.0 * share, 2), "constant-gm share of {target} mirror branch"),
+             (("MP5", "MP6"), "VQ", wide, "threshold share of {target} mirror branch")]
+    return (gm_core(c, sizes.blend_gm_length, share, "blend's constant-gm core", "constant-gm core pmos mirror")
+            + threshold + mirror_devices(sizes, feeds)
+            + startup_devices(("MS1", "MS2", "MS3"), "SU", "VN", "VP", "constant-gm core ")
+            + startup_devices(("MS4", "MS5", "MS6"), "SV", "VG", "VQ", "threshold core "))
+
+
+# each law's sized element: its name, the update's exponent on the current's error, and its first guess
+ELEMENTS = {
+    "constant_gm": ("reference_length", 1),
+    "resistor": ("resistor_length", 1),
+    "triode": ("triode_width", -0.5),
+}
+
+
+def reference_targets(choices):
+    """Each reference current as (figure, device that carries it, current in A, sized element, exponent)."""
+    check_bias_law(choices)
+    whole = choices.reference_ma * 1e-3
+    if choices.bias_law == "blend":
+        return [("i0", "MN1", whole * choices.blend_share, "blend_gm_length", 0.5),
+                ("i0b", "MN4", whole * (1 - choices.blend_share), "blend_threshold_length", 1)]
+    element, exponent = ELEMENTS[choices.bias_law]
+    return [("i0", "MP2" if choices.bias_law == "resistor" else "MN1", whole, element, exponent)]
+
+
+def first_guesses(sizes):
+    """Each law's element where no run has sized it yet."""
+    c = sizes.choices
+    guesses = {"resistor_length": RESISTOR_GUESS, "triode_width": TRIODE_GUESS,
+               "blend_gm_length": round(BLEND_GM_GUESS / c.blend_share, 2),
+               "blend_threshold_length": round(BLEND_THRESHOLD_GUESS / (1 - c.blend_share), 2)}
+    for element, guess in guesses.items():
+        if not getattr(sizes, element):
+            setattr(sizes, element, guess)
+
+
+def bias_lines(sizes):
     lines = []
-    lines += mos_lines("MN1", "sg13_lv_nmos", ("VN", "VN", "VSS", "VSS"), 2.0, 1.0, 2)
-    lines += mos_lines("MN2", "sg13_lv_nmos", ("VP", "VN", "RSN", "VSS"), 2.0, 1.0, 2 * c.reference_ratio)
-    lines += rppd_line("RS", "RSN", "VSS", sizes.reference_length)
-    lines += mos_lines("MP1", "sg13_lv_pmos", ("VN", "VP", "VDD", "VDD"), 4.0, 1.0, 2)
-    lines += mos_lines("MP2", "sg13_lv_pmos", ("VP", "VP", "VDD", "VDD"), 4.0, 1.0, 2)
-    lines += mos_lines("MP3", "sg13_lv_pmos", ("VB1", "VP", "VDD", "VDD"), 4.0, 1.0, sizes.branch_fingers_m1)
-    lines += mos_lines("MB1", "sg13_lv_nmos", ("VB1", "VB1", "VSS", "VSS"), sizes.mirror_width_m1, c.length, 2)
-    lines += mos_lines("MP4", "sg13_lv_pmos", ("VB3", "VP", "VDD", "VDD"), 4.0, 1.0, sizes.branch_fingers_m3)
-    lines += mos_lines("MB3", "sg13_lv_nmos", ("VB3", "VB3", "VSS", "VSS"), sizes.mirror_width_m3, c.length, 2)
-    lines += mos_lines("MS1", "sg13_lv_pmos", ("SU", "VSS", "VDD", "VDD"), 1.0, 10.0, 2)
-    lines += mos_lines("MS2", "sg13_lv_nmos", ("SU", "VN", "VSS", "VSS"), 1.0, 1.0, 2)
-    lines += mos_lines("MS3", "sg13_lv_nmos", ("VP", "SU", "VSS", "VSS"), 1.0, 1.0, 2)
+    for device in bias_devices(sizes):
+        if device.kind == "rppd":
+            lines += rppd_line(device.name, *device.pins, device.length)
+        else:
+            d, g, s = device.pins
+            bulk = "VSS" if device.kind == "nmos" else "VDD"
+            lines += mos_lines(device.name, f"sg13_lv_{device.kind}", (d, g, s, bulk), device.width, device.length,
+                               device.fingers)
     return lines
 
 
@@ -642,7 +789,11 @@ def block_deck(sizes, runner, corner):
     process, vdd, *_ = CORNERS[corner]
     c = sizes.choices
     body = "\n".join(block_lines(sizes))
-    m1 = "\n".join(f"let i1 = i1 + @n.xm1_m{k}.nsg13_lv_nmos[ids]" for k in range(c.m1_rows))
+    m1 = "\n".join(f"let i1 = i1 + @n.xm1_m{k}.nsg13_lv_nmos[ids]\nlet g1 = g1 + @n.xm1_m{k}.nsg13_lv_nmos[gm]"
+                   for k in range(c.m1_rows))
+    kinds = {device.name: device.kind for device in bias_devices(sizes)}
+    references = "\n".join(f"let {figure} = @n.x{device.lower()}_m0.nsg13_lv_{kinds[device]}[ids]\n"
+                            f'echo "{figure} = $&{figure}"' for figure, device, *_ in reference_targets(c))
     return f"""* whole block, operating point
 {runner.header(corner)}
 VSS VSS 0 0
@@ -653,29 +804,36 @@ ROUT RFOUT 0 50
 .control
 op
 let i1 = 0
+let g1 = 0
 {m1}
 let i3 = @n.xm3_m0.nsg13_lv_nmos[ids]
-let i0 = @n.xmn1_m0.nsg13_lv_nmos[ids]
+let g3 = @n.xm3_m0.nsg13_lv_nmos[gm]
 let idd = -i(vsup)
 let vd1 = v(d1)
 echo "i1 = $&i1"
+echo "g1 = $&g1"
 echo "i3 = $&i3"
-echo "i0 = $&i0"
+echo "g3 = $&g3"
 echo "idd = $&idd"
 echo "vd1 = $&vd1"
+{references}
 .endc
 .end
 """
 
 
 def block_op(sizes, runner, corner="tt"):
+    """Currents and gm of M1 and M3, the reference currents, IDD and M1's drain voltage at one corner."""
     out = runner.printed(f"block_{corner}", block_deck(sizes, runner, corner))
-    return {name: read_figure(out, name) for name in ("i1", "i3", "i0", "idd", "vd1")}
+    names = ["i1", "g1", "i3", "g3", "idd", "vd1"] + [figure for figure, *_ in reference_targets(sizes.choices)]
+    return {name: read_figure(out, name) for name in names}
 
 
 def size_bias(sizes, runner):
-    """Reference resistor for the reference current, then each mirror's diode width for its device's current."""
+    """Each reference's element for its current, then each mirror's diode width for its device's current."""
     c = sizes.choices
+    references = reference_targets(c)
+    first_guesses(sizes)
     reference = c.reference_ma * 1e-3
     widths = []
     for fingers, current in ((c.m1_fingers, sizes.m1_current), (c.m3_fingers, sizes.m3_current)):
@@ -685,15 +843,28 @@ def size_bias(sizes, runner):
     (sizes.branch_fingers_m1, sizes.mirror_width_m1), (sizes.branch_fingers_m3, sizes.mirror_width_m3) = widths
     for step in range(MIRROR_STEPS):
         op = block_op(sizes, runner)
-        errors = (op["i0"] / (c.reference_ma * 1e-3), op["i1"] / sizes.m1_current, op["i3"] / sizes.m3_current)
+        errors = [op[figure] / current for figure, _, current, *_ in references]
+        errors += [op["i1"] / sizes.m1_current, op["i3"] / sizes.m3_current]
         if max(abs(e - 1) for e in errors) < 0.005:
             break
-        sizes.reference_length = round(sizes.reference_length * errors[0], 2)
-        sizes.mirror_width_m1 = round(sizes.mirror_width_m1 * errors[1], 2)
-        sizes.mirror_width_m3 = round(sizes.mirror_width_m3 * errors[2], 2)
+        for (_, _, _, element, exponent), error in zip(references, errors):
+            value = getattr(sizes, element)
+            setattr(sizes, element, round(value * error if exponent == 1 else value * error ** exponent, 2))
+        sizes.mirror_width_m1 = round(sizes.mirror_width_m1 * errors[-2], 2)
+        sizes.mirror_width_m3 = round(sizes.mirror_width_m3 * errors[-1], 2)
+    else:
+        raise SizingError(f"the {c.bias_law} bias missed its currents by up to "
+                          f"{100 * max(abs(e - 1) for e in errors):.2f} % after {MIRROR_STEPS} runs")
     sizes.figures["op"] = op
-    sizes.report.append(f"bias in {step + 1} runs of the whole block at tt: reference {op['i0'] * 1e6:.1f} uA on "
-                        f"{sizes.reference_length:g} um of rppd, M1 {op['i1'] * 1e3:.3f} mA from a diode of 2 fingers "
+    if c.bias_law == "constant_gm":
+        reference_text = f"reference {op['i0'] * 1e6:.1f} uA on {sizes.reference_length:g} um of rppd"
+    else:
+        reference_text = ", ".join(f"{device} {op[figure] * 1e6:.1f} uA with {element.replace('_', ' ')} "
+                                   f"{getattr(sizes, element):g} um"
+                                   for figure, device, _, element, _ in references)
+        reference_text = f"{c.bias_law} reference, {reference_text}"
+    sizes.report.append(f"bias in {step + 1} runs of the whole block at tt: {reference_text}, M1 "
+                        f"{op['i1'] * 1e3:.3f} mA from a diode of 2 fingers "
                         f"of {sizes.mirror_width_m1:g} um fed by {sizes.branch_fingers_m1} pmos fingers with M1's "
                         f"drain at {op['vd1']:.3f} V, M3 {op['i3'] * 1e3:.3f} mA from 2 fingers of "
                         f"{sizes.mirror_width_m3:g} um fed by {sizes.branch_fingers_m3}, IDD "
@@ -743,6 +914,7 @@ def size_gain(sizes, runner):
 
 
 def size(folder, choices=Choices()):
+    check_bias_law(choices)
     process = Process.of(kits.load(KIT))
     runner = Runner(folder)
     sizes = Sizes(choices)
@@ -817,12 +989,6 @@ def instances(sizes):
         return name, "resistor", {"kind": "rppd", "w": 1.0, "l": length, "bends": 0, "units": 1}, \
             {"PLUS": plus, "MINUS": minus, "B": "VSS"}
 
-    def mos(name, kind, width, length, fingers, d, g, s):
-        bulk = "VSS" if kind == "nmos" else "VDD"
-        return name, "mosfet", {"type": kind, "w": width, "l": length, "fingers": fingers}, \
-            {"D": d, "G": g, "S": s, "B": bulk}
-
-    k = c.reference_ratio
     return [
         mim("CIN", c.cin, "RFIN", "IN1"),
         spiral("LG", sizes.lg, "IN1", "G1"),
@@ -843,19 +1009,18 @@ def instances(sizes):
         mim("CB1", c.bias_decoupling, "VB1", "VSS"),
         mim("CB3", c.bias_decoupling, "VB3", "VSS"),
         mim("CS", c.supply_decoupling, "VDD", "VSS"),
-        mos("MN1", "nmos", 2.0, 1.0, 2, "VN", "VN", "VSS"),
-        mos("MN2", "nmos", 2.0, 1.0, 2 * k, "VP", "VN", "RSN"),
-        rppd("RS", sizes.reference_length, "RSN", "VSS"),
-        mos("MP1", "pmos", 4.0, 1.0, 2, "VN", "VP", "VDD"),
-        mos("MP2", "pmos", 4.0, 1.0, 2, "VP", "VP", "VDD"),
-        mos("MP3", "pmos", 4.0, 1.0, sizes.branch_fingers_m1, "VB1", "VP", "VDD"),
-        mos("MB1", "nmos", sizes.mirror_width_m1, c.length, 2, "VB1", "VB1", "VSS"),
-        mos("MP4", "pmos", 4.0, 1.0, sizes.branch_fingers_m3, "VB3", "VP", "VDD"),
-        mos("MB3", "nmos", sizes.mirror_width_m3, c.length, 2, "VB3", "VB3", "VSS"),
-        mos("MS1", "pmos", 1.0, 10.0, 2, "SU", "VSS", "VDD"),
-        mos("MS2", "nmos", 1.0, 1.0, 2, "SU", "VN", "VSS"),
-        mos("MS3", "nmos", 1.0, 1.0, 2, "VP", "SU", "VSS"),
-    ]
+    ] + [bias_instance(device) for device in bias_devices(sizes)]
+
+
+def bias_instance(device):
+    if device.kind == "rppd":
+        plus, minus = device.pins
+        return device.name, "resistor", {"kind": "rppd", "w": device.width, "l": device.length, "bends": 0,
+                                         "units": 1}, {"PLUS": plus, "MINUS": minus, "B": "VSS"}
+    d, g, s = device.pins
+    bulk = "VSS" if device.kind == "nmos" else "VDD"
+    return device.name, "mosfet", {"type": device.kind, "w": device.width, "l": device.length,
+                                   "fingers": device.fingers}, {"D": d, "G": g, "S": s, "B": bulk}
 
 
 ROLES = {
@@ -866,11 +1031,7 @@ ROLES = {
     "LD2": "output match, shunt inductor to VDD", "CO": "output match, series capacitor and DC block",
     "RB1": "bias resistor into the gate side of Lg", "RB3": "bias resistor into the buffer's gate",
     "CB1": "decoupling of M1's bias line", "CB3": "decoupling of M3's bias line",
-    "CS": "supply decoupling array, VDD to VSS", "MN1": "constant-gm reference, diode",
-    "MN2": "constant-gm reference, K times MN1", "RS": "constant-gm reference resistor",
-    "MP1": "reference pmos mirror", "MP2": "reference pmos mirror, diode", "MP3": "mirror branch to M1's bias",
-    "MB1": "M1's mirror diode", "MP4": "mirror branch to M3's bias", "MB3": "M3's mirror diode",
-    "MS1": "start-up pull-up", "MS2": "start-up release", "MS3": "start-up kick into the pmos gates",
+    "CS": "supply decoupling array, VDD to VSS",
 }
 
 
@@ -879,11 +1040,12 @@ def description(sizes):
              "# The 2.4 GHz cascode LNA at 1.2 V, sized at tt; rfcells/sizing/lna.py holds the choices behind it.",
              "[cell]", 'name = "lna"', f'kit = "{KIT}"', 'ports = ["RFIN", "RFOUT", "VDD", "VSS"]',
              "layout = false"]
+    roles = dict(ROLES, **{device.name: device.role for device in bias_devices(sizes)})
     for index, (name, primitive, parameters, pins) in enumerate(instances(sizes)):
         slot = [(index % SLOT_COLUMNS) * SLOT_PITCH[0], (index // SLOT_COLUMNS) * SLOT_PITCH[1]]
         words = ", ".join(f"{key} = {toml_value(value)}" for key, value in parameters.items())
         joined = ", ".join(f"{key} = {toml_value(value)}" for key, value in pins.items())
-        lines += ["", f"# {ROLES[name]}", "[[instance]]", f'name = "{name}"', f'primitive = "{primitive}"',
+        lines += ["", f"# {roles[name]}", "[[instance]]", f'name = "{name}"', f'primitive = "{primitive}"',
                   f"slot = [{slot[0]}, {slot[1]}]", f"parameters = {{ {words} }}", f"pins = {{ {joined} }}"]
     return "\n".join(lines) + "\n"
 
