@@ -1,4 +1,6 @@
+import copy
 import math
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -134,8 +136,73 @@ def test_no_m2_in_range_is_refused(tmp_path):
         lna.size(tmp_path, choices)
 
 
-def test_committed_description_and_targets_are_the_sizing_output(tmp_path):
-    sizes = lna.size(tmp_path)
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    return lna.size(tmp_path_factory.mktemp("sized"))
+
+
+def test_committed_description_and_targets_are_the_sizing_output(sized):
+    sizes = sized
     assert lna.description(sizes) == (ROOT / "designs" / "lna.toml").read_text()
     assert lna.targets(sizes) == (ROOT / "benches" / "lna_targets.toml").read_text()
     assert math.isclose(sizes.figures["zin"].real, lna.Z0, abs_tol=lna.MATCH_TOLERANCE)
+
+
+# bias laws
+
+STARTUP = {"constant_gm": {"MS1", "MS2", "MS3"}, "resistor": set(), "triode": {"MS1", "MS2", "MS3"},
+           "blend": {"MS1", "MS2", "MS3", "MS4", "MS5", "MS6"}}
+
+
+@pytest.fixture(scope="module", params=lna.BIAS_LAWS)
+def biased(request, sized, tmp_path_factory):
+    """The sized block with its bias generator re-sized at tt under one law."""
+    sizes = copy.deepcopy(sized)
+    sizes.choices = replace(sizes.choices, bias_law=request.param)
+    runner = lna.Runner(tmp_path_factory.mktemp(request.param))
+    lna.size_bias(sizes, runner)
+    return sizes, runner
+
+
+def test_each_law_holds_the_asked_branch_currents_at_tt(biased):
+    sizes, runner = biased
+    op = lna.block_op(sizes, runner)
+    assert op["i1"] == pytest.approx(sizes.m1_current, rel=0.005)
+    assert op["i3"] == pytest.approx(sizes.m3_current, rel=0.005)
+    for figure, _, current, *_ in lna.reference_targets(sizes.choices):
+        assert op[figure] == pytest.approx(current, rel=0.005)
+    assert sum(current for _, _, current, *_ in lna.reference_targets(sizes.choices)) == pytest.approx(
+        sizes.choices.reference_ma * 1e-3)
+
+
+def test_each_law_describes_the_devices_that_it_simulated(biased):
+    sizes, _ = biased
+    written = {entry["name"]: entry for entry in tomllib.loads(lna.description(sizes))["instance"]}
+    simulated = "\n".join(lna.block_lines(sizes))
+    devices = lna.bias_devices(sizes)
+    for device in devices:
+        entry = written[device.name]
+        assert entry["parameters"]["l"] == device.length
+        assert f"X{device.name}_" in simulated
+    assert {device.name for device in devices if device.name.startswith("MS")} == STARTUP[sizes.choices.bias_law]
+    assert lna.targets(sizes) == (ROOT / "benches" / "lna_targets.toml").read_text()
+
+
+@pytest.mark.parametrize("overrides, message", [
+    ({"bias_law": "bandgap"}, "no bias law 'bandgap'"),
+    ({"bias_law": "blend", "blend_share": 0.0}, "not between 0 and 1"),
+    ({"bias_law": "blend", "blend_share": 1.0}, "not between 0 and 1"),
+])
+def test_an_unknown_law_or_share_fails_before_any_run(tmp_path, overrides, message):
+    with pytest.raises(lna.SizingError, match=message):
+        lna.size(tmp_path, replace(lna.Choices(), **overrides))
+    assert not any(tmp_path.iterdir())
+
+
+def test_block_gm_of_m1_against_the_device_alone(sized, tmp_path):
+    """M1's gm summed over its rows in the whole block, held against the gate sweep of M1 alone at its current."""
+    op = lna.block_op(sized, lna.Runner(tmp_path))
+    alone = sized.figures["m1"]
+    assert op["i1"] == pytest.approx(alone.current, rel=0.01)
+    # the block holds M1's drain near 0.71 V where the device alone had 0.6 V
+    assert op["g1"] == pytest.approx(alone.gm, rel=0.03)

@@ -104,7 +104,8 @@ class Choices:
     reference_ma: float = 0.04
     reference_ratio: int = 4  # K of the constant-gm reference
     bias_law: str = "constant_gm"  # one of BIAS_LAWS
-    blend_share: float = 0.2  # share of the blend's current that its constant-gm core gives
+    blend_share: float = 0.25  # share of the blend's current that its constant-gm core gives
+    threshold_width: float = 3.0  # um a finger of the blend's threshold core nmos
 
 
 # spiral families per role: (w um, s um, turns), searched by Q at 85 C with d solved for the inductance
@@ -413,7 +414,6 @@ TRIODE_GUESS = 5.0  # um a finger
 TRIODE_LENGTH = 8.0  # um
 BLEND_GM_GUESS = 11.6  # um of rppd at the whole reference current, divided by the core's share
 BLEND_THRESHOLD_GUESS = 26.0  # um of rppd at the whole reference current, divided by the core's share
-THRESHOLD_WIDTH = 4.0  # um a finger of the threshold core's nmos at the whole reference current
 
 
 @dataclass(frozen=True)
@@ -452,59 +452,62 @@ def startup_devices(names, node, sense, kick, label=""):
 
 
 def mirror_devices(sizes, feeds):
-    """Each mirror's pmos branch, one per (name for M1, name for M3, gate, width, role), and its nmos diode."""
+    """Each mirror's pmos branches, one per feed (names for M1 and M3, gate, gate length, role), and its diode."""
     c = sizes.choices
     devices = []
     for device, diode, node, fingers, width, target in (
             (0, "MB1", "VB1", sizes.branch_fingers_m1, sizes.mirror_width_m1, "M1's"),
             (1, "MB3", "VB3", sizes.branch_fingers_m3, sizes.mirror_width_m3, "M3's")):
-        for names, gate, pmos_width, role in feeds:
-            devices.append(bias_mos(names[device], "pmos", pmos_width, 1.0, fingers, node, gate, "VDD",
-                               role.format(target=target)))
+        for names, gate, length, role in feeds:
+            devices.append(bias_mos(names[device], "pmos", 4.0, length, fingers, node, gate, "VDD",
+                                    role.format(target=target)))
         devices.append(bias_mos(diode, "nmos", width, c.length, 2, node, node, "VSS", f"{target} mirror diode"))
     return devices
 
 
-def gm_core(c, length, share=1.0, label="constant-gm reference", mirror="reference pmos mirror"):
-    narrow, wide = round(2.0 * share, 2), round(4.0 * share, 2)
-    return [bias_mos("MN1", "nmos", narrow, 1.0, 2, "VN", "VN", "VSS", f"{label}, diode"),
-            bias_mos("MN2", "nmos", narrow, 1.0, 2 * c.reference_ratio, "VP", "VN", "RSN", f"{label}, K times MN1"),
-            bias_rppd("RS", length, "RSN", "VSS", f"{label} resistor"),
-            bias_mos("MP1", "pmos", wide, 1.0, 2, "VN", "VP", "VDD", mirror),
-            bias_mos("MP2", "pmos", wide, 1.0, 2, "VP", "VP", "VDD", f"{mirror}, diode")]
+def gm_core(c, resistor, length=1.0, label="constant-gm reference", mirror="reference pmos mirror"):
+    """The beta multiplier around its resistor, with every gate of the given length."""
+    return [bias_mos("MN1", "nmos", 2.0, length, 2, "VN", "VN", "VSS", f"{label}, diode"),
+            bias_mos("MN2", "nmos", 2.0, length, 2 * c.reference_ratio, "VP", "VN", "RSN", f"{label}, K times MN1"),
+            resistor,
+            bias_mos("MP1", "pmos", 4.0, length, 2, "VN", "VP", "VDD", mirror),
+            bias_mos("MP2", "pmos", 4.0, length, 2, "VP", "VP", "VDD", f"{mirror}, diode")]
 
 
 def bias_devices(sizes):
     """The bias generator of the sizing's law: its reference, its start-up where it needs one, and the mirrors."""
     c = sizes.choices
     check_bias_law(c)
-    branch = [(("MP3", "MP4"), "VP", 4.0, "mirror branch to {target} bias")]
+    branch = [(("MP3", "MP4"), "VP", 1.0, "mirror branch to {target} bias")]
     if c.bias_law == "constant_gm":
-        return (gm_core(c, sizes.reference_length) + mirror_devices(sizes, branch)
-                + startup_devices(("MS1", "MS2", "MS3"), "SU", "VN", "VP"))
+        core = gm_core(c, bias_rppd("RS", sizes.reference_length, "RSN", "VSS", "constant-gm reference resistor"))
+        return core + mirror_devices(sizes, branch) + startup_devices(("MS1", "MS2", "MS3"), "SU", "VN", "VP")
     if c.bias_law == "resistor":
         return ([bias_mos("MP2", "pmos", 4.0, 1.0, 2, "VP", "VP", "VDD", "reference pmos diode"),
                  bias_rppd("RS", sizes.resistor_length, "VP", "VSS", "reference resistor, pmos diode to VSS")]
                 + mirror_devices(sizes, branch))
     if c.bias_law == "triode":
-        core = gm_core(c, 0.0, label="triode beta multiplier")
-        core[2] = bias_mos("MR", "nmos", sizes.triode_width, TRIODE_LENGTH, 2, "RSN", "VDD", "VSS",
-                      "triode beta multiplier resistor, gate at VDD")
+        triode = bias_mos("MR", "nmos", sizes.triode_width, TRIODE_LENGTH, 2, "RSN", "VDD", "VSS",
+                          "triode beta multiplier resistor, gate at VDD")
+        core = gm_core(c, triode, label="triode beta multiplier")
         return core + mirror_devices(sizes, branch) + startup_devices(("MS1", "MS2", "MS3"), "SU", "VN", "VP")
 
-    # blend: a constant-gm core and a threshold core, each at its share of the current and of the widths
-    share, rest = c.blend_share, 1 - c.blend_share
-    narrow, wide = round(THRESHOLD_WIDTH * rest, 2), round(4.0 * rest, 2)
+    # The blend's two cores run at their shares of the current at the densities of the whole, so their gates are
+    # longer in inverse proportion, and so are those of the mirror branches that each core feeds.
+    gm_length, threshold_length = round(1 / c.blend_share, 2), round(1 / (1 - c.blend_share), 2)
+    core = gm_core(c, bias_rppd("RS", sizes.blend_gm_length, "RSN", "VSS", "blend's constant-gm core resistor"),
+                   gm_length, "blend's constant-gm core", "constant-gm core pmos mirror")
     threshold = [
-        bias_mos("MN3", "nmos", narrow, 1.0, 4, "VG", "RTN", "VSS", "threshold core, gate across RT"),
-        bias_mos("MN4", "nmos", narrow, 1.0, 4, "VQ", "VG", "RTN", "threshold core, follower onto RT"),
+        bias_mos("MN3", "nmos", c.threshold_width, threshold_length, 4, "VG", "RTN", "VSS",
+                 "threshold core, gate across RT"),
+        bias_mos("MN4", "nmos", c.threshold_width, threshold_length, 4, "VQ", "VG", "RTN",
+                 "threshold core, follower onto RT"),
         bias_rppd("RT", sizes.blend_threshold_length, "RTN", "VSS", "threshold core resistor"),
-        bias_mos("MP7", "pmos", wide, 1.0, 2, "VG", "VQ", "VDD", "threshold core pmos mirror"),
-        bias_mos("MP8", "pmos", wide, 1.0, 2, "VQ", "VQ", "VDD", "threshold core pmos mirror, diode")]
-    feeds = [(("MP3", "MP4"), "VP", round(4.0 * share, 2), "constant-gm share of {target} mirror branch"),
-             (("MP5", "MP6"), "VQ", wide, "threshold share of {target} mirror branch")]
-    return (gm_core(c, sizes.blend_gm_length, share, "blend's constant-gm core", "constant-gm core pmos mirror")
-            + threshold + mirror_devices(sizes, feeds)
+        bias_mos("MP7", "pmos", 4.0, threshold_length, 2, "VG", "VQ", "VDD", "threshold core pmos mirror"),
+        bias_mos("MP8", "pmos", 4.0, threshold_length, 2, "VQ", "VQ", "VDD", "threshold core pmos mirror, diode")]
+    feeds = [(("MP3", "MP4"), "VP", gm_length, "constant-gm share of {target} mirror branch"),
+             (("MP5", "MP6"), "VQ", threshold_length, "threshold share of {target} mirror branch")]
+    return (core + threshold + mirror_devices(sizes, feeds)
             + startup_devices(("MS1", "MS2", "MS3"), "SU", "VN", "VP", "constant-gm core ")
             + startup_devices(("MS4", "MS5", "MS6"), "SV", "VG", "VQ", "threshold core "))
 
@@ -1077,11 +1080,12 @@ def main(argv=None):
     parser.add_argument("--targets", metavar="TOML", default=str(TARGETS),
                         help="currents for the op bench, benches/lna_targets.toml")
     parser.add_argument("--folder", help="run folder, a new temporary one by default")
+    parser.add_argument("--bias-law", default=Choices.bias_law, choices=BIAS_LAWS, help="the bias generator's law")
     args = parser.parse_args(argv)
 
     folder = args.folder or tempfile.mkdtemp(prefix="lna_sizing_")
     try:
-        sizes = size(folder)
+        sizes = size(Path(folder).resolve(), replace(Choices(), bias_law=args.bias_law))
     except (SizingError, RuntimeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
