@@ -953,8 +953,9 @@ def size(folder, choices=Choices()):
     size_bias(sizes, runner)
     for corner in ("ss_hot", "ff_cold", "ff_hot"):
         op = block_op(sizes, runner, corner)
+        references = " and ".join(f"{op[figure] * 1e6:.1f}" for figure, *_ in reference_targets(choices))
         sizes.report.append(f"{corner}: M1 {op['i1'] * 1e3:.3f} mA, M3 {op['i3'] * 1e3:.3f} mA, reference "
-                            f"{op['i0'] * 1e6:.1f} uA, IDD {op['idd'] * 1e3:.2f} mA")
+                            f"{references} uA, IDD {op['idd'] * 1e3:.2f} mA")
     return sizes
 
 
