@@ -1,4 +1,5 @@
 import importlib.util
+import math
 from pathlib import Path
 
 import pytest
@@ -16,7 +17,8 @@ def study():
 
 
 def figures(nf_ss, nf_ff, s21=15.0):
-    corner = {"sp.s11_max_db": -15.0, "sp.s21_db": s21, "p1db.p1db_in_dbm": -17.0, "iip3.iip3_dbm": -6.0}
+    corner = {"sp.s11_max_db": -15.0, "sp.s21_db": s21, "p1db.p1db_in_dbm": -17.0, "iip3.iip3_dbm": -6.0,
+              "op.idd_ma": 4.5}
     return {"ss_hot": dict(corner, **{"noise.nf_max_db": nf_ss}), "ff_cold": dict(corner, **{"noise.nf_max_db": nf_ff})}
 
 
@@ -97,3 +99,12 @@ def test_sweep_table_prints_a_failed_point_and_fails_on_a_missing_one(study):
     assert "3.40" in text and "no lg spiral" in text
     with pytest.raises(study.StudyError):
         study.sweep_table(sweep, {"rd_0": entry})
+
+
+def test_smallest_margin_takes_idd_as_a_power_ratio(study):
+    rows = study.limits()
+    tight = figures(3.0, 2.0)
+    tight["ss_hot"]["op.idd_ma"] = 4.95
+    value, row, corner = study.smallest_margin(tight, rows)
+    assert (row, corner) == ("idd", "ss_hot")
+    assert value == pytest.approx(10 * math.log10(5 / 4.95))

@@ -306,7 +306,8 @@ RESULTS = STUDY / "results"
 TEMPLATE = ROOT / "tools" / "lna_sizing.in.rst"
 DOCUMENT = ROOT / "doc" / "lna_sizing.rst"
 SWEEP_CORNERS = ("ss_hot", "ff_cold")
-PICK_ROWS = ("s11_band", "s21", "nf", "p1db", "iip3")
+PICK_ROWS = ("s11_band", "s21", "nf", "p1db", "iip3", "idd")
+PICK_CORNERS = ("ss_hot", "ff_cold", "ff_hot")
 ALL_BENCHES = ("op", "startup", "sp", "noise", "p1db", "iip3")
 SWEEP_COMMAND = "tools/lna_study.py --sweeps"
 PICK_COMMAND = "tools/lna_study.py --pick"
@@ -347,7 +348,7 @@ SWEEPS = (
                 for width, fingers, rows in ((2.5, 60, 10), (3.0, 50, 10), (5.0, 30, 10), (6.0, 25, 5),
                                              (7.5, 20, 5)))),
     Sweep("m1_current", "M1's current through the budget at tt, M3 held", "budget mA",
-          tuple((f"{budget:g}", {"idd_budget_ma": budget}) for budget in (4.1, 4.3, 4.5, 4.7)),
+          tuple((f"{budget:g}", {"idd_budget_ma": budget}) for budget in (4.2, 4.3, 4.4, 4.5, 4.6)),
           corners=("ss_hot", "ff_cold", "ff_hot")),
     Sweep("cex", "Cex from gate to source", "Cex fF",
           tuple((f"{value * 1e15:g}", {"cex": value}) for value in (0.10e-12, 0.12e-12, 0.15e-12, 0.20e-12,
@@ -366,12 +367,13 @@ SWEEPS = (
           benches=FAST_BENCHES + ("p1db",)),
 )
 
-# The first cut of issue 10, the point before M1's tenth row, a lower budget, and the defaults
+# The first cut of issue 10, M1 in eight rows, and the budget either side of the defaults
 CANDIDATES = (
     ("first_cut", {"m1_rows": 6, "m1_fingers": 24, "cex": 0.20e-12, "cin": 4.0e-12, "rd": 500.0,
-                   "output_loss": 0.0}),
-    ("rows8_rd900", {"m1_rows": 8, "m1_fingers": 24, "rd": 900.0}),
+                   "output_loss": 0.0, "bias_law": "constant_gm", "idd_budget_ma": 4.5}),
+    ("rows8", {"m1_rows": 8, "m1_fingers": 24}),
     ("budget43", {"idd_budget_ma": 4.3}),
+    ("budget45", {"idd_budget_ma": 4.5}),
     ("defaults", {}),
 )
 
@@ -398,14 +400,14 @@ def margin(value, least, most):
 
 
 def smallest_margin(figures, rows, names=PICK_ROWS):
-    """The smallest margin of the named rows over the corners, with its row and corner."""
+    """The smallest margin of the named rows over the corners in dB, IDD's as a power ratio, with row and corner."""
     worst = None
     for corner in sorted(figures):
         for name in names:
             figure, least, most = rows[name]
             if figure not in figures[corner]:
                 raise StudyError(f"no {figure} at {corner}")
-            value = margin(figures[corner][figure], least, most)
+            value = bias_margin_db(name, figures[corner][figure], least, most)
             if worst is None or value < worst[0]:
                 worst = (value, name, corner)
     if worst is None:
@@ -481,7 +483,7 @@ def run_sweeps(sweeps=SWEEPS, workers=4):
 
 def run_pick(candidates=CANDIDATES, workers=4):
     named = [(name, overrides) for name, overrides in candidates]
-    points, notes = run_study_points(named, SWEEP_CORNERS, FAST_BENCHES + ("p1db", "iip3"), workers)
+    points, notes = run_study_points(named, PICK_CORNERS, FAST_BENCHES + ("p1db", "iip3"), workers)
     save("pick", points, notes)
     chosen = pick(points, limits())
     print(f"picked {chosen.name}")
@@ -546,17 +548,18 @@ def sweep_table(sweep, entries):
 
 def pick_table(entries, rows):
     heads = ["Point", "Choices against the defaults"]
-    for corner in SWEEP_CORNERS:
+    for corner in PICK_CORNERS:
         heads += [f"{name} {corner}" for name in PICK_ROWS]
     heads += ["Smallest margin"]
     lines = []
     for name, entry in entries.items():
-        choices = ", ".join(f"{key} {value:g}" for key, value in entry["overrides"].items()) or "none"
+        choices = ", ".join(f"{key} {value:g}" if isinstance(value, (int, float)) else f"{key} {value}"
+                            for key, value in entry["overrides"].items()) or "none"
         if entry["error"]:
             lines.append([name, choices] + ["fails"] * (len(heads) - 3) + [entry["error"][:80]])
             continue
         line = [name, choices]
-        for corner in SWEEP_CORNERS:
+        for corner in PICK_CORNERS:
             line += [number_text(entry["figures"][corner][rows[row][0]]) for row in PICK_ROWS]
         value, row, corner = smallest_margin(entry["figures"], rows)
         line.append(f"{value:.2f} ({row}, {corner})")
