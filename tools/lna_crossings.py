@@ -1,0 +1,417 @@
+"""The LNA's benches at the crossings of the specification's ranges, through signoff sim."""
+
+import argparse
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BASE = "signoff/lna.toml"
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
+DESIGN = ROOT / "designs" / "lna.toml"
+NETLIST = "build/netlist/lna.spice"
+FOLDER = ROOT / "build" / "crossings"
+CONFIG = FOLDER / "lna_crossings.toml"
+DOCUMENT = ROOT / "doc" / "lna_crossings.rst"
+COMMAND = "python tools/lna_crossings.py"
+WORKERS = 2
+
+NUMBER = r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_PAIR = re.compile(rf"(\w+)=({NUMBER})")
+SPREAD_PAIR = re.compile(rf"(\w+)=(?:{NUMBER}\.\.{NUMBER}\(sigma {NUMBER}\)|{NUMBER})")
+FIGURE_LINE = re.compile(r"(?P<bench>\w+) (?P<corner>\w+)(?P<mismatch> mismatch)?: (?P<pairs>.*)")
+ROW_LINE = re.compile(rf"row (?P<name>\w+), (?P<verdict>met|missed) on the schematic: (?P<value>{NUMBER})"
+                      rf"(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<where>[\w ]+?)"
+                      rf"(?:; (?P<count>\d+) values from {NUMBER} to {NUMBER}(?:, \d+ outside)?)?")
+UNMEASURED_LINE = re.compile(r"row (?P<name>\w+), not measured: (?P<reason>.*)")
+LIMIT_PHRASE = re.compile(rf"(?:at least (?P<least>{NUMBER}))?(?:, )?(?:at most (?P<most>{NUMBER}))?")
+CLOSING_LINE = re.compile(r"Not a sign-off\. Schematic of lna; runs in \S+")
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Crossing:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str = ""  # bcs or wcs for res and cap alike, empty for the kit's typical cards
+
+
+# Supply 1.14 V to 1.26 V and junction temperature -40 C to 85 C, from the locked limits' header
+CROSSINGS = (
+    Crossing("ss_cold", "ss", 1.14, -40, "wcs"),
+    Crossing("ff_hot_low", "ff", 1.14, 85, "bcs"),
+    Crossing("sf_nominal", "sf", 1.2, 27),
+    Crossing("fs_nominal", "fs", 1.2, 27),
+    Crossing("ss_fast_passives", "ss", 1.14, 85, "bcs"),
+    Crossing("ff_slow_passives", "ff", 1.26, -40, "wcs"),
+)
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    minimum: float | None
+    maximum: float | None
+    unit: str
+    sampled: bool
+
+    @property
+    def bench(self):
+        return self.figure.split(".")[0]
+
+    def limit_text(self):
+        unit = f" {self.unit}" if self.unit else ""
+        if self.minimum is not None and self.maximum is not None:
+            return f"{self.minimum:g} to {self.maximum:g}{unit}"
+        if self.maximum is not None:
+            return f"at most {self.maximum:g}{unit}"
+        return f"at least {self.minimum:g}{unit}"
+
+    def margin(self, value):
+        """Distance inside the limit, negative outside, the nearer side of a range."""
+        sides = []
+        if self.maximum is not None:
+            sides.append(self.maximum - value)
+        if self.minimum is not None:
+            sides.append(value - self.minimum)
+        return min(sides)
+
+
+@dataclass
+class Reading:
+    """One row as signoff sim printed it."""
+    value: float
+    text: str
+    met: bool
+    where: str
+    minimum: float | None
+    maximum: float | None
+
+
+@dataclass
+class Run:
+    crossing: Crossing
+    group: str
+    benches: tuple
+    samples: bool
+    seconds: float = 0.0
+    figures: dict = field(default_factory=dict)  # bench -> figure -> value
+    readings: dict = field(default_factory=dict)  # row -> Reading
+    errors: list = field(default_factory=list)
+
+    @property
+    def out(self):
+        return FOLDER / self.crossing.name / self.group
+
+    @property
+    def printed(self):
+        return FOLDER / self.crossing.name / f"{self.group}.txt"
+
+
+@dataclass
+class Result:
+    crossing: Crossing
+    readings: dict  # row -> Reading
+    errors: list
+    seconds: float
+
+    def missed(self, rows):
+        return [row for row in rows if row.name in self.readings and not self.readings[row.name].met]
+
+
+def locked_rows(path=LIMITS):
+    """The locked rows that gate, in the limits file's order; stretch rows are left out."""
+    rows = []
+    for spec in tomllib.loads(Path(path).read_text())["spec"]:
+        if spec.get("stretch"):
+            continue
+        rows.append(Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"), spec.get("unit", ""),
+                        "samples" in spec))
+    return rows
+
+
+def bench_names(path=ROOT / BASE):
+    return tuple(bench["name"] for bench in tomllib.loads(Path(path).read_text())["bench"])
+
+
+def signoff_corners():
+    return [corner["name"] for path in (LIMITS, ROOT / BASE)
+            for corner in tomllib.loads(path.read_text()).get("corner", [])]
+
+
+def sampled_benches(rows):
+    return tuple(dict.fromkeys(row.bench for row in rows if row.sampled))
+
+
+def configuration(crossings=CROSSINGS):
+    lines = [f"# Generated by {COMMAND}, do not edit.", f'include = "{BASE}"']
+    for crossing in crossings:
+        lines += ["", "[[corner]]", f'name = "{crossing.name}"', f'process = "{crossing.process}"',
+                  f"vdd = {crossing.vdd}", f"temp = {crossing.temp}"]
+        if crossing.passives:
+            lines += [f'res = "{crossing.passives}"', f'cap = "{crossing.passives}"']
+    return "\n".join(lines) + "\n"
+
+
+def limit_values(phrase):
+    match = LIMIT_PHRASE.fullmatch(phrase)
+    if not match or not (match.group("least") or match.group("most")):
+        raise CrossingError(f"unread limit '{phrase}'")
+    least, most = match.group("least"), match.group("most")
+    return (float(least) if least else None), (float(most) if most else None)
+
+
+def read_output(text, corner, benches, samples):
+    """Figures and rows from signoff sim's printout; any line it doesn't know, a bench without figures, a row
+    that was not measured or a missing closing line fails."""
+    figures, spreads, readings = {}, set(), {}
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if not lines or not CLOSING_LINE.fullmatch(lines[-1]):
+        raise CrossingError(f"signoff sim's output at {corner} ends without its closing line")
+
+    for line in lines[:-1]:
+        if match := UNMEASURED_LINE.fullmatch(line):
+            raise CrossingError(f"row {match.group('name')} was not measured at {corner}: {match.group('reason')}")
+        if match := ROW_LINE.fullmatch(line):
+            where = match.group("where")
+            if where != corner and not where.startswith(f"{corner} sample "):
+                raise CrossingError(f"row {match.group('name')} was judged at {where}, not at {corner}")
+            minimum, maximum = limit_values(match.group("limit"))
+            readings[match.group("name")] = Reading(float(match.group("value")), match.group("value"),
+                                                    match.group("verdict") == "met", where, minimum, maximum)
+            continue
+        match = FIGURE_LINE.fullmatch(line)
+        if not match or match.group("bench") not in benches or match.group("corner") != corner:
+            raise CrossingError(f"unread line at {corner}: {line}")
+        pairs = match.group("pairs").split(", ")
+        if match.group("mismatch"):
+            if not all(SPREAD_PAIR.fullmatch(pair) for pair in pairs):
+                raise CrossingError(f"unread line at {corner}: {line}")
+            spreads.add(match.group("bench"))
+        else:
+            found = [FIGURE_PAIR.fullmatch(pair) for pair in pairs]
+            if not all(found):
+                raise CrossingError(f"{match.group('bench')} failed at {corner}: {match.group('pairs')}")
+            figures[match.group("bench")] = {pair.group(1): float(pair.group(2)) for pair in found}
+
+    missing = [bench for bench in benches if bench not in figures]
+    if missing:
+        raise CrossingError(f"signoff sim printed no figures of {', '.join(missing)} at {corner}")
+    unsampled = [bench for bench in samples if bench not in spreads]
+    if unsampled:
+        raise CrossingError(f"signoff sim printed no mismatch samples of {', '.join(unsampled)} at {corner}")
+    return figures, readings
+
+
+def runs(crossing, rows, benches):
+    """The benches that mismatch rows read run with signoff's samples, the rest with none."""
+    sampled = tuple(bench for bench in benches if bench in sampled_benches(rows))
+    nominal = tuple(bench for bench in benches if bench not in sampled)
+    return [Run(crossing, "nominal", nominal, False), Run(crossing, "sampled", sampled, True)]
+
+
+def simulate(run, config):
+    start = time.monotonic()
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), *run.benches, "--corner", run.crossing.name,
+               "-j", "1", "--out", str(run.out.relative_to(ROOT))]
+    if not run.samples:
+        command += ["--samples", "0"]
+    run.out.parent.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    run.seconds = time.monotonic() - start
+    run.printed.write_text(done.stdout + done.stderr)
+
+    # signoff sim exits with 1 when a row is missed, so the printout tells a failed bench
+    if done.returncode not in (0, 1):
+        run.errors.append(f"signoff sim {run.group} exited with {done.returncode}: {done.stderr.strip()[-400:]}")
+        return run
+    samples = run.benches if run.samples else ()
+    try:
+        run.figures, run.readings = read_output(done.stdout, run.crossing.name, run.benches, samples)
+    except CrossingError as error:
+        run.errors.append(str(error))
+    return run
+
+
+def gather(crossing, crossing_runs, rows):
+    """The crossing's rows from its runs; a locked row that no run printed fails the crossing."""
+    readings, errors = {}, []
+    for run in crossing_runs:
+        readings.update(run.readings)
+        errors += run.errors
+    if not errors:
+        errors += [f"signoff sim printed no row {row.name} at {crossing.name}" for row in rows
+                   if row.name not in readings]
+    errors += [f"row {row.name} was judged against {readings[row.name].minimum} to {readings[row.name].maximum}, "
+               f"not the locked {row.limit_text()}" for row in rows if row.name in readings
+               and (readings[row.name].minimum, readings[row.name].maximum) != (row.minimum, row.maximum)]
+    return Result(crossing, {row.name: readings[row.name] for row in rows if row.name in readings}, errors,
+                  sum(run.seconds for run in crossing_runs))
+
+
+def smallest_margins(results, rows):
+    """Each row's smallest margin over the crossings that measured it, with the crossing."""
+    smallest = {}
+    for result in results:
+        for row in rows:
+            if row.name not in result.readings:
+                continue
+            margin = row.margin(result.readings[row.name].value)
+            if row.name not in smallest or margin < smallest[row.name][1]:
+                smallest[row.name] = (result.crossing.name, margin)
+    return smallest
+
+
+def design_point():
+    """The description's own words and the commit that last wrote it."""
+    words = []
+    for line in DESIGN.read_text().splitlines()[1:]:
+        if not line.startswith("#"):
+            break
+        words.append(line.lstrip("# ").strip())
+    commit = subprocess.run(["git", "log", "-1", "--format=%h %s", "--", str(DESIGN)], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--", str(DESIGN)], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    return " ".join(words), commit, bool(changed)
+
+
+def table(header, lines):
+    """An RST simple table."""
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    body = ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
+    head = "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip()
+    return [rule, head, rule, *body, rule]
+
+
+def passives_text(crossing):
+    return {"wcs": "slow (wcs)", "bcs": "fast (bcs)", "": "typical"}[crossing.passives]
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def document(results, rows, seconds, workers, point):
+    words, commit, changed = point
+    failed = [result for result in results if result.errors]
+    missed = [(result, row) for result in results for row in result.missed(rows)]
+    title = "The LNA at the crossings"
+    lines = [f".. Generated by {COMMAND}, do not edit.", "", "=" * len(title), title, "=" * len(title), ""]
+
+    hash_, _, subject = commit.partition(" ")
+    design = f"Its description is the one of commit {hash_}, '{subject}'" + (
+        ", with changes not committed yet" if changed else "")
+    lines += [f"{words} {design}.", "",
+              "We run every bench of the block at the crossings of its supply range (1.14 V to 1.26 V), its "
+              "temperature range (-40 C to 85 C) and the kit's process and passive corners that the sign-off "
+              f"corners ({', '.join(signoff_corners())}) leave out. Each crossing runs the short form of every "
+              "bench on the schematic through signoff sim, the benches that mismatch rows read with signoff's "
+              f"samples ({', '.join(sampled_benches(rows))}) and the others at the nominal draw. Every locked row "
+              "that is not a stretch row is given at each crossing.", ""]
+
+    lines += ["Crossings", "=========", ""]
+    lines += table(["Crossing", "Transistors", "Passives", "Supply (V)", "Temperature (C)"],
+                   [[crossing.name, crossing.process, passives_text(crossing), f"{crossing.vdd:g}",
+                     f"{crossing.temp:g}"] for crossing in (result.crossing for result in results)])
+    lines += [""]
+
+    lines += ["Rows", "====", "", "The margin is the distance inside the limit in the row's unit, and the nearer "
+              "side of a range. A mismatch row gives its worst sample.", ""]
+    body = []
+    for row in rows:
+        for result in results:
+            reading = result.readings.get(row.name)
+            if reading is None:
+                body.append([row.name, result.crossing.name, "none", row.limit_text(), "", "not measured"])
+                continue
+            body.append([row.name, result.crossing.name, reading.text, row.limit_text(),
+                         number(row.margin(reading.value)), "met" if reading.met else "missed"])
+    lines += table(["Row", "Crossing", "Figure", "Limit", "Margin", "Result"], body)
+    lines += [""]
+
+    lines += ["Smallest margins", "================", ""]
+    smallest = smallest_margins(results, rows)
+    lines += table(["Row", "Limit", "Crossing", "Margin"],
+                   [[row.name, row.limit_text(), *((smallest[row.name][0], number(smallest[row.name][1]))
+                                                  if row.name in smallest else ("none", ""))] for row in rows])
+    lines += [""]
+
+    lines += ["Misses and failures", "===================", ""]
+    if not missed and not failed:
+        lines += ["Every row is met at every crossing, and every run printed all its figures.", ""]
+    for result, row in missed:
+        reading = result.readings[row.name]
+        lines += [f"Row {row.name} is missed at {reading.where}, where it reads {reading.text} against "
+                  f"{row.limit_text()}.", ""]
+    for result in failed:
+        lines += [f"Crossing {result.crossing.name} failed: " + " ".join(
+            error.rstrip(".") + "." for error in result.errors), ""]
+
+    lines += ["The run", "=======", "",
+              f"``{COMMAND}`` ran the crossings in {seconds / 60:.0f} minutes, {workers} runs of signoff sim at a "
+              "time with one core each.", ""]
+    lines += table(["Crossing", "Minutes"], [[result.crossing.name, f"{result.seconds / 60:.1f}"]
+                                             for result in results])
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the LNA's benches at the crossings and write their document.")
+    parser.add_argument("--crossings", default=",".join(crossing.name for crossing in CROSSINGS))
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--document", type=Path, default=DOCUMENT)
+    args = parser.parse_args(argv)
+
+    chosen = [crossing for crossing in CROSSINGS if crossing.name in args.crossings.split(",")]
+    unknown = set(args.crossings.split(",")) - {crossing.name for crossing in CROSSINGS}
+    if unknown:
+        parser.error(f"no crossing {', '.join(sorted(unknown))}")
+    start = time.monotonic()
+    built = subprocess.run(["make", NETLIST], cwd=ROOT, capture_output=True, text=True)
+    if built.returncode:
+        print(f"make {NETLIST} failed: {built.stderr.strip()}", file=sys.stderr)
+        return 1
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    CONFIG.write_text(configuration())
+
+    # The long runs go first so that the two workers end together.
+    rows, benches = locked_rows(), bench_names()
+    crossing_runs = {crossing.name: runs(crossing, rows, benches) for crossing in chosen}
+    order = sorted((run for group in crossing_runs.values() for run in group), key=lambda run: run.samples)
+    with ThreadPoolExecutor(args.workers) as pool:
+        for job in as_completed([pool.submit(simulate, run, CONFIG) for run in order]):
+            run = job.result()
+            print(f"{run.crossing.name} {run.group}: {run.seconds / 60:.1f} min"
+                  + (f", {'; '.join(run.errors)}" if run.errors else ""), flush=True)
+    results = [gather(crossing, crossing_runs[crossing.name], rows) for crossing in chosen]
+    seconds = time.monotonic() - start
+
+    args.document.write_text(document(results, rows, seconds, args.workers, design_point()))
+    for result in results:
+        for row in rows:
+            reading = result.readings.get(row.name)
+            if reading:
+                print(f"{result.crossing.name} {row.name} = {number(reading.value)} ({row.limit_text()}), "
+                      f"{'met' if reading.met else 'missed'}")
+        for error in result.errors:
+            print(f"{result.crossing.name} failed: {error}")
+    print(f"crossings ran in {seconds / 60:.1f} min")
+    failed = any(result.errors or result.missed(rows) for result in results)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
