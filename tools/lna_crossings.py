@@ -273,6 +273,11 @@ def smallest_margins(results, rows):
     return smallest
 
 
+def exit_status(results, rows):
+    """1 where a crossing failed or missed a row."""
+    return 1 if any(result.errors or result.missed(rows) for result in results) else 0
+
+
 def design_point():
     """The description's own words and the commit that last wrote it."""
     words = []
@@ -409,8 +414,7 @@ def main(argv=None):
         for error in result.errors:
             print(f"{result.crossing.name} failed: {error}")
     print(f"crossings ran in {seconds / 60:.1f} min")
-    failed = any(result.errors or result.missed(rows) for result in results)
-    return 1 if failed else 0
+    return exit_status(results, rows)
 
 
 if __name__ == "__main__":

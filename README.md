@@ -17,6 +17,7 @@ On a fresh machine of the project's kind, with `PDK_ROOT` pointing at the proces
 | `make layouts` | builds every layout, netlist, record and LEF without the extraction, which is all that the layout check reads |
 | `make views` | builds every LEF and copies it to `views/`, where it is committed and signoff holds it equal to the built one |
 | `python -m rfcells.sizing.lna --write designs/lna.toml` | sizes the LNA from ngspice runs at tt, prints the sizing beside the source paper's values, and writes the block's description and `benches/lna_targets.toml`; both files are committed |
+| `python tools/lna_crossings.py` | runs every LNA bench's short form on the schematic at the six crossings of the supply, temperature and corner ranges that signoff's corners leave out, two runs of `signoff sim` at a time, and writes `doc/lna_crossings.rst`; it takes about 35 minutes, runs outside CI, and the document is committed |
 | `make models/inductor2.lib` | writes the spiral model's ngspice library with `rfcells/spiral_model.py` from the kit's ITF file; the file is committed |
 | `make check` | the test command, which builds everything from source, runs pytest, runs the layout check and the rule script, runs `signoff run` whole on every configuration, and then runs the tests in `tests/after_signoff`, which read signoff's report |
 
