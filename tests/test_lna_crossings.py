@@ -61,10 +61,10 @@ def test_configuration_holds_the_six_crossings():
     assert corners == {
         "ss_cold": {"process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs"},
         "ff_hot_low": {"process": "ff", "vdd": 1.14, "temp": 85, "res": "bcs", "cap": "bcs"},
-        "sf_nominal": {"process": "sf", "vdd": 1.2, "temp": 27},
-        "fs_nominal": {"process": "fs", "vdd": 1.2, "temp": 27},
-        "ss_fast_passives": {"process": "ss", "vdd": 1.14, "temp": 85, "res": "bcs", "cap": "bcs"},
-        "ff_slow_passives": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs"},
+        "sf": {"process": "sf", "vdd": 1.2, "temp": 27},
+        "fs": {"process": "fs", "vdd": 1.2, "temp": 27},
+        "ss_hot_bcs": {"process": "ss", "vdd": 1.14, "temp": 85, "res": "bcs", "cap": "bcs"},
+        "ff_cold_wcs": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs"},
     }
     assert not set(corners) & set(crossings.signoff_corners())
 
@@ -201,7 +201,7 @@ def results_with(values, name):
 
 @pytest.mark.parametrize("name, worse, better", [("idd", 4.8, 4.6), ("s21", 13.0, 15.0), ("im3_slope", 3.25, 2.8)])
 def test_smallest_margin_in_both_orders(name, worse, better):
-    for values in ([("ss_cold", worse), ("sf_nominal", better)], [("sf_nominal", better), ("ss_cold", worse)]):
+    for values in ([("ss_cold", worse), ("sf", better)], [("sf", better), ("ss_cold", worse)]):
         smallest = crossings.smallest_margins(results_with(values, name), [row(name)])
         assert smallest[name] == ("ss_cold", pytest.approx(row(name).margin(worse)))
 

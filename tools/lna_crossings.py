@@ -11,6 +11,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rfcells.sizing import lna  # noqa: E402
+
 BASE = "signoff/lna.toml"
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 DESIGN = ROOT / "designs" / "lna.toml"
@@ -46,15 +50,10 @@ class Crossing:
     passives: str = ""  # bcs or wcs for res and cap alike, empty for the kit's typical cards
 
 
-# Supply 1.14 V to 1.26 V and junction temperature -40 C to 85 C, from the locked limits' header
-CROSSINGS = (
-    Crossing("ss_cold", "ss", 1.14, -40, "wcs"),
-    Crossing("ff_hot_low", "ff", 1.14, 85, "bcs"),
-    Crossing("sf_nominal", "sf", 1.2, 27),
-    Crossing("fs_nominal", "fs", 1.2, 27),
-    Crossing("ss_fast_passives", "ss", 1.14, 85, "bcs"),
-    Crossing("ff_slow_passives", "ff", 1.26, -40, "wcs"),
-)
+# Supply 1.14 V to 1.26 V and junction temperature -40 C to 85 C, from the locked limits' header, as the sizing
+# names them
+CROSSINGS = tuple(Crossing(name, process, vdd, temp, "" if res == "typ" else res)
+                  for name, (process, vdd, temp, res, _) in lna.CROSSINGS.items())
 
 
 @dataclass(frozen=True)
