@@ -236,3 +236,19 @@ def test_block_gm_of_m1_against_the_device_alone(sized, tmp_path):
     assert op["i1"] == pytest.approx(alone.current, rel=0.01)
     # the block holds M1's drain near 0.71 V where the device alone had 0.6 V
     assert op["g1"] == pytest.approx(alone.gm, rel=0.03)
+
+
+def test_supply_branches_of_the_blend():
+    sizes = drawn_sizes(lna.Choices())
+    parts = dict(lna.supply_branches(sizes))
+    assert {name for name, part in parts.items() if part == "start-up"} == {"MS1", "MS4"}
+    assert {name for name, part in parts.items() if part == "mirrors"} == {"MP3", "MP4", "MP5", "MP6"}
+    assert {name for name, part in parts.items() if part == "reference"} == {"MP1", "MP2", "MP7", "MP8"}
+
+
+def test_idd_budget_adds_up_to_the_supply_current(sized, tmp_path):
+    budget = lna.idd_budget(sized, lna.Runner(tmp_path), "tt")
+    assert all(budget[part] > 0 for part in lna.BUDGET)
+    assert abs(budget["rest"]) < 1e-3 * budget["IDD"]
+    assert budget["M1 and M2"] == pytest.approx(sized.m1_current, rel=0.01)
+    assert budget["M3"] == pytest.approx(sized.m3_current, rel=0.01)

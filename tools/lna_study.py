@@ -286,6 +286,7 @@ def bias_study(workers):
     if chosen.error:
         raise StudyError(f"the start-up runs of {chosen.name} failed: {chosen.error}")
     print(startup_table(chosen, BIAS_CORNERS))
+    save("bias", points)
     return points
 
 
@@ -490,9 +491,16 @@ def run_pick(candidates=CANDIDATES, workers=4):
     return points
 
 
+BUDGET_CORNERS = STUDY_CORNERS + tuple(lna.CROSSINGS)
+
+
 def run_chosen(workers=4):
-    """Every bench of the defaults at the four corners of signoff/lna.toml."""
+    """Every bench of the defaults at the four corners of signoff/lna.toml, and IDD by branch at each corner."""
     points, notes = run_study_points([("chosen", {})], STUDY_CORNERS, ALL_BENCHES, workers)
+    point, = points
+    if not point.error:
+        runner = lna.Runner(point.folder / "budget")
+        notes["chosen"]["budget"] = {corner: lna.idd_budget(point.sizes, runner, corner) for corner in BUDGET_CORNERS}
     save("chosen", points, notes)
     return points
 
