@@ -37,23 +37,32 @@ Ports
 The circuit
 ===========
 
-M1, six RF rows of four 5 um fingers, sets the input match with LG in its
+M1, ten RF rows of three 5 um fingers, sets the input match with LG in its
 gate and LS in its source, and CEX from gate to source lowers the gate
 inductance that the match needs. LA runs in series from the drain of M1 to
 the source of the cascode M2, whose gate sits on VDD. M2 drives the tank of
 LD, CD and RD, with CD returned to VDD. CC and the gate capacitance of M3
 divide the tank's swing down to the common-source buffer M3, whose drain is
-matched to 50 ohm by LD2 to VDD and CO in series to RFOUT. M1, M2 and M3
-carry rfmode=1, the kit's RF model, and every row of an RF device is an
-instance of its own.
+matched to 50 ohm by LD2 to VDD and CO in series to RFOUT. RLOUT, 1.5 kohm
+of rppd from RFOUT to VSS, loads the output port below the band, where the
+DC blocks would otherwise leave both ports nearly lossless and mu only just
+above 1. M1, M2 and M3 carry rfmode=1, the kit's RF model, and every row of
+an RF device is an instance of its own.
 
-A constant-gm reference (MN1, MN2 at four times MN1, RS on rppd, and the
-pmos mirror MP1 and MP2) feeds two pmos branches. MP3 feeds the diode MB1,
-whose gate biases M1 through RB1 into the gate side of LG, and MP4 feeds
-the diode MB3, which biases M3 through RB3. CB1 and CB3 decouple the two
-bias lines. MS1, a long pmos, lifts the node SU while the reference is off,
-and MS3 then pulls the pmos gates down until the reference conducts and
-MS2 pulls SU low again. CS, 20 pF of MIM, decouples VDD beside the loads.
+The bias generator blends two references. A constant-gm core (MN1, MN2 at
+four times MN1, RS on rppd, and the pmos mirror MP1 and MP2) gives a quarter
+of the reference current, and a threshold core (MN3 across RT on rppd, the
+follower MN4 and the pmos mirror MP7 and MP8) gives the rest, its current
+Vgs/RT falling with temperature where the constant-gm core's rises. Each
+core feeds a share of both mirror branches, MP3 and MP5 into the diode MB1
+and MP4 and MP6 into the diode MB3, with gate lengths in proportion to the
+shares. MB1 biases M1 through RB1 into the gate side of LG, and MB3 biases
+M3 through RB3. CB1 and CB3 decouple the two bias lines. Each core has its
+own start-up: a long pmos (MS1, MS4) lifts a node while the core is off, a
+small nmos (MS3, MS6) then pulls the core's pmos gates down, and the
+core's own current turns the release device (MS2, MS5) on to end it. CS,
+20 pF of MIM, decouples VDD beside the loads. "LNA sizing study" (section
+The bias law) shows why the blend and not a single reference.
 
 Sizing
 ======
@@ -68,7 +77,7 @@ gm and gds from the operating point and the capacitances from an .ac at
    -20 dBm and S21 of 16 dB, with 0.7 of the drain's signal current in the
    load and 1.3 times the peak (review finding R5), and the output L-match
    from 50 ohm to 650 ohm against M3's drain capacitance;
-2. gives M1 the rest of a 4.5 mA budget at tt;
+2. gives M1 the rest of a 4.4 mA budget at tt;
 3. widens M2 by rows of 4 until La = 1/(w0^2 (Cout1 + Cin2 + Cla)) lands
    in 4 to 5 nH, with La's own oxide capacitance counted;
 4. solves Ls = 50 Ctot/gm and the series resonance of Lg and Ls with Ctot
@@ -78,8 +87,9 @@ gm and gds from the operating point and the capacitances from an .ac at
    S21 of the whole block peaks at 2.44 GHz and CC until S21 there is
    16 dB, with the supply fed through 1 nH and 0.5 ohm as the sp bench
    feeds it;
-6. sets the reference resistor and each mirror's diode width by runs of the
-   whole block at tt, each mirror at its device's real drain voltage.
+6. sets each reference core's resistor and each mirror's diode width by
+   runs of the whole block at tt, each mirror at its device's real drain
+   voltage.
 
 Each spiral is the best of a few families of width and turns, with its
 inner diameter solved for the inductance on the library's spiral model: the
@@ -94,29 +104,30 @@ source paper's values stand beside ours for comparison only.
 
    M3 at 1.83 mA: output P1dB -5.0 dBm into 650 ohm needs a drain peak of 1.41 mA, taken 1.3 times;
      gm 12.8 mS, Cgg 37.2 fF, Cdd 27.3 fF
-   M1 at 2.51 mA, the rest of 4.5 mA: 6 rows of 4 fingers, gm 25.9 mS, gds 1.41 mS, Cgs 93.7 fF,
-     Cgd 54.4 fF, Re(1/Y11) 8.4 ohm
-   M2 4 rows of 70 fingers: source capacitance 539 fF, with M1's drain 92 fF and La's own 228 fF,
-     La = 4.96 nH (w 14 um, s 2.1 um, d 232.41 um, 3 turns)
-   input by hand: gm 25.9 mS, Cgs 93.7 fF with Cex 200 fF gives Ctot 294 fF, Ls 0.57 nH, Lg 14.98 nH
+   M1 at 2.41 mA, the rest of 4.4 mA: 10 rows of 3 fingers, gm 27.1 mS, gds 1.51 mS, Cgs 115.1 fF,
+     Cgd 68.3 fF, Re(1/Y11) 5.4 ohm
+   M2 4 rows of 65 fingers: source capacitance 526 fF, with M1's drain 116 fF and La's own 227 fF,
+     La = 4.90 nH (w 14 um, s 2.1 um, d 230.42 um, 3 turns)
+   input by hand: gm 27.1 mS, Cgs 115.1 fF with Cex 150 fF gives Ctot 265 fF, Ls 0.49 nH, Lg 16.09 nH
+     (Cin 8 pF in series)
    output match to 650 ohm: Co 377 fF, Ld2 11.35 nH (w 12 um, s 2.1 um, d 177.96 um, 5 turns)
-   tank by hand: Ld 3.00 nH (w 16 um, s 2.1 um, d 300.57 um, 2 turns) needs 1419 fF, less M2's drain
-     1197 fF and the divider 22 fF, so Cd 200 fF
-   input refined on the first stage with its load in 3 runs: Zin 50.0-0.0j ohm, Ls 1.82 nH
-     (w 12 um, s 2.1 um, d 194.5 um, 2 turns), Lg 12.54 nH (w 12 um, s 2.1 um, d 190.17 um, 5 turns)
-   gain in 8 runs of the whole block: S21 16.12 dB at 2.44 GHz, peak at 2.440 GHz, with Cd 367 fF
-     and Cc 80.8 fF, which passes 0.68 of the tank's swing against M3's 37 fF
-   bias in 3 runs of the whole block at tt: reference 40.0 uA on 11.32 um of rppd, M1 2.499 mA,
-     M3 1.826 mA, IDD 4.53 mA
-   ss_hot: M1 2.416 mA, M3 1.790 mA, reference 40.5 uA, IDD 4.41 mA
-   ff_cold: M1 2.480 mA, M3 1.765 mA, reference 38.2 uA, IDD 4.44 mA
-   ff_hot: M1 3.685 mA, M3 2.615 mA, reference 60.3 uA, IDD 6.61 mA
+   tank by hand: Ld 3.19 nH (w 14 um, s 2.1 um, d 311.31 um, 2 turns) needs 1332 fF, less M2's drain
+     1110 fF and the divider 22 fF, so Cd 200 fF
+   input refined on the first stage with its load in 3 runs: Zin 49.9+0.2j ohm, Ls 2.13 nH
+     (w 24 um, s 2.1 um, d 236.7 um, 2 turns), Lg 11.78 nH (w 12 um, s 2.1 um, d 182.46 um, 5 turns)
+   gain in 5 runs of the whole block: S21 15.93 dB at 2.44 GHz, peak at 2.440 GHz, with Cd 355 fF
+     and Cc 61.9 fF, which passes 0.62 of the tank's swing against M3's 37 fF
+   bias in 3 runs of the whole block at tt: blend reference, MN1 10.0 uA with blend gm length
+     45.88 um, MN4 30.0 uA with blend threshold length 45.71 um, M1 2.412 mA, M3 1.832 mA, IDD 4.45 mA
+   ss_hot: M1 2.187 mA, M3 1.699 mA, reference 10.6 and 27.3 uA, IDD 4.08 mA
+   ff_cold: M1 2.572 mA, M3 1.900 mA, reference 9.0 and 32.3 uA, IDD 4.70 mA
+   ff_hot: M1 2.750 mA, M3 1.938 mA, reference 15.3 and 26.4 uA, IDD 4.91 mA
    source paper (0.35 um, for comparison only) against ours:
-     La: paper 2.56 nH, ours 4.96 nH
-     C2: paper 3 pF, ours 0.37 pF (Cd)
+     La: paper 2.56 nH, ours 4.90 nH
+     C2: paper 3 pF, ours 0.36 pF (Cd)
      RB: paper 2 kohm, ours 20 kohm
 
-The hand step's Ls is a third of the refined one. With CEX from gate to
+The hand step's Ls is a quarter of the refined one. With CEX from gate to
 source and Cgd to the grounded drain, gm Ls/Ctot overstates Re(Zin), and
 the gate resistance, the spirals' loss and the midpoint's feedback move it
 further, which is why the sizing refines Lg and Ls on the first stage. A

@@ -491,16 +491,13 @@ def run_pick(candidates=CANDIDATES, workers=4):
     return points
 
 
-BUDGET_CORNERS = STUDY_CORNERS + tuple(lna.CROSSINGS)
-
-
 def run_chosen(workers=4):
     """Every bench of the defaults at the four corners of signoff/lna.toml, and IDD by branch at each corner."""
     points, notes = run_study_points([("chosen", {})], STUDY_CORNERS, ALL_BENCHES, workers)
     point, = points
     if not point.error:
         runner = lna.Runner(point.folder / "budget")
-        notes["chosen"]["budget"] = {corner: lna.idd_budget(point.sizes, runner, corner) for corner in BUDGET_CORNERS}
+        notes["chosen"]["budget"] = {corner: lna.idd_budget(point.sizes, runner, corner) for corner in BIAS_CORNERS}
     save("chosen", points, notes)
     return points
 
@@ -529,7 +526,7 @@ def sweep_table(sweep, entries):
         if sweep.name == "m1_current":
             heads.append(f"IDD {corner}")
         if "p1db" in sweep.benches:
-            heads.append(f"P1dB {corner}")
+            heads += [f"P1dB {corner}", f"S22 {corner}"]
     heads += ["M1 mA", "Lg nH", "Lg Q 85 C", "Cc fF"]
     rows = []
     for index, (label, _) in enumerate(sweep.values):
@@ -546,7 +543,7 @@ def sweep_table(sweep, entries):
             if sweep.name == "m1_current":
                 row.append(number_text(figures["op.idd_ma"]))
             if "p1db" in sweep.benches:
-                row.append(number_text(figures["p1db.p1db_in_dbm"]))
+                row += [number_text(figures["p1db.p1db_in_dbm"]), number_text(figures["sp.s22_max_db"])]
         notes = entry["sizing"]
         row += [number_text(notes["m1_ma"]), number_text(notes["lg_nh"]), number_text(notes["lg_q85"]),
                 number_text(notes["cc_ff"], 1)]
@@ -628,8 +625,72 @@ def rows_table(rows, columns):
     return list_table(heads, lines)
 
 
+def budget_table(budget):
+    heads = ["Corner"] + list(lna.BUDGET) + ["IDD"]
+    lines = []
+    for corner in BIAS_CORNERS:
+        if corner not in budget:
+            raise StudyError(f"the chosen point's budget has no {corner}")
+        lines.append([corner] + [number_text(budget[corner][part] * 1e3, 3) for part in heads[1:]])
+    return list_table(heads, lines)
+
+
+def bias_rst(entries, limits):
+    heads = ["Law", "Corner"] + [name for name, *_ in BIAS_COLUMNS]
+    lines, margins = [], []
+    for name, entry in sorted(entries.items()):
+        law = name.removeprefix("bias_")
+        if entry["error"]:
+            lines.append([law, "all", "fails"] + [""] * (len(heads) - 4) + [entry["error"][:80]])
+            continue
+        for corner in BIAS_CORNERS:
+            figures = entry["figures"][corner]
+            lines.append([law, corner] + [form.format(figures[key]) for _, key, form in BIAS_COLUMNS])
+        value, row, corner = bias_smallest_margin(entry["figures"], BIAS_CORNERS, limits)
+        margins.append([law, f"{value:.3f}", row, corner])
+    return (list_table(heads, lines) + "\n\n"
+            + list_table(["Law", "Smallest margin dB", "Row", "Corner"], margins))
+
+
+def startup_rst(entries, law):
+    entry = entries.get(f"bias_{law}")
+    if entry is None or entry["error"]:
+        raise StudyError(f"the bias results hold no start-up runs of {law}")
+    heads = ["Corner", "idd_err_pct", "IDD op mA", "IDD after 10 us mA", "IDD after 10 ms mA"]
+    lines = []
+    for corner in BIAS_CORNERS:
+        figures = entry["figures"][corner]
+        lines.append([corner, f"{figures['startup.idd_err_pct']:.2g}"] + [
+            number_text(figures[key], 3) for key in ("startup.idd_op_ma", "startup.idd_fast_ma",
+                                                      "startup.idd_slow_ma")])
+    return list_table(heads, lines)
+
+
+def times_table(times):
+    lines = []
+    for part, command in (("sweeps", "--sweeps --workers 4"), ("pick", "--pick --workers 4"),
+                          ("la", "--la --workers 4"), ("stability", "--stability --workers 4"),
+                          ("chosen", "--chosen --workers 4"), ("bias", "--bias --workers 4")):
+        if part not in times:
+            raise StudyError(f"no wall time of the {part} part")
+        lines.append(f"   * - {part}\n     - ``tools/lna_study.py {command}``\n     - {times[part] / 60:.0f} min")
+    return "\n".join(lines)
+
+
+def record_time(part, seconds):
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    path = RESULTS / "times.json"
+    times = json.loads(path.read_text()) if path.exists() else {}
+    times[part] = round(seconds)
+    path.write_text(json.dumps(times, indent=1, sort_keys=True))
+
+
 def extra_tables():
-    return {"la": rows_table(load("la"), LA_COLUMNS), "stability": rows_table(load("stability"), STABILITY_COLUMNS)}
+    bias = load("bias")
+    chosen = load("chosen")["chosen"]
+    return {"la": rows_table(load("la"), LA_COLUMNS), "stability": rows_table(load("stability"), STABILITY_COLUMNS),
+            "budget": budget_table(chosen["sizing"]["budget"]), "bias": bias_rst(bias, bias_limits()),
+            "startup": startup_rst(bias, lna.Choices().bias_law), "times": times_table(load("times"))}
 
 
 # variants of the committed description, for La's cases and the low-frequency loss (issue 11)
@@ -1031,6 +1092,7 @@ def main(argv=None):
             if wanted:
                 start = time.monotonic()
                 points = step(workers=args.workers)
+                record_time(step.__name__.removeprefix("run_"), time.monotonic() - start)
                 print(f"{step.__name__}: {len(points)} points in {time.monotonic() - start:.0f} s")
                 for point in points:
                     if point.error:
@@ -1051,6 +1113,7 @@ def main(argv=None):
             rows = la_study(workers=args.workers, **chosen)
             save_rows("la", rows)
             print(table(rows, LA_COLUMNS))
+            record_time("la", time.monotonic() - start)
             print(f"la_study: {time.monotonic() - start:.0f} s")
             failed = any("error" in row for row in rows)
         if args.stability:
@@ -1058,6 +1121,7 @@ def main(argv=None):
             rows = stability_study(workers=args.workers, **chosen)
             save_rows("stability", rows)
             print(table(rows, STABILITY_COLUMNS))
+            record_time("stability", time.monotonic() - start)
             print(f"stability_study: {time.monotonic() - start:.0f} s")
             failed = failed or any("error" in row for row in rows)
             try:
@@ -1072,7 +1136,9 @@ def main(argv=None):
 
     if args.bias:
         try:
+            start = time.monotonic()
             bias_study(args.workers)
+            record_time("bias", time.monotonic() - start)
         except StudyError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
