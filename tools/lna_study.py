@@ -516,13 +516,13 @@ def list_table(heads, rows):
     return "\n".join(lines)
 
 
-SWEEP_FIGURES = (("NF", "noise.nf_max_db"), ("S21", "sp.s21_db"), ("S11", "sp.s11_max_db"))
+SWEEP_FIGURES = (("NF", "noise.nf_max_db", 3), ("S21", "sp.s21_db", 2), ("S11", "sp.s11_max_db", 2))
 
 
 def sweep_table(sweep, entries):
     heads = [sweep.column]
     for corner in sweep.corners:
-        heads += [f"{label} {corner}" for label, _ in SWEEP_FIGURES]
+        heads += [f"{label} {corner}" for label, *_ in SWEEP_FIGURES]
         if sweep.name == "m1_current":
             heads.append(f"IDD {corner}")
         if "p1db" in sweep.benches:
@@ -539,7 +539,7 @@ def sweep_table(sweep, entries):
         row = [label]
         for corner in sweep.corners:
             figures = entry["figures"][corner]
-            row += [number_text(figures[key]) for _, key in SWEEP_FIGURES]
+            row += [number_text(figures[key], digits) for _, key, digits in SWEEP_FIGURES]
             if sweep.name == "m1_current":
                 row.append(number_text(figures["op.idd_ma"]))
             if "p1db" in sweep.benches:
@@ -1071,6 +1071,37 @@ def table(rows, columns):
     return "\n".join(lines)
 
 
+def run_part(part, workers, chosen):
+    """One part of the study, its results saved and its wall time kept; true where some point failed."""
+    start = time.monotonic()
+    failed = False
+    if part in ("sweeps", "pick", "chosen"):
+        points = {"sweeps": run_sweeps, "pick": run_pick, "chosen": run_chosen}[part](workers=workers)
+        for point in points:
+            if point.error:
+                print(point.name, "failed:", point.error)
+        failed = part == "chosen" and any(point.error for point in points)
+    elif part == "la":
+        rows = la_study(workers=workers, **chosen)
+        save_rows("la", rows)
+        print(table(rows, LA_COLUMNS))
+        failed = any("error" in row for row in rows)
+    elif part == "stability":
+        rows = stability_study(workers=workers, **chosen)
+        save_rows("stability", rows)
+        print(table(rows, STABILITY_COLUMNS))
+        failed = any("error" in row for row in rows)
+        label, met, least = cheapest(rows, chosen.get("corners", STABILITY_CORNERS))
+        words = "meets" if met else "misses"
+        print(f"cheapest loss: {label}, least mu at {LOW_GHZ:g} GHz {least:.4f}; it {words} mu >= {LEAST_MU:g} "
+              f"at every corner with NF at {NF_CORNER} up by at most {NF_RISE_DB:g} dB")
+    else:
+        bias_study(workers)
+    record_time(part, time.monotonic() - start)
+    print(f"{part}: {time.monotonic() - start:.0f} s")
+    return failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the LNA's sizing study on the schematic.")
     parser.add_argument("point", nargs="*", help="NAME or NAME:key=value,key=value, a quick look at points")
@@ -1087,62 +1118,17 @@ def main(argv=None):
                         help="compare the bias laws at the corners and crossings, then run the pick's start-up")
     args = parser.parse_args(argv)
 
-    try:
-        for wanted, step in ((args.sweeps, run_sweeps), (args.pick, run_pick), (args.chosen, run_chosen)):
-            if wanted:
-                start = time.monotonic()
-                points = step(workers=args.workers)
-                record_time(step.__name__.removeprefix("run_"), time.monotonic() - start)
-                print(f"{step.__name__}: {len(points)} points in {time.monotonic() - start:.0f} s")
-                for point in points:
-                    if point.error:
-                        print(point.name, "failed:", point.error)
-        if args.document:
-            print("wrote", document())
-    except StudyError as error:
-        print("study:", error, file=sys.stderr)
-        return 1
-    if args.sweeps or args.pick or args.chosen or args.document:
-        return 0
-
-    if args.la or args.stability:
+    parts = [part for part in ("sweeps", "pick", "la", "stability", "chosen", "bias") if getattr(args, part)]
+    if parts or args.document:
         chosen = {} if args.corners == parser.get_default("corners") else {"corners": tuple(args.corners.split(","))}
-        failed = False
-        if args.la:
-            start = time.monotonic()
-            rows = la_study(workers=args.workers, **chosen)
-            save_rows("la", rows)
-            print(table(rows, LA_COLUMNS))
-            record_time("la", time.monotonic() - start)
-            print(f"la_study: {time.monotonic() - start:.0f} s")
-            failed = any("error" in row for row in rows)
-        if args.stability:
-            start = time.monotonic()
-            rows = stability_study(workers=args.workers, **chosen)
-            save_rows("stability", rows)
-            print(table(rows, STABILITY_COLUMNS))
-            record_time("stability", time.monotonic() - start)
-            print(f"stability_study: {time.monotonic() - start:.0f} s")
-            failed = failed or any("error" in row for row in rows)
-            try:
-                label, met, least = cheapest(rows, chosen.get("corners", STABILITY_CORNERS))
-            except StudyError as error:
-                print(f"cheapest loss: none, {error}")
-                return 1
-            words = "meets" if met else "misses"
-            print(f"cheapest loss: {label}, least mu at {LOW_GHZ:g} GHz {least:.4f}; it {words} mu >= {LEAST_MU:g} "
-                  f"at every corner with NF at {NF_CORNER} up by at most {NF_RISE_DB:g} dB")
-        return 1 if failed else 0
-
-    if args.bias:
         try:
-            start = time.monotonic()
-            bias_study(args.workers)
-            record_time("bias", time.monotonic() - start)
+            failed = any([run_part(part, args.workers, chosen) for part in parts])
+            if args.document:
+                print("wrote", document())
         except StudyError as error:
-            print(f"error: {error}", file=sys.stderr)
+            print("study:", error, file=sys.stderr)
             return 1
-        return 0
+        return 1 if failed else 0
 
     corners = args.corners.split(",")
     config = str(bias_config().relative_to(ROOT)) if set(corners) & set(lna.CROSSINGS) else CONFIG

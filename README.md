@@ -2,7 +2,7 @@
 
 rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and a LEF abstract. Its first customer is a 2.4 GHz cascode LNA at 1.2 V, whose schematic is described from the library's primitives in `designs/lna.toml`, sized by `rfcells/sizing/lna.py` and signed off on the schematic until it is laid out. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the interdigitated and common-centroid pairs, the resistor row and the tapped ladder, the MIM array, the spiral with its model and the project's extraction of cells that hold spirals, the description reader, the tiler with its trunk and branch routes and RF paths, the netlister, the LEF writer, the layout check and the rule script, with their test cells held by signoff.
 
-`doc/descriptions.rst` explains how to describe a cell, `doc/library.rst` how the primitives are drawn, and `doc/lna.rst` the LNA's schematic, its sizing and its figures on the schematic.
+`doc/descriptions.rst` explains how to describe a cell, `doc/library.rst` how the primitives are drawn, `doc/lna.rst` the LNA's schematic, its sizing and its figures on the schematic, `doc/lna_sizing.rst` the study behind the sizing, and `doc/lna_crossings.rst` the block at the crossings of its ranges.
 
 ## Commands
 
@@ -17,6 +17,7 @@ On a fresh machine of the project's kind, with `PDK_ROOT` pointing at the proces
 | `make layouts` | builds every layout, netlist, record and LEF without the extraction, which is all that the layout check reads |
 | `make views` | builds every LEF and copies it to `views/`, where it is committed and signoff holds it equal to the built one |
 | `python -m rfcells.sizing.lna --write designs/lna.toml` | sizes the LNA from ngspice runs at tt, prints the sizing beside the source paper's values, and writes the block's description and `benches/lna_targets.toml`; both files are committed |
+| `python tools/lna_study.py --sweeps --pick --la --stability --chosen --bias --document` | runs the LNA's sizing study on the schematic through `signoff sim` and writes `doc/lna_sizing.rst`; each part can run alone, the whole takes about an hour on eight cores, runs outside CI, and the document is committed |
 | `python tools/lna_crossings.py` | runs every LNA bench's short form on the schematic at the six crossings of the supply, temperature and corner ranges that signoff's corners leave out, two runs of `signoff sim` at a time, and writes `doc/lna_crossings.rst`; it takes about 35 minutes, runs outside CI, and the document is committed |
 | `make models/inductor2.lib` | writes the spiral model's ngspice library with `rfcells/spiral_model.py` from the kit's ITF file; the file is committed |
 | `make check` | the test command, which builds everything from source, runs pytest, runs the layout check and the rule script, runs `signoff run` whole on every configuration, and then runs the tests in `tests/after_signoff`, which read signoff's report |
