@@ -199,9 +199,12 @@ the part it belongs to.
      - serious
      - Both are added to the crossings. D1 below makes the fast, hot case a
        fourth corner.
-     - The crossings run at the corner review, not built yet. A crossing
-       that fails is kept as a corner or a pending row. C1 below widens this
-       run.
+     - The crossings run, ``tools/lna_crossings.py``, whose document "The
+       LNA at the crossings" gives every locked row at ss, -40 C and 1.14 V
+       with slow passives and at ff, 85 C and 1.14 V with fast passives,
+       among six crossings. ff_hot is the fourth corner of
+       ``signoff/lna.toml``. A crossing that fails is a pending row
+       (``open:lna:crossings``).
    * - R5
      - Only about 0.7 of the buffer's drain signal current reaches the load
        through Ld2 and the output match, so a buffer biased at the bare peak
@@ -359,7 +362,10 @@ carry when they land. In the cases, e is the source EMF of the 50 ohm input.
      - In the crossings run, each corner review runs the short form of every
        LNA bench, startup included, at every crossing, and holds every
        locked row that is not a stretch row there.
-     - The crossings run at the corner review, not built yet.
+     - The crossings run, ``tools/lna_crossings.py`` and "The LNA at the
+       crossings", which runs the short form of every bench, startup
+       included, at the six crossings and holds every locked row that is not
+       a stretch row there, the mismatch rows over signoff's 20 samples.
    * - C2
      - Our extraction switches each spiral's oxide branch off and puts plain
        capacitors from its ports to the substrate, so no current reaches the

@@ -1,3 +1,4 @@
+import tomllib
 import importlib.util
 import math
 import shutil
@@ -259,3 +260,12 @@ def test_remove_instance_drops_its_table_and_comment(tmp_path):
     assert len(text.splitlines()) - len(removed.splitlines()) == 8
     with pytest.raises(study.StudyError):
         study.remove_instance(removed, "RLOUT")
+
+
+def test_an_instance_added_after_a_removed_one_takes_a_free_slot(tmp_path):
+    text = study.remove_instance(study.DESCRIPTION.read_text(), "RLOUT")
+    added = study.add_instance(text, "test loss", "RLOUT", "resistor", study.rppd_parameters(1500.0),
+                               {"PLUS": "RFOUT", "MINUS": "VSS", "B": "VSS"})
+    slots = [tuple(item["slot"]) for item in tomllib.loads(added)["instance"]]
+    assert len(slots) == len(set(slots))
+    read_back(tmp_path, added)

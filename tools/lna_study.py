@@ -778,10 +778,14 @@ def edit_instance(text, name, parameters=None, pins=None):
 
 def add_instance(text, role, name, primitive, parameters, pins):
     """The description with one more instance, in the next slot of the sizing's grid."""
-    names = [entry.get("name") for entry in tomllib.loads(text).get("instance", [])]
-    if name in names:
+    entries = tomllib.loads(text).get("instance", [])
+    if name in [entry.get("name") for entry in entries]:
         raise StudyError(f"the description has an instance {name} already")
-    count = len(names)
+
+    # after the last slot taken, which a removed instance may have left short of the count
+    taken = [entry["slot"][1] // lna.SLOT_PITCH[1] * lna.SLOT_COLUMNS + entry["slot"][0] // lna.SLOT_PITCH[0]
+             for entry in entries if "slot" in entry]
+    count = max(taken, default=-1) + 1
     slot = [(count % lna.SLOT_COLUMNS) * lna.SLOT_PITCH[0], (count // lna.SLOT_COLUMNS) * lna.SLOT_PITCH[1]]
     return text.rstrip("\n") + "\n" + "\n".join(
         ["", f"# {role}", "[[instance]]", f'name = "{name}"', f'primitive = "{primitive}"',
