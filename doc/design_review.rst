@@ -29,9 +29,12 @@ settle it.
        shielded Lg takes ff_hot to 2.92 dB before any retune. The library's
        shielded spiral of Lg's effective inductance, spiral_lg_shielded,
        reads Q 12.54 at ss_hot after extraction against 10.45 for the plain
-       spiral_lg_plain.
-     - The sizing study (``open:lna:study``), which chooses a shield or none
-       for each spiral, and row ``nf`` (``lna:spec:nf*``).
+       spiral_lg_plain. The re-sized block reads 3.40 dB at ss_hot and
+       3.21 dB at ff_hot on the schematic with a plain Lg of 12 um and five
+       turns ("LNA sizing study"). The study swept Lg's family but not the
+       shield, because the sizing code has no shielded spiral yet.
+     - The extracted first stage (issue 19) and row ``nf`` on the extracted
+       block (``lna:spec:nf``).
    * - Gate capacitance on the extracted netlist
      - Every extraction writes pre_layout=0, and the kit's model cards then
        shorten the gate's overlap and charge length, so a first stage sized
@@ -50,18 +53,19 @@ settle it.
        5 GHz, and the first cut's Ld2 is 8.0 nH. The sizing code keeps every
        spiral's self-resonance above 4.4 GHz and took Ld2 at 11.35 nH for a
        650 ohm match.
-     - The sizing study (``open:lna:study``), which picks each spiral's size
-       and shield against the block's own rows.
+     - The sizing code, which keeps every spiral's self-resonance above
+       4.4 GHz, and the block's rows on its extracted netlist. The shield
+       stays unstudied.
    * - The bias law over the paired corners
      - The lock pairs slow transistors with high-resistance passives and
        fast ones with low-resistance passives. Neither a resistor-referenced
        mirror nor a constant-gm reference on rppd then closes over the
-       corners (R2, D1), and no tt current meets both NF at ss_hot and IDD
-       at the fast, hot crossing.
-     - The sizing study's bias table (``open:lna:study``) and rows ``idd``
-       and ``nf`` at ff_hot and ss_hot (``lna:spec:idd*``,
-       ``lna:spec:nf*``), which the first cut misses on the schematic with
-       6.61 mA and 3.77 dB.
+       corners (R2, D1). The sizing study's bias table compares four laws at
+       the four corners and six crossings, and only a blend of a constant-gm
+       core and a threshold core holds both NF and IDD, IDD at ff_hot by
+       0.09 mA.
+     - Rows ``idd`` and ``nf`` on the extracted block (``lna:spec:idd``,
+       ``lna:spec:nf``) and the crossings run at each corner review.
    * - Gate resistance of the RF model
      - rfmode=1 puts 40 ohm (rgo) in series with each instance's gate,
        whatever its fingers, a noisy resistor in series with the 50 ohm
@@ -78,10 +82,10 @@ settle it.
        to 3.08 dB, ff_hot 3.72 to 3.08 dB). The RF device now writes
        one instance a row, and its gate feed, which read 9.8 ohm in
        signoff's extraction of rfnmos24, now goes through Metal3 rails.
-     - The sizing study, which sweeps the rows of M1 and M2
-       (``open:lna:study``), and the first stage's comparison of the kit's
-       two netlist forms (issue 19). The sizing code takes M1 as 6 rows of
-       4 and M2 as 4 rows of 70.
+     - The sizing study's sweeps of M1's rows and finger width ("LNA sizing
+       study", section Sweeps), which put M1 in 10 rows of three 5 um
+       fingers, and the first stage's comparison of the kit's two netlist
+       forms (issue 19). M2 is 4 rows of 65.
    * - Source wiring of the RF rows
      - The extracted row cells lose 3.7 % (rfnmos24_rows6) and 6.7 %
        (rfnmos24_rows8) of gm against their schematics at tt, where the
@@ -109,9 +113,10 @@ settle it.
      - The datasheet (``open:view:datasheet``).
    * - Stability at 0.1 GHz
      - The DC blocks make both ports nearly lossless reflections at
-       0.1 GHz, where the study's mu was 1.0001, so the bias network must
-       load the ports resistively there.
-     - Row ``stability`` (``lna:spec:stability*``).
+       0.1 GHz, where mu read 1.00003 without a loss. RLOUT, 1.5 kohm of
+       rppd from RFOUT to VSS, holds mu at 1.060 or more at the four
+       corners ("LNA sizing study", section Stability below the band).
+     - Row ``stability`` on the extracted block (``lna:spec:stability``).
    * - Extraction of transistors
      - pex refuses a cell that holds transistors, so no part of the block
        can be extracted yet (``lna:pex``), and the extracted transients' run
@@ -158,13 +163,16 @@ the part it belongs to.
        of the whole first stage. The sizing study runs La at half, one and
        two times its value and as a shunt branch. The specification carries
        a stability row (mu from 0.1 to 10 GHz).
-     - The sizing code, which widens M2 to 4 rows of 70 fingers so that La
-       is 4.96 nH and refines Lg and Ls on the first stage with its midpoint
+     - The sizing code, which widens M2 to 4 rows of 65 fingers so that La
+       is 4.90 nH and refines Lg and Ls on the first stage with its midpoint
        network and load, and rows ``s11_band``, ``stability`` and ``p1db``
        on the LNA's sp and p1db benches, held on the schematic at the four
-       corners (S11 at most -15.8 dB, mu at least 1.00003, P1dB -16.2 to
-       -17.5 dBm). The sizing study's report and the rows on the extracted
-       block are not built yet.
+       corners (S11 at most -14.0 dB, mu at least 1.060, P1dB -17.2 to
+       -19.6 dBm). The sizing study's La table runs La at half, one and two
+       times its value and as a shunt branch with the midpoint's swing and
+       impedance ("LNA sizing study", section La). Twice the value loses
+       the match, S11 -3.8 to -4.9 dB. The rows on the extracted block are
+       not built yet.
    * - R2
      - With a resistor-referenced mirror and a divider-biased buffer, the two
        currents run at 1.23 and 1.30 times their tt value at ff_cold, and
@@ -176,13 +184,15 @@ the part it belongs to.
        below makes the bias law a variable of the sizing study.
      - Rows ``idd``, ``s21``, ``idd_mismatch`` and ``s21_mismatch`` on the
        LNA's op and sp benches, held on the schematic at tt, ss_hot, ff_cold
-       and ff_hot by ``signoff/lna.toml``. The constant-gm reference keeps
-       M1 within 3.4 % of its tt current at ss_hot and ff_cold, S21 reads
-       14.5 to 16.8 dB and the 20 mismatch samples 15.5 to 16.3 dB at tt,
-       but IDD reads 6.61 mA at ff_hot (D1, ``lna:spec:idd*``). The mirror
-       hand check and the rows on ``mirror1to4`` hold the mirror that the
-       fix is built from. The rows on the extracted block are not built
-       yet.
+       and ff_hot by ``signoff/lna.toml``. The first cut's constant-gm
+       reference read IDD 6.61 mA at ff_hot (D1). The re-sized block's
+       blend of a constant-gm and a threshold core keeps M1 between 0.91
+       and 1.14 times its tt current over the four corners, S21 reads 14.95
+       to 17.85 dB, IDD at most 4.91 mA, and the 20 mismatch samples at tt
+       read S21 16.36 to 17.05 dB and IDD at most 4.68 mA ("LNA sizing
+       study", section The bias law). The mirror hand check and the rows on
+       ``mirror1to4`` hold the mirror that the fix is built from. The rows
+       on the extracted block are not built yet.
    * - R3
      - The constant-gm reference can also rest at zero current, and an
        operating point may settle there and hide it.
@@ -203,8 +213,9 @@ the part it belongs to.
        LNA at the crossings" gives every locked row at ss, -40 C and 1.14 V
        with slow passives and at ff, 85 C and 1.14 V with fast passives,
        among six crossings. ff_hot is the fourth corner of
-       ``signoff/lna.toml``. A crossing that fails is a pending row
-       (``open:lna:crossings``).
+       ``signoff/lna.toml``. Every row holds at every crossing on the
+       re-sized block. A crossing that fails at a later run becomes a
+       pending row with its figure.
    * - R5
      - Only about 0.7 of the buffer's drain signal current reaches the load
        through Ld2 and the output match, so a buffer biased at the bare peak
@@ -216,10 +227,13 @@ the part it belongs to.
        50 ohm to 600 to 700 ohm.
      - The sizing code, which biases M3 at 1.3 times the peak drain current
        that P1dB needs into a 650 ohm match (1.83 mA at -20 dBm and 16 dB
-       of S21), and row ``p1db`` on the LNA's p1db bench, which reads -16.2
-       to -17.5 dBm on the schematic at the four corners. The sizing study's
-       budget table and the rows on the extracted block are not built
-       yet.
+       of S21), and row ``p1db`` on the LNA's p1db bench, which reads -17.2
+       to -19.6 dBm on the re-sized schematic at the four corners. The
+       sizing study's sweeps of the buffer's margin and the match's
+       resistance show P1dB against S21, and its budget table gives M3's
+       share of IDD at every corner and crossing ("LNA sizing study",
+       sections The buffer and the output match, and IDD by branch). The
+       rows on the extracted block are not built yet.
    * - R6
      - ngspice runs the source resistor at the corner's temperature. At
        ss_hot a true 3.5 dB reads 3.0 dB, or a true 4.0 dB reads 3.48 dB.
@@ -232,8 +246,8 @@ the part it belongs to.
      - The noise bench's test at 85 C against the hand figure
        (``tests/test_lna_bench.py``), and rows ``nf`` and ``nf_check`` on the
        LNA's noise bench, held on the schematic at the four corners. The two
-       noise figures agree within 1e-6 dB, and NF misses at ss_hot with
-       3.77 dB (``lna:spec:nf*``). On the extracted block, not built yet.
+       noise figures agree within 1e-6 dB, and NF reads 3.40 dB at ss_hot
+       on the re-sized block. On the extracted block, not built yet.
    * - R7
      - The kit's LVS deck counts a spiral's turns as separate TopMetal2
        pieces and derives d from that count. A one-piece spiral of our own
@@ -464,9 +478,9 @@ no simulation for this table. We worked each case's arithmetic again from its
 stated inputs. The entries say where a number does not follow, and for D1 and
 D2 a record of its own gives the working. The LNA's specification holds NF to
 at most 3.5 dB and IDD to at most 5 mA. The LNA's schematic and the fourth
-corner ff_hot now hold D1's rows. The sizing study and the extraction of
-transistors belong to later parts, so D2 and D4 have no covering test or run
-yet.
+corner ff_hot now hold D1's rows, and the sizing study's bias table takes
+up its fix. The extraction of transistors belongs to a later part, so D2
+and D4 have no covering test or run yet.
 
 .. list-table::
    :header-rows: 1
@@ -503,9 +517,12 @@ yet.
        the schematic at ff_hot and ss_hot by ``signoff/lna.toml``, which
        adds ff_hot as a fourth corner. With the first cut's constant-gm
        reference on rppd, M1 and M3 run 1.47 and 1.43 times their tt
-       currents at ff_hot, so IDD reads 6.61 mA there, and NF reads 3.77 dB
-       at ss_hot. Both rows stay pending (``lna:spec:idd*``,
-       ``lna:spec:nf*``). The sizing study's bias table is not built yet.
+       currents at ff_hot, so IDD read 6.61 mA there, and NF read 3.77 dB
+       at ss_hot. The sizing study's bias table ("LNA sizing study", section
+       The bias law) compares four laws at the four corners and six
+       crossings. The blend of a constant-gm and a threshold core holds
+       IDD at 4.91 mA at ff_hot and NF at 3.40 dB at ss_hot, and the block
+       now takes it. On the extracted block, not built yet.
    * - D2
      - Per-finger RF devices with the kit's non-quasi-static model would
        make the extracted transients too slow to run. A 20 ns transient of
@@ -759,7 +776,8 @@ comparison, which are not built yet.
      - ``rf_mosfet`` refuses a row under 3 fingers with the reason, which
        ``tests/test_rf_mosfet.py`` holds with 2 fingers a row refused and 3
        accepted. rfnmos24_rows8 (8 rows of 3) passes signoff's drc, lvs and
-       pex. Not built yet: the study's rows sweep (``open:lna:study``).
+       pex. The study's sweep of M1's rows ("LNA sizing study", section
+       M1's width at fixed current) keeps three fingers a row.
    * - F5
      - The plan refused any closed ptap ring round more than one device,
        while an RF device of k rows is k devices in one ring.

@@ -149,8 +149,8 @@ out, each row's item ``ROW/schematic`` holds the schematic, and the row's
 own item stays pending.
 
 The figures below come from ``signoff run signoff/lna.toml`` on the
-committed description (SIGNOFF OPEN, 5 min 52 s on this machine's 8
-cores). Mismatch rows take 20 samples at tt.
+committed description (SIGNOFF OPEN, 9 min 25 s on this machine's 8 cores
+while the sizing study ran beside it). Mismatch rows take 20 samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -164,135 +164,133 @@ cores). Mismatch rows take 20 samples at tt.
      - Margin
    * - s11_band (dB)
      - at most -10
-     - -20.13
-     - -16.66
-     - -19.90
-     - -15.80
-     - 5.80
+     - -14.78
+     - -14.48
+     - -14.04
+     - -17.52
+     - 4.04
    * - s21 (dB)
      - at least 12
-     - 15.92
-     - 14.49
      - 16.76
-     - 15.87
-     - 2.49
+     - 15.19
+     - 17.85
+     - 14.95
+     - 2.95
    * - sp_vs_ac (dB)
      - at most 0.1
-     - 5e-6
-     - 3e-6
-     - 4e-5
-     - 1e-6
+     - 5e-07
+     - 8e-07
+     - 1e-06
+     - 6e-06
      - 0.1
    * - nf (dB)
      - at most 3.5
-     - 2.92
-     - 3.77
-     - 2.13
-     - 3.26
-     - missed by 0.27
+     - 2.61
+     - 3.40
+     - 1.87
+     - 3.21
+     - 0.10
    * - nf_check (dB)
      - at most 0.1
-     - 8e-7
-     - 6e-7
-     - 9e-7
-     - 7e-7
+     - 8e-07
+     - 7e-07
+     - 1e-06
+     - 7e-07
      - 0.1
    * - idd (mA)
      - at most 5
-     - 4.53
-     - 4.41
-     - 4.44
-     - 6.61
-     - missed by 1.61
+     - 4.45
+     - 4.08
+     - 4.70
+     - 4.91
+     - 0.09
    * - p1db (dBm)
      - at least -20
-     - -17.00
-     - -16.17
+     - -18.38
+     - -17.22
+     - -19.58
      - -17.54
-     - -17.32
-     - 2.46
+     - 0.42
    * - iip3 (dBm)
      - at least -10
-     - -6.61
-     - -5.94
-     - -6.46
-     - -5.85
-     - 3.39
+     - -7.45
+     - -7.22
+     - -6.75
+     - -5.88
+     - 2.55
    * - im3_slope
      - 2.7 to 3.3
-     - 3.01
-     - 3.20
+     - 3.07
+     - 3.11
+     - 3.15
      - 3.06
-     - 3.05
-     - 0.10
+     - 0.15
    * - stability
      - at least 1
-     - 1.00004
-     - 1.00005
-     - 1.00003
-     - 1.00004
-     - 3e-5, at 0.1 GHz
+     - 1.0666
+     - 1.0601
+     - 1.0743
+     - 1.0733
+     - 0.0601, at 0.1 GHz
    * - startup (%)
      - at most 5
-     - 6e-6
-     - 1e-5
-     - 4e-6
-     - 8e-7
+     - 7e-07
+     - 1e-05
+     - 8e-07
+     - 1e-06
      - 5.0
    * - idd_mismatch (mA)
      - at most 5
-     - 4.29 to 4.81
+     - 4.17 to 4.68
      -
      -
      -
-     - 0.19
+     - 0.32
    * - s21_mismatch (dB)
      - at least 12
-     - 15.54 to 16.29
+     - 16.36 to 17.05
      -
      -
      -
-     - 3.54
+     - 4.36
    * - s22_band (dB), stretch
      - at most -10
-     - -12.52
-     - -12.42
-     - -10.66
-     - -8.78
-     - missed by 1.22
+     - -11.09
+     - -12.93
+     - -8.53
+     - -9.20
+     - missed by 1.47
    * - s12_band (dB), stretch
      - at most -30
-     - -43.30
-     - -44.55
-     - -41.91
-     - -43.46
-     - 11.9
+     - -41.24
+     - -42.38
+     - -39.96
+     - -41.15
+     - 9.96
    * - mirror_mismatch (%), stretch
      - at most 5
-     - 1.2 to 13.3
+     - 1.9 to 16.3
      -
      -
      -
-     - missed by 8.3
+     - missed by 11.3
 
-NF at ss_hot and IDD at ff_hot miss, and both rows stay pending with their
-figures. The input match and the tank are tuned at tt, and the slow MIM
-corner at ss_hot (10 % more capacitance) moves both down in frequency. A
-one-point ``.noise`` of an earlier sizing at ss_hot and 2.48 GHz ranked Lg,
-M3 and M2 above M1 among the amplifier's sources, but its per-device
-entries did not add up to the total output noise, so we give no shares.
-The constant-gm reference
-raises M1's and M3's currents 1.47 and 1.43 times from tt at ff_hot, as
-finding D1 foresaw. The sizing study picks the bias law, the spirals'
-geometry and shield, and the gain split (``open:lna:study``). mu passes
-only just, at 0.1 GHz, where the DC blocks leave both ports nearly
-lossless, and the study must give it a real margin.
+Every row that the specification locks holds on the schematic at the four
+corners, and the rows' own items stay pending until the block is laid out.
+NF at ss_hot and IDD at ff_hot are the closest, and "LNA sizing study"
+gives the sweeps and the pick behind them. The two stretch rows that miss,
+S22 at ff_cold and ff_hot and mirror_mismatch, are taken up there too
+(section Rows out of reach). "The LNA at the crossings" holds the same
+rows at six crossings of the supply, temperature and corner ranges, where
+every one holds. mu reaches its least value at 0.1 GHz, where RLOUT's loss
+sets it.
 
 Bench times
 ===========
 
-One corner, run alone with ``signoff sim signoff/lna.toml BENCH --corner
-tt``:
+One corner of the first sizing (M1 in six rows of four, the constant-gm
+reference), run alone with ``signoff sim signoff/lna.toml BENCH --corner
+tt``. The re-sized block was not timed bench by bench.
 
 .. list-table::
    :header-rows: 1
@@ -322,7 +320,7 @@ tt``:
 The RF model's charge nodes in M2's dummies held ngspice's step near 0.1 ps
 at the default charge tolerance, so the transient decks set chgtol to
 1e-13 C, which read the output tone at -16 dBm within 0.015 dB of the
-default in a tenth of the time. At a 5 ps step the two-tone run at -40 dBm
-lost its IM3 product in the integration error (IIP3 -8.60 dBm and slope
+default in a tenth of the time. On the first sizing, at a 5 ps step the
+two-tone run at -40 dBm lost its IM3 product in the integration error (IIP3 -8.60 dBm and slope
 2.13 at tt, against -6.61 dBm and 3.01 at 2 ps), so the short form keeps
 2 ps. The long forms (``--long``) were not run on the block.

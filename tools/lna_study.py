@@ -534,7 +534,7 @@ def sweep_table(sweep, entries):
         if entry is None:
             raise StudyError(f"the sweep results hold no {point_name(sweep, index)}")
         if entry["error"]:
-            rows.append([label] + ["fails"] * (len(heads) - 2) + [entry["error"].split(": ", 1)[-1][:80]])
+            rows.append([label, "fails"] + [""] * (len(heads) - 3) + [entry["error"].split(": ", 1)[-1][:80]])
             continue
         row = [label]
         for corner in sweep.corners:
@@ -561,7 +561,7 @@ def pick_table(entries, rows):
         choices = ", ".join(f"{key} {value:g}" if isinstance(value, (int, float)) else f"{key} {value}"
                             for key, value in entry["overrides"].items()) or "none"
         if entry["error"]:
-            lines.append([name, choices] + ["fails"] * (len(heads) - 3) + [entry["error"][:80]])
+            lines.append([name, choices, "fails"] + [""] * (len(heads) - 4) + [entry["error"][:80]])
             continue
         line = [name, choices]
         for corner in PICK_CORNERS:
@@ -585,7 +585,7 @@ def chosen_table(entry, rows):
         smallest = min(margin(value, least, most) for value in values)
         digits = 5 if name == "stability" else 2
         lines.append([name, limit] + [f"{value:.{digits}g}" if abs(value) < 0.01 else number_text(value, digits)
-                                       for value in values] + [f"{smallest:.{digits}g}"])
+                                       for value in values] + [f"{smallest:.{4 if name == 'stability' else 2}f}"])
     return list_table(heads, lines)
 
 
@@ -618,7 +618,7 @@ def rows_table(rows, columns):
     lines = []
     for row in rows:
         if "error" in row:
-            lines.append([row.get(heads[0], ""), row.get(heads[1], "")] + ["fails"] * (len(heads) - 3)
+            lines.append([row.get(heads[0], ""), row.get(heads[1], ""), "fails"] + [""] * (len(heads) - 4)
                          + [row["error"][:80]])
         else:
             lines.append([form.format(row[head]) for head, form in columns])
@@ -668,12 +668,10 @@ def startup_rst(entries, law):
 
 def times_table(times):
     lines = []
-    for part, command in (("sweeps", "--sweeps --workers 4"), ("pick", "--pick --workers 4"),
-                          ("la", "--la --workers 4"), ("stability", "--stability --workers 4"),
-                          ("chosen", "--chosen --workers 4"), ("bias", "--bias --workers 4")):
+    for part in ("sweeps", "pick", "la", "stability", "chosen", "bias"):
         if part not in times:
             raise StudyError(f"no wall time of the {part} part")
-        lines.append(f"   * - {part}\n     - ``tools/lna_study.py {command}``\n     - {times[part] / 60:.0f} min")
+        lines.append(f"   * - {part}\n     - ``tools/lna_study.py --{part}``\n     - {times[part] / 60:.0f} min")
     return "\n".join(lines)
 
 
