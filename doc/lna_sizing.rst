@@ -128,8 +128,8 @@ defaults, writes the point's description and branch targets under
 point's netlist and targets set by ``-D``. The figures are the benches'
 own printed lines. A point whose sizing or build fails stays in its table
 with the reason. The parts ran on this machine's eight cores with three or
-four runs at a time while other runs shared them. Each part of the study writes its results under
-``build/study/results``, and ``tools/lna_study.py --document`` writes this
+four runs at a time while other runs shared them. Each part of the study
+writes its results under ``build/study/results``, and ``tools/lna_study.py --document`` writes this
 document from them and from ``tools/lna_sizing.in.rst``.
 
 .. list-table::
@@ -1362,12 +1362,12 @@ into it with both ports terminated.
 Only La at its value as sized holds S11 and NF. At half that value the
 midpoint is no longer resonant, its swing halves, S11 stays inside the
 limit but NF rises by 0.3 to 0.4 dB and S21 falls by 1.4 to 1.5 dB. At
-twice the value the midpoint turns inductive above resonance, the input
-match is lost (S11 -3.8 to -4.9 dB) and the swing grows by 1.5 to 1.7 times,
-which is review finding R1's case. As a shunt branch La holds the
+twice the value the midpoint's impedance rises to about 220 ohm, the swing
+grows by 1.5 to 1.7 times and the input match is lost (S11 -3.8 to
+-4.9 dB), which is review finding R1's case. As a shunt branch La holds the
 midpoint at about 44 mV but S11 reads -8.1 to -9.8 dB, NF rises by 0.9 to
-1.2 dB and S21 falls by 4.3 to 5.3 dB. mu at 0.1 GHz is the same in every case,
-because RLOUT sets it, and the least mu from 1 GHz up is 1.069 or more.
+1.2 dB and S21 falls by 4.3 to 5.3 dB. mu at 0.1 GHz is the same in every
+case, because RLOUT sets it, and the least mu from 1 GHz up is 1.069 or more.
 
 Stability below the band
 ========================
@@ -2739,4 +2739,5 @@ mismatch samples at tt, misses with a worst sample of 16.3 % against 5 %
 in ``signoff sim signoff/lna.toml op sp --corner tt --samples 20`` on the
 defaults. Each mirror diode is two fingers at the RF devices' 0.13 um gate
 length, 0.26 to 0.44 um2 of gate, and diodes of four times the area at
-the same current density would take about 0.36 mA more from the budget. The study made no attempt on it.
+the same current density would take about 0.36 mA more from the budget.
+The study made no attempt on it.
