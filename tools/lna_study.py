@@ -205,17 +205,9 @@ def bias_margin_db(row, value, least, most):
 
 def bias_smallest_margin(figures, corners, limits):
     """The smallest margin of the rows over the corners, as (margin dB, row, corner); a missing figure fails."""
-    worst = None
-    for corner in corners:
-        for row, (figure, least, most) in limits.items():
-            if figure not in figures.get(corner, {}):
-                raise StudyError(f"no {figure} at {corner}")
-            margin = bias_margin_db(row, figures[corner][figure], least, most)
-            if worst is None or margin < worst[0]:
-                worst = (margin, row, corner)
-    if worst is None:
+    if not corners:
         raise StudyError("no corner to judge")
-    return worst
+    return smallest_margin({corner: figures.get(corner, {}) for corner in corners}, limits, tuple(limits))
 
 
 def bias_pick(points, corners, limits):
