@@ -37,6 +37,8 @@ class Router:
         self.order = list(self.metals)
         self.cuts = {cut.below: cut for cut in drawing.kit.CUTS}
         self.owners = {layer: [] for layer in self.metals}
+        self.placed = {layer: db.Region() for layer in self.metals}
+        self.placed_cuts = {cut.name: db.Region() for cut in drawing.kit.CUTS}
 
     # metal drawn so far
 
@@ -45,6 +47,10 @@ class Router:
             region = db.Region(instance.cell.begin_shapes_rec(self.drawing.layer(layer))).transformed(instance.trans)
             if not region.is_empty():
                 self.owners[layer].append((f"instance {name}", region.merged()))
+                self.placed[layer] += region
+        for cut in self.kit.CUTS:
+            self.placed_cuts[cut.name] += db.Region(
+                instance.cell.begin_shapes_rec(self.drawing.layer(cut.name))).transformed(instance.trans)
 
     def blocker(self, layer, box, net, own):
         """The owner of the first metal of another net that lies too close to box, or None."""
@@ -102,15 +108,23 @@ class Router:
         shapes = []
         below = None
         region = None
+        spread = least is not None and area == least
         for layer in self.levels(low, high):
             cut = self.cuts[layer]
             boxes = self.cut_boxes(cut, area)
+
+            # Above the pin's own metal, a cut too large for a narrow pin spreads over the path's end square, and
+            # only from there up do the pads take the square's size, so that they keep clear of the pin's neighbours.
+            if not boxes and below is not None and least is not None:
+                boxes = self.cut_boxes(cut, least)
+                spread = True
             if not boxes:
                 raise RoutingError(f"no {cut.name} cut fits in {area.width()} by {area.height()} nm")
             region = db.Region(boxes)
             if below is not None:
                 enclosures = (below.above_enclosure, cut.below_enclosure)
-                shapes.append((layer, self.pad(layer, region + below_region, enclosures, toward, least)))
+                shapes.append((layer, self.pad(layer, region + below_region, enclosures, toward,
+                                               least if spread else None)))
             shapes += [(cut.name, box) for box in boxes]
             below, below_region = cut, region
         return shapes, region
@@ -142,9 +156,21 @@ class Router:
         raise RoutingError(f"net {net.name} can't be routed: {first or 'no row for its trunk'}")
 
     def own(self, pins):
+        """The pins and the instance metal that the instances' own cuts join to them, layer by layer."""
         own = {layer: db.Region() for layer in self.metals}
         for pin in pins.values():
             own[pin.layer].insert(db.Box(*pin.box))
+
+        # trace through the cuts until no layer grows
+        sizes = None
+        while sizes != [own[layer].count() for layer in self.metals]:
+            sizes = [own[layer].count() for layer in self.metals]
+            for layer in self.metals:
+                own[layer] = (own[layer] + self.placed[layer].merged().interacting(own[layer])).merged()
+            for cut in self.kit.CUTS:
+                for near, far in ((cut.below, cut.above), (cut.above, cut.below)):
+                    joined = self.placed_cuts[cut.name].interacting(own[near])
+                    own[far] = (own[far] + self.placed[far].merged().interacting(joined)).merged()
         return own
 
     def rows(self, boxes, pins, layer, width, middle):
@@ -270,8 +296,12 @@ class Router:
             shapes.append((net.layer, db.Box(min(here.x, there.x) - half, min(here.y, there.y) - half,
                                              max(here.x, there.x) + half, max(here.y, there.y) + half)))
         for name, pin, box, point in ((first_name, first, first_box, start), (last_name, last, last_box, end)):
+            foot = db.Box(point.x - half, point.y - half, point.x + half, point.y + half)
+
+            # A pin whose instance already ties it up to the path's metal under the end square takes no stack.
+            if pin.layer != net.layer and (db.Region(foot) - own[net.layer]).is_empty():
+                continue
             if pin.layer != net.layer:
-                foot = db.Box(point.x - half, point.y - half, point.x + half, point.y + half)
                 try:
                     stack, _ = self.stack(pin.layer, net.layer, foot & box, 1, least=foot)
                 except RoutingError as error:

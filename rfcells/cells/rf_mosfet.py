@@ -242,14 +242,21 @@ class RFDevice:
             gate_pins.append(self.strap(drawing, cell, x, pads, lowest.bottom, highest.top))
 
         # source and drain straps in turn on both sides of each gate strap, as far as the rows reach
+        middle = gate_pins[len(gate_pins) // 2]
+        straps = {"D": [], "S": []}
         if len(self.rows) > 1:
             for net, column in self.band_columns(core):
                 bands = [db.Box(column, bottom, column, top).transformed(offset).enlarged(step, 0)
                          for (row_bands, _, _), offset in zip(drawn, self.offsets)
                          for bottom, top in [row_bands[net]]]
-                self.strap(drawing, cell, column, bands)
+                straps[net].append(self.strap(drawing, cell, column, bands))
 
-        middle = gate_pins[len(gate_pins) // 2]
+        # In rows, the straps nearest the middle gate strap are the drain and source pins, since they join every row.
+        if straps["S"] and straps["D"]:
+            nearest = {net: min(boxes, key=lambda box: (abs(box.center().x - middle.center().x), box.center().x))
+                       for net, boxes in straps.items()}
+            pins = [pin for pin in pins if pin.name not in nearest]
+            pins += [Pin(net, "Metal3", edges(box)) for net, box in nearest.items()]
         pins += [Pin("G", "Metal3", edges(middle)), Pin("B", "Metal1", edges(sides["bottom"]))]
         devices = self.devices + [dummy for row in self.rows for dummy in row.dummies()]
         return Record(cell=cell, pins=pins, devices=devices, ring=(outer.width(), outer.height()), ring_net="B")
