@@ -268,6 +268,53 @@ def spiral_instance(netlist_text, nets, cell=CELL):
     return matches[0]
 
 
+def coupling_lines(netlist_text, path, cell=CELL):
+    """K lines between the cell's spirals from the coupling file that pex wrote, or none on a schematic.
+
+    pex writes every spiral with shunt=0 and the netlister never does, so that word tells the extraction apart.
+    signoff renumbers the instances, so each spiral is found again by its port nets.
+    """
+    spirals = []
+    for line in cell_lines(netlist_text, cell):
+        words = line.split()
+        plain = [word for word in words[1:] if "=" not in word]
+        if words[0].lower().startswith("x") and plain and plain[-1].lower() == SPIRAL:
+            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            spirals.append(values.get("shunt", "1"))
+    try:
+        extracted = [float(shunt) == 0 for shunt in spirals]
+    except ValueError:
+        raise BenchError(f"a spiral of {cell} has an unreadable shunt value: {', '.join(spirals)}") from None
+    if not any(extracted):
+        return ""
+    if not all(extracted):
+        raise BenchError(f"{cell} mixes extracted spirals with schematic ones")
+
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing, so the extracted spirals of {cell} have no coupling")
+    try:
+        pairs = [(tuple(pair["first"]), tuple(pair["second"]), float(pair["k"]))
+                 for pair in tomllib.loads(path.read_text()).get("pair", [])]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path} is not a list of [[pair]] with first, second and k: {error}") from None
+    count = len(spirals)
+    if len(pairs) != count * (count - 1) // 2:
+        raise BenchError(f"{path} couples {len(pairs)} pairs, and {cell}'s {count} spirals make "
+                         f"{count * (count - 1) // 2}")
+    lines = []
+    for index, (first, second, k) in enumerate(pairs, 1):
+        (one, one_reversed), (other, other_reversed) = (spiral_instance(netlist_text, nets, cell)
+                                                        for nets in (first, second))
+        # a spiral found with its nets the other way round turns its dot, and so the sign of k
+        if one_reversed != other_reversed:
+            k = -k
+        if not abs(k) < 1:
+            raise BenchError(f"{path} couples {one} and {other} with k = {k:g}")
+        lines.append(f"Kcoupling{index} L.{INSTANCE}.{one}.L1 L.{INSTANCE}.{other}.L1 {k:.6g}")
+    return "\n".join(lines)
+
+
 def cell_ports(netlist_text, cell=CELL):
     """The ports of one subcircuit, from its .subckt line and any continuations."""
     ports, inside = None, False
