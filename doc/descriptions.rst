@@ -359,7 +359,16 @@ A net on ``TopMetal1`` or ``TopMetal2`` is an RF path. It joins exactly two
 pins, leaves the first pin in line with the first waypoint, turns at each
 waypoint and lands on the second pin in line with the last one. Every leg
 must run along an axis. Where a pin lies on a lower metal, the path's end
-square carries a via stack down to it.
+square carries a via stack down to it. The stack's lower cuts lie on the pin
+and its pads keep to the cuts, so that a narrow pin such as a 0.29 um gate
+strap takes a stack without touching its neighbours. A cut too large for the
+pin, such as a TopVia1 on that strap, spreads over the end square, and the
+pads from there up take the square's size. Where the pin's instance already
+joins it to the path's metal under the whole end square, through its own
+cuts, the path lands on that metal and draws no stack, as it does on the
+dummy top plates that a MIM array ties to its bottom plate. Instance metal
+that the instance's cuts join to a pin counts as the net's own, on every
+layer.
 
 Each new shape keeps the space that the kit's rules give for its width and
 run, the wide-line rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR included. The

@@ -235,7 +235,9 @@ joins the first two rows of each RF device of several rows on one Activ, and
 the layout check must fail on it.
 
 The G pin is the middle Metal3 gate strap, and the rails feed every strap from
-it. Before the rails, each strap met the bars through one Via1 and one Via2 at
+it. In a device of several rows the D and S pins are the Metal3 drain and
+source straps nearest that gate strap, since they join every row, and a
+device of one row keeps its Metal2 bands as pins. Before the rails, each strap met the bars through one Via1 and one Via2 at
 each end, and signoff's extracted rfnmos24 read 13.1 ohm at its gate at tt,
 against 4.1 ohm for its fingers as the extraction writes them. Magic's
 extraction put 9.8 ohm of that in the gate feed, the middle strap's two via

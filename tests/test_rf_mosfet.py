@@ -121,3 +121,17 @@ def test_label_lies_on_the_ptap_ring(cell):
 def test_rows_keep_the_largest_device_near_square():
     width, height = built_record("rfnmos200").ring
     assert 0.8 < width / height < 1.25
+
+
+@pytest.mark.parametrize("cell", sorted(RF_CELLS))
+def test_drain_and_source_pins_reach_every_row(cell):
+    rows = RF_CELLS[cell][1]
+    record = built_record(cell)
+    height = record.ring[1]
+    for name in ("D", "S"):
+        pin = next(pin for pin in record.pins if pin.name == name)
+        box = db.Box(*pin.box)
+        if rows == 1:
+            assert pin.layer == "Metal2"
+        else:
+            assert pin.layer == "Metal3" and box.height() > 0.8 * height

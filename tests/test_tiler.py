@@ -164,6 +164,64 @@ def test_rf_path_stacks_down_to_a_lower_pin():
     assert shapes(drawing, top, "TopMetal1")[0].width() >= sg13g2.RULES["TM1.a"]
 
 
+def narrow_strap_and_pad(strap_width):
+    """A narrow Metal3 strap and a TopMetal1 pad, the strap's instance holding nothing else."""
+    boxes = [(0, 0, strap_width, 20000), (30000, 8000, 33000, 12000)]
+    drawing, top, router = two_blocks(*boxes, layers=("Metal3", "TopMetal1"))
+    net = Net("G", ["A.P", "B.P"], "TopMetal1", 4000, [(15000, 10000)])
+    return drawing, top, router, net, pins(boxes, nets=("G", "G"), layers=("Metal3", "TopMetal1"))
+
+
+def test_rf_path_spreads_the_large_cuts_of_a_narrow_pin_over_its_end_square():
+    drawing, top, router, net, joined = narrow_strap_and_pad(290)
+    router.path(net, joined)
+    via3 = shapes(drawing, top, "Via3")
+    topvia1 = shapes(drawing, top, "TopVia1")
+    assert via3 and all(0 <= box.left and box.right <= 290 for box in via3)
+    assert topvia1 and max(box.right for box in topvia1) > 290
+    assert all(box.width() == sg13g2.RULES["TV1.a"] for box in topvia1)
+
+
+def test_rf_path_to_a_pin_too_narrow_for_its_first_cut_is_refused():
+    drawing, top, router, net, joined = narrow_strap_and_pad(180)
+    with pytest.raises(tiler.RoutingError, match="no Via3 cut fits"):
+        router.path(net, joined)
+
+
+def test_rf_path_keeps_the_lower_pads_inside_a_narrow_pin():
+    drawing, top, router, net, joined = narrow_strap_and_pad(290)
+    router.path(net, joined)
+    assert all(box.width() < 1000 for box in shapes(drawing, top, "Metal4"))
+    assert max(box.width() for box in shapes(drawing, top, "Metal5")) == 4000
+
+
+def tied_plate(drawing, top, router, tie):
+    """A Metal5 pin whose instance joins it to TopMetal1 through a TopVia1, or leaves the TopMetal1 apart."""
+    cell = drawing.layout.create_cell("C")
+    drawing.box(cell, "Metal5", db.Box(0, 0, 1330, 20000))
+    drawing.box(cell, "TopMetal1", db.Box(-1650, 6000, 5000, 12000))
+    if tie:
+        drawing.box(cell, "TopVia1", db.Box(450, 8000, 870, 8420))
+    router.add_instance("C", top.insert(db.CellInstArray(cell.cell_index(), db.Trans())))
+
+
+@pytest.mark.parametrize("tie", [True, False])
+def test_rf_path_lands_on_instance_metal_tied_to_its_pin_without_a_stack(tie):
+    drawing = Drawing(db.Layout(), sg13g2)
+    top = drawing.layout.create_cell("top")
+    router = tiler.Router(drawing, top)
+    tied_plate(drawing, top, router, tie)
+    wall(drawing, top, router, "B", (30000, 8000, 33000, 12000), layer="TopMetal1")
+    joined = {"C.C": Pin("S", "Metal5", (0, 0, 1330, 20000)), "B.P": Pin("S", "TopMetal1", (30000, 8000, 33000, 12000))}
+    net = Net("S", list(joined), "TopMetal1", 1640, [(15000, 9000)])
+    if tie:
+        router.path(net, joined)
+        assert not shapes(drawing, top, "TopVia1")
+    else:
+        with pytest.raises(tiler.RoutingError, match="blocked by instance C"):
+            router.path(net, joined)
+
+
 def test_rf_path_across_foreign_metal_names_the_instance():
     boxes = [(0, 0, 2000, 2000), (20000, 0, 22000, 2000)]
     drawing, top, router = two_blocks(*boxes, layers=("TopMetal2", "TopMetal2"))
