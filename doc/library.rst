@@ -1366,8 +1366,8 @@ Extraction
 Magic has no inductor device, so ``rfcells/pex.py`` extracts the spiral
 cells (``make build`` runs it on every description that places a spiral). It
 copies the GDS, deletes TopMetal2, TopVia2 and TopMetal1 inside each
-inductor marker, labels the PCell's pins with the record's nets and lets
-Magic extract R and C from the rest. Each spiral comes back as an inductor2
+inductor marker, labels the PCell's pins with the record's nets, flattens
+the copy and lets Magic extract R and C from the rest. Each spiral comes back as an inductor2
 instance with ``shunt=0``, its sub pin on a net of its own, half its oxide
 capacitance from each port to that net, and the substrate's R and C from
 that net to the spiral's ground. The netlist goes to
@@ -1375,9 +1375,8 @@ that net to the spiral's ground. The netlist goes to
 netlist. The mutual inductance of every pair of spirals, from a segment sum
 over the drawn centre lines, goes to ``build/extracted/CELL.coupling.toml``,
 keyed by each spiral's port nets. The capacitance between a spiral and the
-wiring beside it is not in the netlist. pex refuses a cell that holds
-transistors, because it can't yet write them back one instance per drawn
-device.
+wiring beside it is not in the netlist. The transistors come back as
+drawn, which "Transistors" below describes.
 
 A shielded spiral comes back as an inductor2 instance with ``shield=1
 shunt=0``, half its oxide capacitance to the shield from each port to a node
@@ -1388,6 +1387,54 @@ sees the capacitance once. pex refuses a spiral whose record says shielded
 with no Metal1 under its marker, one with Metal1 there whose record says
 plain, a shield in more than one piece, and a shield that reaches no tap
 outside the marker, naming the instance each time.
+
+Transistors
+~~~~~~~~~~~
+
+Magic writes one transistor for each finger, dummies included, and pex
+writes each device of the record back as one instance, as the netlister
+writes it. A ``mosfet`` instance is one device between two dummies, and an
+``rf_mosfet`` instance is one device a row, each row between two dummies of
+its own. Each instance carries its record's ng, its total width w, its l,
+``rfmode=1`` where the record carries it and ``pre_layout=0`` on every MOS,
+on the nodes of Magic's netlist, so that Magic's wiring R and C stay outside
+the device. Resistors and MIM capacitors stay as Magic writes them.
+
+ext2spice writes no positions, so pex pairs each of Magic's transistor
+lines with the device of Magic's ``.ext`` (with resistance, its
+``.res.ext``) that has the same nodes and size, and takes the position of
+its gate from there. Each such gate must lie on one finger of the layout.
+pex finds the fingers in the cell of each library instance, where a row is
+one Activ region crossed by gates and the rows stack upwards. The
+instance's devices that are no dummies go to its rows from the bottom, and
+its dummies pairwise to the rows' ends. The drain of each finger is the
+diffusion on Magic's net of the record's drain, and the record's nets are
+tied to Magic's through the gates, the bulks, the dummies and the labelled
+nets.
+
+Magic's resistance extraction gives each finger's terminals their own
+sub-nodes, and one row's fingers may sit on several sub-nodes of one net.
+The row's instance then takes the sub-node that most of its fingers share,
+and the first in the row's order where two or more share equally. The
+test cell ``tests/cases/descriptions/spiral_rf_devices.toml`` shows what
+that costs at one bias point, with P and G2 at 1.2 V and G at 0.7 V at tt
+and 27 C. The schematic and both forms extracted with Magic's capacitance
+only draw 1.4702 mA. With Magic's resistance too, the fingers draw
+1.4199 mA and the rows 1.4044 mA. These figures are what
+``test_rows_draw_the_schematics_current`` in ``tests/test_pex_devices.py``
+printed under ``pytest -s``.
+
+pex stops with the device's name where a row holds a finger count other
+than its record's ng, where the record holds more or fewer rows than the
+layout draws, where a drawn finger carries none or two of Magic's
+transistors, where one of Magic's transistors lies on no drawn finger, and
+where a finger's width, length or model differs from its record. It also
+refuses a library instance whose devices don't lie one a row between two
+dummies, such as a current mirror, and a bent resistor, which Magic writes
+as one straight length without its bends. ``python -m rfcells.pex
+--fingers`` keeps Magic's fingers instead, each with ``rfmode=1`` where its
+device carries it and ``pre_layout=0``, and writes
+``build/extracted/CELL.fingers.spice`` for comparisons outside CI.
 
 Capacitance totals
 ~~~~~~~~~~~~~~~~~~

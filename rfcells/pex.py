@@ -1,4 +1,4 @@
-"""Extraction of cells that hold spirals, which Magic can't extract."""
+"""Extraction of cells that hold spirals, which Magic can't extract, and of their transistors as drawn."""
 
 import argparse
 import json
@@ -6,12 +6,14 @@ import re
 import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass
+from collections import Counter
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import klayout.db as db
 
 from rfcells import kit as kits
+from rfcells.netlist import device_line
 from rfcells.record import Record
 from rfcells.spiral import inductance, pi_model
 from rfcells.spiral.process import Process
@@ -184,6 +186,7 @@ expand
 extract do local
 ext2spice lvs
 ext2spice hierarchy off
+ext2spice merge none
 ext2spice subcircuit top on
 ext2spice cthresh 0
 {resistance}
@@ -205,8 +208,16 @@ port makeall
 extract all"""
 
 
+@dataclass
+class MagicRun:
+    """What Magic wrote for the top cell: its netlist, its .ext and, with resistance, its .res.ext."""
+    netlist: str
+    ext: str
+    resistance: str = None
+
+
 def run_magic(gds, cell, folder, resistance, kit):
-    """Magic's flat netlist of the stripped copy, with C and, if asked, R."""
+    """Magic's flat netlist of the stripped copy, with C and, if asked, R, and the extraction files behind it."""
     script = MAGIC_SCRIPT.format(gds=gds, cell=cell, resistance=WITH_RESISTANCE if resistance else WITHOUT_RESISTANCE)
     path = Path(folder) / "extract.tcl"
     path.write_text(script)
@@ -221,14 +232,24 @@ def run_magic(gds, cell, folder, resistance, kit):
     if result.returncode != 0 or "PEX FINISHED" not in log:
         tail = "\n".join(log.strip().splitlines()[-5:])
         raise ExtractionError(f"Magic failed on {cell}:\n{tail}")
-    netlist = Path(folder) / f"{cell}.spice"
-    if not netlist.is_file():
-        raise ExtractionError(f"Magic wrote no netlist for {cell}")
-    return netlist.read_text()
+    return read_magic(folder, cell, resistance)
+
+
+def read_magic(folder, cell, resistance):
+    names = {"netlist": f"{cell}.spice", "ext": f"{cell}.ext"}
+    if resistance:
+        names["resistance"] = f"{cell}.res.ext"
+    texts = {}
+    for key, name in names.items():
+        path = Path(folder) / name
+        if not path.is_file():
+            raise ExtractionError(f"Magic wrote no {name} for {cell}")
+        texts[key] = path.read_text()
+    return MagicRun(**texts)
 
 
 def magic_body(text, cell, kit):
-    """Element lines of Magic's top subcircuit, with its continuation lines joined."""
+    """Ports, transistor lines and other element lines of Magic's top subcircuit, continuation lines joined."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
@@ -239,18 +260,329 @@ def magic_body(text, cell, kit):
     start = [i for i, line in enumerate(lines) if line.lower().startswith(f".subckt {cell.lower()} ") or line.lower() == f".subckt {cell.lower()}"]
     if len(start) != 1:
         raise ExtractionError(f"Magic's netlist holds no subcircuit {cell}")
-    body = []
+    body, transistors = [], []
     for line in lines[start[0] + 1:]:
         if line.lower().startswith(".ends"):
-            return lines[start[0]].split()[2:], body
+            return lines[start[0]].split()[2:], body, transistors
         if not line or line.startswith("*"):
             continue
         if line[0].upper() not in "XCR":
             raise ExtractionError(f"Magic's netlist of {cell} holds a line that pex can't place: {line}")
-        if any(model in line.split() for model in kit.MOS_MODELS.values()):
-            raise ExtractionError(f"{cell} holds transistors, which pex can't yet write back one instance per drawn device")
-        body.append(line)
+        if line[0].upper() == "X" and any(model in line.split() for model in kit.MOS_MODELS.values()):
+            transistors.append(line)
+        else:
+            body.append(line)
     raise ExtractionError(f"Magic's netlist of {cell} has no .ends")
+
+
+# Magic's transistors, one a finger
+
+EXT_DEVICE = re.compile(r"^device\s+\S+\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+\s*(.*)$")
+SUBNODE = re.compile(r"(?:\.[nt]\d+|#)$")
+
+
+@dataclass
+class Finger:
+    """One transistor of Magic's netlist, with where its gate lies in the top cell (nm)."""
+    line: str
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: int
+    l: int
+    point: tuple
+
+    @property
+    def where(self):
+        return f"({self.point[0] / 1000:g}, {self.point[1] / 1000:g}) um"
+
+
+def length_nm(word, line):
+    match = VALUE.match(word.lower())
+    if not match or match.group(2) not in SCALE:
+        raise ExtractionError(f"a length that pex can't read in Magic's line: {line}")
+    return round(float(match.group(1)) * SCALE[match.group(2)] * 1e9)
+
+
+def ext_unit(text, name):
+    """Nanometres in one of Magic's length units, from the scale line of a .ext file."""
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["scale"] and len(words) == 4:
+            # the third factor is in centimicrons
+            return float(words[3]) * 10
+    raise ExtractionError(f"Magic's {name} has no scale line")
+
+
+def ext_devices(text, name, models):
+    """Each transistor of a .ext file by its gate's lower left corner: its model, parameters and nodes."""
+    unit = ext_unit(text, name)
+    devices = {}
+    for line in text.splitlines():
+        match = EXT_DEVICE.match(line)
+        if not match or match.group(1) not in models:
+            continue
+        words = re.findall(r'"[^"]*"|\S+', match.group(4))
+        params = {}
+        for word in words:
+            if word.startswith('"'):
+                break
+            key, _, value = word.partition("=")
+            params[key] = value
+        nodes = [word.strip('"') for word in words if word.startswith('"')]
+        if len(nodes) != 4:
+            raise ExtractionError(f"Magic's {name} holds a transistor without bulk, gate and two diffusions: {line}")
+        corner = (round(int(match.group(2)) * unit), round(int(match.group(3)) * unit))
+        devices[corner] = {"model": match.group(1), "params": params, "nodes": nodes, "unit": unit}
+    return devices
+
+
+def magic_fingers(lines, run, kit):
+    """Magic's transistor lines, each placed by the device of its .ext that has the same nodes and size.
+
+    ext2spice writes no positions, so each line is paired with a device of the .ext files. Lines whose nodes and
+    sizes are all equal are interchangeable, and they are paired in order.
+    """
+    models = set(kit.MOS_MODELS.values())
+    sized = ext_devices(run.ext, ".ext", models)
+    placed = ext_devices(run.resistance, ".res.ext", models) if run.resistance is not None else sized
+    if set(placed) != set(sized):
+        raise ExtractionError("Magic's .ext and .res.ext place their transistors differently")
+
+    waiting = {}
+    for corner, device in placed.items():
+        size = sized[corner]
+        unit = size["unit"]
+        try:
+            w, l = (round(int(size["params"][key]) * unit) for key in ("w", "l"))
+        except (KeyError, ValueError):
+            raise ExtractionError(f"Magic's .ext gives the transistor at {corner} nm no whole w and l") from None
+        bulk, gate, *diffusions = device["nodes"]
+        # the corner is the gate's lower left, so its first unit square lies inside the gate
+        point = (corner[0] + unit / 2, corner[1] + unit / 2)
+        key = (device["model"], gate, bulk, frozenset(diffusions), w, l)
+        waiting.setdefault(key, []).append(point)
+
+    fingers = []
+    for line in lines:
+        words = line.split()
+        model = next((word for word in words if word in models), None)
+        if len(words) < 6 or words[5] != model:
+            raise ExtractionError(f"a transistor line of Magic's that pex can't read: {line}")
+        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in params or "l" not in params:
+            raise ExtractionError(f"a transistor line of Magic's without w and l: {line}")
+        w, l = length_nm(params["w"], line), length_nm(params["l"], line)
+        name, drain, gate, source, bulk = words[:5]
+        points = waiting.get((model, gate, bulk, frozenset((drain, source)), w, l))
+        if not points:
+            raise ExtractionError(f"Magic's transistor {name} has no device of the same nodes and size in its .ext")
+        fingers.append(Finger(line, name, model, drain, gate, source, bulk, w, l, points.pop(0)))
+    left = sum(len(points) for points in waiting.values())
+    if left:
+        raise ExtractionError(f"Magic's .ext holds {left} transistors more than its netlist")
+    return fingers
+
+
+# drawn devices
+
+@dataclass
+class Drawn:
+    """A record device and the gates of its fingers in the top cell, in order along its row."""
+    device: object
+    gates: list
+    fingers: list = None
+
+
+def drawn_devices(layout, top, record, kit):
+    """Each transistor of the record with its fingers' gates, found row by row in the cell of its instance.
+
+    A row is one Activ region crossed by gates, and rows stack upwards in the instance's own frame. Each holds a
+    dummy finger at either end and one record device between, as the mosfet and rf_mosfet primitives draw them:
+    the instance's devices that are no dummies go to the rows from the bottom, and its dummies pairwise to the
+    rows' ends.
+    """
+    models = set(kit.MOS_MODELS.values())
+    transistors = [device for device in record.devices if device.model in models]
+    active = layout.layer(*kit.LAYERS[kit.DIFFUSION_LAYER])
+    poly = layout.layer(*kit.LAYERS[kit.GATE_LAYER])
+    drawn = []
+    for inst in top.each_inst():
+        cell = layout.cell(inst.cell_index)
+        if not cell.name.startswith(top.name + "_"):
+            continue
+        name = cell.name[len(top.name) + 1:]
+        devices = [device for device in transistors if device.name.startswith(name + "_")
+                   and "_" not in device.name[len(name) + 1:]]
+        if not devices:
+            continue
+        for device in devices:
+            transistors.remove(device)
+
+        diffusion = db.Region(cell.begin_shapes_rec(active)).merged()
+        gates = (diffusion & db.Region(cell.begin_shapes_rec(poly))).merged()
+        rows = sorted(diffusion.interacting(gates).each(), key=lambda row: (row.bbox().bottom, row.bbox().left))
+        real = [device for device in devices if not device.dummy]
+        dummies = [device for device in devices if device.dummy]
+        if len(real) > len(rows):
+            raise ExtractionError(f"{top.name}: device {real[len(rows)].name} has no row of fingers, as instance "
+                                  f"{name} draws {len(rows)} rows for its {len(real)} devices")
+        if len(real) < len(rows):
+            raise ExtractionError(f"{top.name}: instance {name} draws {len(rows)} rows of fingers for its "
+                                  f"{len(real)} devices {', '.join(device.name for device in real)}")
+        if len(dummies) != 2 * len(rows):
+            raise ExtractionError(f"{top.name}: instance {name} draws {len(rows)} rows of fingers, each with a dummy "
+                                  f"at either end, and its record holds {len(dummies)} dummies")
+        trans = inst.cplx_trans
+        for index, row in enumerate(rows):
+            fingers = sorted(gates.interacting(db.Region(row)).each(), key=lambda gate: gate.bbox().center().x)
+            device = real[index]
+            if len(fingers) != int(device.params["ng"]) + 2:
+                raise ExtractionError(f"{top.name}: device {device.name} is drawn with {len(fingers) - 2} fingers "
+                                      f"between its dummies, and its record says ng={int(device.params['ng'])}")
+            fingers = [gate.transformed(trans) for gate in fingers]
+            drawn += [Drawn(dummies[2 * index], fingers[:1]), Drawn(device, fingers[1:-1]),
+                      Drawn(dummies[2 * index + 1], fingers[-1:])]
+
+    if transistors:
+        names = ", ".join(device.name for device in transistors)
+        raise ExtractionError(f"{top.name}: no instance cell in the layout draws {names}")
+    return drawn
+
+
+def match_fingers(cell, drawn, fingers):
+    """Give each drawn finger the one transistor of Magic's whose gate lies on it."""
+    for item in drawn:
+        item.fingers = [None] * len(item.gates)
+    for finger in fingers:
+        point = db.Point(*(round(value) for value in finger.point))
+        places = [(item, index) for item in drawn for index, gate in enumerate(item.gates) if gate.inside(point)]
+        if not places:
+            raise ExtractionError(f"{cell}: Magic's transistor {finger.name} at {finger.where} lies on no finger "
+                                  "of the record's devices")
+        item, index = places[0]
+        device = item.device
+        if item.fingers[index] is not None:
+            raise ExtractionError(f"{cell}: device {device.name} has two of Magic's transistors on its finger "
+                                  f"{index + 1}, {item.fingers[index].name} and {finger.name}")
+        width = round(device.params["w"] / device.params["ng"])
+        if (finger.model, finger.w, finger.l) != (device.model, width, device.params["l"]):
+            raise ExtractionError(f"{cell}: device {device.name} is {device.model} of {width} by "
+                                  f"{device.params['l']} nm a finger, and Magic's {finger.name} on its finger "
+                                  f"{index + 1} is {finger.model} of {finger.w} by {finger.l} nm")
+        item.fingers[index] = finger
+    for item in drawn:
+        if None in item.fingers:
+            index = item.fingers.index(None)
+            raise ExtractionError(f"{cell}: device {item.device.name} has no transistor of Magic's on its finger "
+                                  f"{index + 1} of {len(item.fingers)}")
+
+
+def net_of(node):
+    """Magic's net of a node, without the resistive sub-node's suffix."""
+    return SUBNODE.sub("", node)
+
+
+def terminal_nodes(cell, drawn):
+    """Magic's node for each terminal of each finger, drain and source told apart by the nets they join.
+
+    The record's nets are tied to Magic's nets through the gates, the bulks and the dummies, whose drain and source
+    share one net, and through the names of labelled nets. A finger's drain is then the diffusion on the net of
+    the record's drain.
+    """
+    every = {net_of(node) for item in drawn for finger in item.fingers
+             for node in (finger.drain, finger.gate, finger.source, finger.bulk)}
+    nets = {net: net for item in drawn for net in item.device.terminals.values() if net in every}
+    owners = dict(nets)
+
+    def bind(device, net, node):
+        magic = net_of(node)
+        if nets.setdefault(net, magic) != magic:
+            raise ExtractionError(f"{cell}: device {device.name} has net {net} on Magic's nets {nets[net]} and {magic}")
+        if owners.setdefault(magic, net) != net:
+            raise ExtractionError(f"{cell}: device {device.name} has nets {owners[magic]} and {net} on Magic's one "
+                                  f"net {magic}")
+
+    nodes = {}
+    for item in drawn:
+        terminals = item.device.terminals
+        for index, finger in enumerate(item.fingers):
+            bind(item.device, terminals["g"], finger.gate)
+            bind(item.device, terminals["b"], finger.bulk)
+            if terminals["d"] == terminals["s"]:
+                bind(item.device, terminals["d"], finger.drain)
+                bind(item.device, terminals["s"], finger.source)
+                nodes[item.device.name, index] = (finger.drain, finger.source)
+
+    waiting = [(item, index) for item in drawn for index in range(len(item.fingers))
+               if (item.device.name, index) not in nodes]
+    while waiting:
+        still = []
+        for item, index in waiting:
+            finger, device = item.fingers[index], item.device
+            drain, source = device.terminals["d"], device.terminals["s"]
+            pair = (finger.drain, finger.source)
+            if drain in nets or source in nets:
+                known, other = (drain, source) if drain in nets else (source, drain)
+                hits = [node for node in pair if net_of(node) == nets[known]]
+                if not hits:
+                    raise ExtractionError(f"{cell}: Magic's {finger.name} on device {device.name} joins nets "
+                                          f"{net_of(pair[0])} and {net_of(pair[1])}, and neither is Magic's net of "
+                                          f"{known}, {nets[known]}")
+                first = hits[0]
+                second = pair[1] if first == pair[0] else pair[0]
+                bind(device, known, first)
+                bind(device, other, second)
+                nodes[device.name, index] = (first, second) if known == drain else (second, first)
+            else:
+                still.append((item, index))
+        if len(still) == len(waiting):
+            item, _ = still[0]
+            raise ExtractionError(f"{cell}: pex can't tell the drain of device {item.device.name} from its source, "
+                                  "as neither net is known in Magic's netlist")
+        waiting = still
+    return nodes
+
+
+def shared_node(nodes):
+    # The fingers of one row may sit on different resistive sub-nodes of one net. The row takes the node that most
+    # of its fingers share, and the first in the row's order among equals, so that Magic's R stays outside it.
+    counts = Counter(nodes)
+    return max(nodes, key=lambda node: counts[node])
+
+
+def transistor_lines(cell, drawn, per_finger=False):
+    """One instance a drawn device, or with per_finger Magic's own lines, each with the record's RF mode and
+    pre_layout=0."""
+    nodes = terminal_nodes(cell, drawn)
+    lines = []
+    for item in drawn:
+        device = item.device
+        rf = " rfmode=1" if device.params.get("rfmode") == 1 else ""
+        if per_finger:
+            lines += [f"{finger.line}{rf} pre_layout=0" for finger in item.fingers]
+            continue
+        pick = {
+            "d": [nodes[device.name, index][0] for index in range(len(item.fingers))],
+            "g": [finger.gate for finger in item.fingers],
+            "s": [nodes[device.name, index][1] for index in range(len(item.fingers))],
+            "b": [finger.bulk for finger in item.fingers],
+        }
+        terminals = {role: shared_node(pick[role]) for role in device.terminals}
+        lines.append(device_line(replace(device, terminals=terminals, params={**device.params, "pre_layout": 0})))
+    return lines
+
+
+def check_resistors(cell, record, kit):
+    """Refuse a bent resistor, which Magic writes as one straight length without its bends."""
+    models = set(kit.RESISTOR_MODELS.values())
+    for device in record.devices:
+        if device.model in models and device.params.get("b", 0):
+            raise ExtractionError(f"{cell}: resistor {device.name} has {device.params['b']} bends, and Magic writes "
+                                  "a bent resistor as one straight length, which pex would keep")
 
 
 def spiral_lines(placed, process):
@@ -302,8 +634,8 @@ def coupling(placed, dbu, process):
     return "\n".join(lines)
 
 
-def extract(cell, build, ports, kit, resistance=True):
-    """Write build/extracted/CELL.spice and CELL.coupling.toml."""
+def extract(cell, build, ports, kit, resistance=True, fingers=False):
+    """Write build/extracted/CELL.spice, or CELL.fingers.spice with Magic's own fingers, and CELL.coupling.toml."""
     build = Path(build)
     gds = build / "gds" / f"{cell}.gds"
     records = build / "records" / f"{cell}.json"
@@ -320,17 +652,26 @@ def extract(cell, build, ports, kit, resistance=True):
     placed = find_spirals(layout, top, record, kit)
     if not placed:
         raise ExtractionError(f"{cell} holds no spiral, so signoff's own extraction serves it")
+    drawn = drawn_devices(layout, top, record, kit)
+    check_resistors(cell, record, kit)
     strip_turns(layout, placed, kit)
     label_ports(layout, top, placed, kit)
+
+    # Flatten the copy, because extresist splits only the nets of the cell it extracts and leaves the transistors
+    # of a child cell on their nets' port nodes
+    top.flatten(-1, True)
 
     out = build / "extracted"
     out.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix=f"pex_{cell}_") as folder:
         copy = Path(folder) / f"{cell}.gds"
         layout.write(str(copy))
-        magic_ports, body = magic_body(run_magic(copy, cell, folder, resistance, kit), cell, kit)
+        run = run_magic(copy, cell, folder, resistance, kit)
+    magic_ports, body, transistors = magic_body(run.netlist, cell, kit)
+    match_fingers(cell, drawn, magic_fingers(transistors, run, kit))
+    devices = transistor_lines(cell, drawn, per_finger=fingers)
 
-    nets = set(magic_ports) | {word for line in body for word in line.split()[1:] if "=" not in word}
+    nets = set(magic_ports) | {word for line in body + devices for word in line.split()[1:] if "=" not in word}
     missing = [port for port in ports if port not in nets]
     if missing:
         raise ExtractionError(f"Magic's netlist of {cell} has no net {', '.join(missing)}")
@@ -341,20 +682,28 @@ def extract(cell, build, ports, kit, resistance=True):
             raise ExtractionError(f"Magic's netlist of {cell} has no {what} net {ground} for spiral {spiral.device.name}")
 
     process = Process.of(kit)
-    text = [f"* {cell} extracted by rfcells.pex from {gds}: Magic on the wiring, spirals from models/inductor2.lib",
+    form = ""
+    if drawn:
+        form = ", Magic's transistors one a finger" if fingers else ", transistors one instance a drawn device"
+    text = [f"* {cell} extracted by rfcells.pex from {gds}: Magic on the wiring{form}, "
+            "spirals from models/inductor2.lib",
             f".subckt {cell} {' '.join(ports)}"]
+    text += devices
     text += body
     text += spiral_lines(placed, process)
     text += [f".ends {cell}", ""]
-    (out / f"{cell}.spice").write_text("\n".join(text))
+    written = out / f"{cell}.fingers.spice" if fingers else out / f"{cell}.spice"
+    written.write_text("\n".join(text))
     (out / f"{cell}.coupling.toml").write_text(coupling(placed, layout.dbu, process))
-    return out / f"{cell}.spice"
+    return written
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rfcells.pex", description=__doc__)
     parser.add_argument("--build", default="build")
     parser.add_argument("--capacitance-only", action="store_true", help="leave Magic's resistance extraction out")
+    parser.add_argument("--fingers", action="store_true",
+                        help="keep Magic's transistors one a finger, in build/extracted/CELL.fingers.spice")
     parser.add_argument("descriptions", nargs="+", help="designs/CELL.toml of cells that hold spirals")
     args = parser.parse_args(argv)
 
@@ -364,7 +713,7 @@ def main(argv=None):
         try:
             desc = reader.read(path)
             written = extract(desc.name, args.build, desc.ports, kits.load(desc.kit),
-                              resistance=not args.capacitance_only)
+                              resistance=not args.capacitance_only, fingers=args.fingers)
             print(f"extracted {desc.name}: {written}")
         except (ExtractionError, ValueError) as error:
             print(f"error: {path}: {error}", file=sys.stderr)

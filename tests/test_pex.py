@@ -34,9 +34,10 @@ def test_capacitance_refuses_a_value_it_cant_read(line):
 
 
 def test_magic_body_keeps_ports_and_elements():
-    ports, body = pex.magic_body(MAGIC_NETLIST, "spiral_4n", sg13g2)
+    ports, body, transistors = pex.magic_body(MAGIC_NETLIST, "spiral_4n", sg13g2)
     assert ports == ["P", "M", "VSS"]
     assert body == ["C0 M VSS 3.44223f", "C1 P VSS 3.0222f", "R0 P P.n0 0.0123"]
+    assert transistors == []
 
 
 def test_magic_body_joins_continuation_lines():
@@ -65,10 +66,13 @@ def test_missing_build_fails(tmp_path):
         pex.extract("spiral_4n", tmp_path, ["P", "M", "VSS"], sg13g2)
 
 
-def test_magic_body_refuses_transistors():
-    text = MAGIC_NETLIST.replace("C1 P VSS 3.0222f", "X0 P M VSS VSS sg13_lv_nmos w=2u l=0.13u")
-    with pytest.raises(pex.ExtractionError, match="transistors"):
-        pex.magic_body(text, "spiral_4n", sg13g2)
+def test_magic_body_sets_transistors_apart():
+    line = "X0 P M VSS VSS sg13_lv_nmos w=2u l=0.13u"
+    resistor = "X1 P M VSS rppd l=4u w=1u"
+    text = MAGIC_NETLIST.replace("C1 P VSS 3.0222f", f"{line}\n{resistor}")
+    _, body, transistors = pex.magic_body(text, "spiral_4n", sg13g2)
+    assert transistors == [line]
+    assert body == ["C0 M VSS 3.44223f", resistor, "R0 P P.n0 0.0123"]
 
 
 # on built spiral cells
@@ -174,7 +178,8 @@ def test_magic_netlist_without_the_shield_net_fails(monkeypatch, tmp_path):
         source = BUILD / folder / f"spiral_8n_shielded.{'gds' if folder == 'gds' else 'json'}"
         (tmp_path / folder / source.name).write_bytes(source.read_bytes())
     netlist = MAGIC_NETLIST.replace("spiral_4n", "spiral_8n_shielded").replace("VSS", "GND")
-    monkeypatch.setattr(pex, "run_magic", lambda *arguments: netlist)
+    run = pex.MagicRun(netlist, "scale 1000 1 0.5\n", "scale 1000 1 0.5\n")
+    monkeypatch.setattr(pex, "run_magic", lambda *arguments: run)
     with pytest.raises(pex.ExtractionError, match="has no shield net VSS for spiral L1_L1"):
         pex.extract("spiral_8n_shielded", tmp_path, ["P", "M"], sg13g2)
 
