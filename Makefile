@@ -20,7 +20,7 @@ LAYOUT_SOURCES := $(wildcard rfcells/kit/*.py rfcells/cells/*.py) $(addprefix rf
 	lef.py netlist.py parameters.py record.py routing.py tiler.py) tools/build_cell.py
 # cells that hold a spiral, which signoff takes from the project's own extraction
 SPIRAL_CELLS := $(basename $(notdir $(shell grep -l '^primitive = "spiral"' $(LAYOUT_DESIGNS))))
-CONFIGURATIONS := signoff/primitives.toml signoff/lna.toml
+CONFIGURATIONS := signoff/primitives.toml signoff/lna.toml signoff/lna_first_stage.toml
 MODEL_SOURCES := rfcells/spiral_model.py $(wildcard rfcells/spiral/*.py rfcells/kit/*.py) signoff/primitives.limits.toml
 ITF := $(PDK_ROOT)/$(KIT)/libs.tech/parasitics/itf/sg13g2_typ.itf
 

@@ -118,10 +118,13 @@ settle it.
        corners ("LNA sizing study", section Stability below the band).
      - Row ``stability`` on the extracted block (``lna:spec:stability``).
    * - Extraction of transistors
-     - pex refuses a cell that holds transistors, so no part of the block
-       can be extracted yet (``lna:pex``), and the extracted transients' run
-       time is not known (D2).
-     - The extraction of cells with transistors and spirals (issue 19).
+     - pex now writes each drawn row of a cell with spirals back as one
+       instance, and the first stage is extracted and signed off. The
+       block's own extraction waits for its layout, and the first stage
+       shows that M2's wiring at the midpoint, 470 fF to VSS and 368 fF to
+       OUT, detunes LA ("The LNA's first stage", section Schematic against
+       extraction).
+     - The LNA's layout, with LA sized against M2's extracted wiring.
    * - Area
      - The spirals alone take most of the 0.6 mm2 of the area row, a stretch
        row, which the block will probably miss (R15).
@@ -479,8 +482,9 @@ stated inputs. The entries say where a number does not follow, and for D1 and
 D2 a record of its own gives the working. The LNA's specification holds NF to
 at most 3.5 dB and IDD to at most 5 mA. The LNA's schematic and the fourth
 corner ff_hot now hold D1's rows, and the sizing study's bias table takes
-up its fix. The extraction of transistors belongs to a later part, so D2
-and D4 have no covering test or run yet.
+up its fix. The extraction of cells with transistors and spirals and the
+first stage's test cell now cover D2 and D4 for the first stage, and the
+block's own rows on its extracted netlist wait for its layout.
 
 .. list-table::
    :header-rows: 1
@@ -538,9 +542,11 @@ and D4 have no covering test or run yet.
        CI, one extracted IIP3 point and one NF point are compared with a
        finger-by-finger netlist. One extracted transient is timed before the
        bench lengths are fixed.
-     - The timing of one extracted transient, written in the closing note of
-       the LNA's layout work, not built yet. The finger-by-finger comparison
-       of IIP3 and NF, not built yet.
+     - ``rfcells/pex.py`` writes one instance per drawn row, and its
+       ``--fingers`` form keeps Magic's fingers. "The first stage's rows
+       against its fingers" gives one NF point and one two-tone IIP3 point of
+       the extracted first stage in both forms with their run times, run
+       outside CI. The block's own transient timing waits for its layout.
    * - D3
      - signoff takes a project's own extracted netlist only if it holds nothing
        but kit devices, resistors and capacitors, and only if it matches the
@@ -576,8 +582,12 @@ and D4 have no covering test or run yet.
      - The project's extraction writes rfmode=1 on each device whose
        schematic carries it (M1, M2 and M3) and pre_layout=0 on every MOS. A
        test of the extraction counts both.
-     - The extraction's test that counts the two parameters, and row ``nf``
-       on the extracted netlist, not built yet.
+     - ``tests/test_pex_devices.py`` counts rfmode and pre_layout on a case
+       cell's extraction, and ``tests/test_first_stage.py`` holds every
+       instance of the extracted first stage to its schematic with rfmode=1
+       and pre_layout=0. Row ``stage_nf`` of ``signoff/lna_first_stage.toml``
+       runs on the extracted first stage. Row ``nf`` on the extracted block
+       waits for its layout.
 
 Cases from a fourth reading of the plan
 =======================================
@@ -588,8 +598,8 @@ A fourth reading, recorded in "Design review of the architecture" (section
 Fourth reading), found five more cases. Its reviewer ran copies of the study's
 decks in ngspice and the kit's KLayout LVS deck on labelled test cells, and
 ran E1 again on one device. The shielded spiral now covers E2 and E5 and the
-RF devices cover E3 and E4. Of E1 the gate capacitance bench is built, and the
-first stage's retune on its extracted netlist is not built yet.
+RF devices cover E3 and E4. E1 is covered by the gate capacitance bench and
+the first stage's retune on its extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -619,8 +629,10 @@ first stage's retune on its extracted netlist is not built yet.
        pre_layout=0 alone and extracted, and "The library's primitives",
        section The RF device, gives the figures and what the sizing code
        takes. ``tests/test_gate_capacitance.py`` holds the hand figure
-       against an .ac of one kit device. Not built yet: the first stage's
-       S11 and NF rows on its extracted netlist with the retune there.
+       against an .ac of one kit device. The first stage's rows
+       ``stage_s11`` and ``stage_nf`` hold its extracted netlist, and
+       ``rfcells/sizing/retune.py`` retuned Lg, Ls and Cex once on it ("The
+       LNA's first stage", section The retune).
    * - E2
      - No check sees a shield. LVS reads it as VSS metal, DRC passes with it
        or without it, and the extraction takes the spiral's model from the

@@ -594,25 +594,31 @@ def spiral_lines(placed, process):
         names = spiral.geometry.PARAMETERS
         sizes = " ".join(f"{names[role]}={device.params[names[role]] / 1000:g}u"
                          for role in ("width", "space", "diameter"))
-        shield = " shield=1" if spiral.shielded else ""
-        oxide = pi_model.oxide_capacitance(spiral.spiral, process, shielded=spiral.shielded)
-        node = f"{device.name}_{'shield' if spiral.shielded else 'sub'}"
-        lines += [
-            f"X{device.name} {p} {m} {node} {spiral.geometry.MODEL} {sizes} "
-            f"{names['turns']}={int(device.params[names['turns']])}{shield} shunt=0",
-            f"C{device.name}_p {p} {node} {oxide / 2:.6e}",
-            f"C{device.name}_m {m} {node} {oxide / 2:.6e}",
-        ]
+        sizes += f" {names['turns']}={int(device.params[names['turns']])}"
+        lines += model_lines(device.name, (p, m, ground), spiral.spiral, sizes, spiral.shielded, process,
+                             spiral.geometry.MODEL)
+    return lines
 
-        # The shield's own path, which Magic also draws as VSS wiring that carries no current of its own.
-        if spiral.shielded:
-            resistance = pi_model.shield_resistance(spiral.spiral, process)
-            coefficient = process.coefficient(process.shield_metal)
-            lines.append(f"R{device.name}_shield {node} {ground} {resistance:.6e} tc1={coefficient:.6e}")
-        else:
-            resistance, capacitance = pi_model.substrate(spiral.spiral, process)
-            lines += [f"R{device.name}_sub {node} {ground} {resistance:.6e}",
-                      f"C{device.name}_sub {node} {ground} {capacitance:.6e}"]
+
+def model_lines(name, nets, spiral, sizes, shielded, process, model):
+    """One spiral's model line with its shunt branches off, and its oxide and substrate as plain elements."""
+    p, m, ground = nets
+    shield = " shield=1" if shielded else ""
+    oxide = pi_model.oxide_capacitance(spiral, process, shielded=shielded)
+    node = f"{name}_{'shield' if shielded else 'sub'}"
+    lines = [f"X{name} {p} {m} {node} {model} {sizes}{shield} shunt=0",
+             f"C{name}_p {p} {node} {oxide / 2:.6e}",
+             f"C{name}_m {m} {node} {oxide / 2:.6e}"]
+
+    # The shield's own path, which Magic also draws as VSS wiring that carries no current of its own.
+    if shielded:
+        resistance = pi_model.shield_resistance(spiral, process)
+        coefficient = process.coefficient(process.shield_metal)
+        lines.append(f"R{name}_shield {node} {ground} {resistance:.6e} tc1={coefficient:.6e}")
+    else:
+        resistance, capacitance = pi_model.substrate(spiral, process)
+        lines += [f"R{name}_sub {node} {ground} {resistance:.6e}",
+                  f"C{name}_sub {node} {ground} {capacitance:.6e}"]
     return lines
 
 

@@ -145,14 +145,17 @@ def test_committed_description_and_targets_are_the_sizing_output(sized):
     sizes = sized
     assert lna.description(sizes) == (ROOT / "designs" / "lna.toml").read_text()
     assert lna.targets(sizes) == (ROOT / "benches" / "lna_targets.toml").read_text()
-    assert math.isclose(sizes.figures["zin"].real, lna.Z0, abs_tol=lna.MATCH_TOLERANCE)
+
+    # The input is matched on the extracted first stage, whose retune file says so, and not on the schematic.
+    retuned = tomllib.loads((ROOT / lna.Choices().retune).read_text())["after"]["zin_ohm"]
+    assert abs(complex(*retuned) - lna.Z0) < lna.MATCH_TOLERANCE
 
 
 def drawn_sizes(choices):
     """Sizes of the committed kind with no runs behind them, for the description's form."""
     spiral = lna.Spiral(12.0, 2.1, 190.0, 5)
     return lna.Sizes(choices, m1_current=2.5e-3, m3_current=1.8e-3, lg=spiral, ls=spiral, la=spiral, ld=spiral,
-                     ld2=spiral, cd=0.37e-12, cc=80e-15, co=0.38e-12)
+                     ld2=spiral, cd=0.37e-12, cc=80e-15, co=0.38e-12, cex=0.15e-12)
 
 
 def test_output_loss_off_adds_nothing():

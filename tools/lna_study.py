@@ -87,7 +87,8 @@ def build(point):
     """Sizing with the point's choices, then the block's netlist from its description."""
     start = time.monotonic()
     point.folder.mkdir(parents=True, exist_ok=True)
-    choices = replace(lna.Choices(), **point.overrides)
+    # The study sizes on the schematic, before the extracted first stage's retune.
+    choices = replace(lna.Choices(), **{"retune": "", **point.overrides})
     point.sizes = lna.size(point.folder / "sizing", choices)
     write_netlist(point, lna.description(point.sizes), lna.targets(point.sizes))
     point.seconds += time.monotonic() - start

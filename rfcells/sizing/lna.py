@@ -85,8 +85,11 @@ class Choices:
     m2_row_fingers: tuple = (25, 30, 35, 40, 45, 50, 55, 60, 65, 70, 75)
     m3_fingers: int = 6
     cex: float = 0.15e-12
+    # The retune draws Cex less the wiring beside it, but no less than this: at 105 fF the schematic's Ctot fell so
+    # far that P1dB at ff_cold read -20.19 dBm.
+    least_cex: float = 0.125e-12
     cc: float = 55e-15
-    rd: float = 1200.0
+    rd: float = 1000.0
     ld: float = 4.0e-9
     least_cd: float = 0.2e-12
     la_range: tuple = (4.0e-9, 5.0e-9)
@@ -96,8 +99,8 @@ class Choices:
     bias_decoupling: float = 2.0e-12
     supply_decoupling: float = 20.0e-12
     idd_budget_ma: float = 4.4  # at tt
-    p1db_in_dbm: float = -20.0
-    s21_design_db: float = 16.0
+    p1db_in_dbm: float = -19.5
+    s21_design_db: float = 15.5
     match_resistance: float = 650.0
     load_share: float = 0.7  # share of the buffer's drain signal current that reaches the load (review R5)
     buffer_margin: float = 1.3
@@ -107,6 +110,7 @@ class Choices:
     bias_law: str = "blend"  # one of BIAS_LAWS
     blend_share: float = 0.25  # share of the blend's current that its constant-gm core gives
     threshold_width: float = 3.0  # um a finger of the blend's threshold core nmos
+    retune: str = "rfcells/sizing/lna_retune.toml"  # Lg, Ls and Cex from the extracted first stage; "" for none
 
 
 # spiral families per role: (w um, s um, turns), searched by Q at 85 C with d solved for the inductance
@@ -180,6 +184,8 @@ class Sizes:
     cd: float = 0.0
     cc: float = 0.0
     co: float = 0.0
+    cex: float = 0.0
+    retuned: tuple = None  # Lg, Ls and Cex from the retune file
     reference_length: float = 10.0  # um of rppd at 1 um width
     resistor_length: float = 0.0  # um of rppd, the resistor-referenced mirror's
     triode_width: float = 0.0  # um a finger, the triode beta multiplier's resistor
@@ -568,9 +574,9 @@ def block_lines(sizes):
     c = sizes.choices
     w, length = c.finger_width, c.length
     lines = []
-    lines += mim_line("CIN", "RFIN", "IN1", c.cin)
+    lines += mim_line("CIN", "IN1", "RFIN", c.cin)
     lines += [sizes.lg.line("LG_L1", "IN1", "G1")]
-    lines += mim_line("CEX", "G1", "S1", c.cex)
+    lines += mim_line("CEX", "G1", "S1", sizes.cex)
     lines += [sizes.ls.line("LS_L1", "S1", "VSS")]
     lines += rf_lines("M1", ("D1", "G1", "S1", "VSS"), c.m1_fingers, c.m1_rows, c.m1_finger_width, length)
     lines += [sizes.la.line("LA_L1", "D1", "X")]
@@ -680,9 +686,9 @@ def first_stage_deck(sizes, runner, m1):
     """The input network, M1, La and M2 into the load once it is sized, else into the supply, fed at RFIN."""
     c = sizes.choices
     lines = []
-    lines += mim_line("CIN", "RFIN", "IN1", c.cin)
+    lines += mim_line("CIN", "IN1", "RFIN", c.cin)
     lines += [sizes.lg.line("LG_L1", "IN1", "G1")]
-    lines += mim_line("CEX", "G1", "S1", c.cex)
+    lines += mim_line("CEX", "G1", "S1", sizes.cex)
     lines += [sizes.ls.line("LS_L1", "S1", "VSS")]
     lines += rf_lines("M1", ("D1", "G1", "S1", "VSS"), c.m1_fingers, c.m1_rows, c.m1_finger_width, c.length)
     lines += [sizes.la.line("LA_L1", "D1", "X")]
@@ -732,6 +738,16 @@ def size_input(sizes, runner, process, m1):
 
 def refine_input(sizes, runner, process, m1):
     """Ls and Lg from the input impedance of the first stage, with the load attached once it is sized."""
+    if sizes.retuned:
+        sizes.lg, sizes.ls, sizes.cex = sizes.retuned
+        out = runner.printed("input", first_stage_deck(sizes, runner, m1))
+        z = complex(read_figure(out, "zr"), read_figure(out, "zi"))
+        sizes.figures["zin"] = z
+        sizes.report.append(f"input from the extracted first stage's retune ({sizes.choices.retune}): Cex "
+                            f"{sizes.cex * 1e15:.1f} fF, Ls {effective(sizes.ls, process) * 1e9:.2f} nH "
+                            f"({sizes.ls.text()}), Lg {effective(sizes.lg, process) * 1e9:.2f} nH ({sizes.lg.text()}), "
+                            f"which the schematic's first stage reads as Zin {z.real:.1f}{z.imag:+.1f}j ohm")
+        return
     for step in range(REFINE_STEPS):
         out = runner.printed("input", first_stage_deck(sizes, runner, m1))
         current = read_figure(out, "id")
@@ -974,7 +990,10 @@ def size(folder, choices=Choices()):
     check_bias_law(choices)
     process = Process.of(kits.load(KIT))
     runner = Runner(folder)
-    sizes = Sizes(choices)
+    sizes = Sizes(choices, cex=choices.cex)
+    if choices.retune:
+        from rfcells.sizing import retune
+        sizes.retuned = retune.read(ROOT / choices.retune)
 
     ld2 = size_buffer(sizes, runner)
     sizes.m1_current = choices.idd_budget_ma * 1e-3 - sizes.m3_current - bias_estimate(choices)
@@ -1049,9 +1068,9 @@ def instances(sizes):
 
     loss = [rppd("RLOUT", rppd_length(c.output_loss), "RFOUT", "VSS")] if c.output_loss else []
     return [
-        mim("CIN", c.cin, "RFIN", "IN1"),
+        mim("CIN", c.cin, "IN1", "RFIN"),
         spiral("LG", sizes.lg, "IN1", "G1"),
-        mim("CEX", c.cex, "G1", "S1"),
+        mim("CEX", sizes.cex, "G1", "S1"),
         spiral("LS", sizes.ls, "S1", "VSS"),
         rf("M1", c.m1_fingers, c.m1_rows, {"D": "D1", "G": "G1", "S": "S1", "B": "VSS"}, c.m1_finger_width),
         spiral("LA", sizes.la, "D1", "X"),

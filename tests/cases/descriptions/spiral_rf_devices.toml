@@ -30,6 +30,7 @@ pins = { D = "D2", G = "G2", S = "X", B = "VSS" }
 [[net]]
 name = "X"
 pins = ["M1.D", "M2.S"]
+layer = "Metal4"
 
 [[net]]
 name = "VSS"

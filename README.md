@@ -1,8 +1,8 @@
 # rfcells
 
-rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and a LEF abstract. Its first customer is a 2.4 GHz cascode LNA at 1.2 V, whose schematic is described from the library's primitives in `designs/lna.toml`, sized by `rfcells/sizing/lna.py` and signed off on the schematic until it is laid out. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the interdigitated and common-centroid pairs, the resistor row and the tapped ladder, the MIM array, the spiral with its model and the project's extraction of cells that hold spirals, the description reader, the tiler with its trunk and branch routes and RF paths, the netlister, the LEF writer, the layout check and the rule script, with their test cells held by signoff.
+rfcells is a library of IHP SG13G2 layout primitives and an array compiler. One cell description in `designs/` becomes a GDS, the SPICE netlist that LVS holds it to, and a LEF abstract. Its first customer is a 2.4 GHz cascode LNA at 1.2 V, whose schematic is described from the library's primitives in `designs/lna.toml`, sized by `rfcells/sizing/lna.py` and signed off on the schematic until it is laid out. Its first stage is laid out as a test cell, `designs/lna_first_stage.toml`, extracted with its transistors and spirals and signed off by `signoff/lna_first_stage.toml`, and the sizing takes Lg, Ls and Cex from that stage's extracted netlist. The library holds the kit module, the multi-finger device, the guard ring, the current mirror, the interdigitated and common-centroid pairs, the resistor row and the tapped ladder, the MIM array, the spiral with its model and the project's extraction of cells that hold spirals, the description reader, the tiler with its trunk and branch routes and RF paths, the netlister, the LEF writer, the layout check and the rule script, with their test cells held by signoff.
 
-`doc/descriptions.rst` explains how to describe a cell, `doc/library.rst` how the primitives are drawn, `doc/lna.rst` the LNA's schematic, its sizing and its figures on the schematic, `doc/lna_sizing.rst` the study behind the sizing, and `doc/lna_crossings.rst` the block at the crossings of its ranges.
+`doc/descriptions.rst` explains how to describe a cell, `doc/library.rst` how the primitives are drawn, `doc/lna.rst` the LNA's schematic, its sizing and its figures on the schematic, `doc/lna_sizing.rst` the study behind the sizing, `doc/lna_crossings.rst` the block at the crossings of its ranges, and `doc/lna_first_stage.rst` the first stage's layout, its extraction and the retune.
 
 ## Commands
 
@@ -17,6 +17,7 @@ On a fresh machine of the project's kind, with `PDK_ROOT` pointing at the proces
 | `make layouts` | builds every layout, netlist, record and LEF without the extraction, which is all that the layout check reads |
 | `make views` | builds every LEF and copies it to `views/`, where it is committed and signoff holds it equal to the built one |
 | `python -m rfcells.sizing.lna --write designs/lna.toml` | sizes the LNA from ngspice runs at tt, prints the sizing beside the source paper's values, and writes the block's description and `benches/lna_targets.toml`; both files are committed |
+| `python -m rfcells.sizing.retune --extracted build/extracted/lna_first_stage.spice` | retunes Lg, Ls and Cex once on the first stage's extracted netlist at tt and writes `rfcells/sizing/lna_retune.toml`, which the sizing then takes; the file is committed, and the run that wrote it took the extraction of the stage at the sizes before the retune |
 | `python tools/lna_study.py --sweeps --pick --la --stability --chosen --bias --document` | runs the LNA's sizing study on the schematic through `signoff sim` and writes `doc/lna_sizing.rst`; each part can run alone, the whole takes about an hour on eight cores, runs outside CI, and the document is committed |
 | `python tools/lna_crossings.py` | runs every LNA bench's short form on the schematic at the six crossings of the supply, temperature and corner ranges that signoff's corners leave out, two runs of `signoff sim` at a time, and writes `doc/lna_crossings.rst`; it takes about 35 minutes, runs outside CI, and the document is committed |
 | `make models/inductor2.lib` | writes the spiral model's ngspice library with `rfcells/spiral_model.py` from the kit's ITF file; the file is committed |
@@ -37,6 +38,13 @@ signoff runs each of the LNA's benches as a command, `.venv/bin/python benches/l
 | p1db | `p1db_in_dbm`, and `gain_db` at the sweep's lowest level |
 | iip3 | `iip3_dbm` and `im3_slope` of the worse side, and each side's intercept |
 
+The first stage's benches, `.venv/bin/python benches/lna_first_stage_bench.py BENCH`, fill `benches/lna_first_stage_BENCH.sp` in the same way and add the spirals' coupling lines from `build/extracted/lna_first_stage.coupling.toml`.
+
+| bench | figures |
+|---|---|
+| sp | `s11_max_db` over the band from a 50 ohm source and `gain_db`, the voltage gain into the cell's own load at 2.44 GHz, with the supply fed through 1 nH and 0.5 ohm |
+| noise | `nf_db` at 2.44 GHz with the source resistor at 290 K and the cell's load noisy |
+
 ## Tools
 
 The project needs these tools on `PATH`. We don't ship or install them.
@@ -45,7 +53,7 @@ The project needs these tools on `PATH`. We don't ship or install them.
 |---|---|
 | `klayout` | runs the layout code (`klayout -zz -r tools/build_cell.py`), where the kit's SG13_dev PCells are registered |
 | `ngspice` | the benches and the hand checks in the tests |
-| `magic`, `netgen` | extraction and LVS, run by signoff, and Magic run by `rfcells/pex.py` on the wiring of cells that hold spirals |
+| `magic`, `netgen` | extraction and LVS, run by signoff, and Magic run by `rfcells/pex.py` on the wiring and transistors of cells that hold spirals |
 | `signoff` | the project's sign-off |
 
 `signoff` is the sign-off. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, which CI prints at the end of every run. No release is cut while that list holds a row.
