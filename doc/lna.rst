@@ -23,7 +23,7 @@ Ports
      - Use
    * - RFIN
      - input
-     - 50 ohm RF input, DC-blocked by CIN
+     - 50 ohm RF input, DC-blocked by CIN, whose bottom plate it takes
    * - RFOUT
      - output
      - 50 ohm RF output, DC-blocked by CO
@@ -39,7 +39,8 @@ The circuit
 
 M1, ten RF rows of three 5 um fingers, sets the input match with LG in its
 gate and LS in its source, and CEX from gate to source lowers the gate
-inductance that the match needs. LA runs in series from the drain of M1 to
+inductance that the match needs. LG, LS and CEX are the sizes that the first
+stage's extraction retuned ("The LNA's first stage", section The retune). LA runs in series from the drain of M1 to
 the source of the cascode M2, whose gate sits on VDD. M2 drives the tank of
 LD, CD and RD, with CD returned to VDD. CC and the gate capacitance of M3
 divide the tank's swing down to the common-source buffer M3, whose drain is
@@ -74,18 +75,21 @@ gm and gds from the operating point and the capacitances from an .ac at
 2.44 GHz (Im(Y)/w), and then:
 
 1. takes M3's current from the peak drain current at an input P1dB of
-   -20 dBm and S21 of 16 dB, with 0.7 of the drain's signal current in the
+   -19.5 dBm and S21 of 15.5 dB, with 0.7 of the drain's signal current in the
    load and 1.3 times the peak (review finding R5), and the output L-match
    from 50 ohm to 650 ohm against M3's drain capacitance;
 2. gives M1 the rest of a 4.4 mA budget at tt;
 3. widens M2 by rows of 4 until La = 1/(w0^2 (Cout1 + Cin2 + Cla)) lands
    in 4 to 5 nH, with La's own oxide capacitance counted;
 4. solves Ls = 50 Ctot/gm and the series resonance of Lg and Ls with Ctot
-   and CIN, then refines Lg and Ls on the input impedance of the first
-   stage with its midpoint network and, once sized, its load;
+   and CIN by hand, and then takes Lg, Ls and Cex from
+   ``rfcells/sizing/lna_retune.toml``, which the retune on the extracted
+   first stage wrote, and reports the input impedance that the schematic's
+   first stage reads with them (without the retune file it refines Lg and Ls
+   on the schematic's first stage instead, as the sizing study did);
 5. sizes Ld and Cd against M2's drain and the divider, then moves Cd until
    S21 of the whole block peaks at 2.44 GHz and CC until S21 there is
-   16 dB, with the supply fed through 1 nH and 0.5 ohm as the sp bench
+   15.5 dB, with the supply fed through 1 nH and 0.5 ohm as the sp bench
    feeds it;
 6. sets each reference core's resistor and each mirror's diode width by
    runs of the whole block at tt, each mirror at its device's real drain
@@ -110,27 +114,35 @@ source paper's values stand beside ours for comparison only.
      La = 4.90 nH (w 14 um, s 2.1 um, d 230.42 um, 3 turns)
    input by hand: gm 27.1 mS, Cgs 115.1 fF with Cex 150 fF gives Ctot 265 fF, Ls 0.49 nH, Lg 16.09 nH
      (Cin 8 pF in series)
+   input from the extracted first stage's retune (rfcells/sizing/lna_retune.toml): Cex 124.9 fF,
+     Ls 1.76 nH (w 19 um, s 2.1 um, d 198.64 um, 2 turns), Lg 10.94 nH (w 10 um, s 2.1 um,
+     d 177.74 um, 5 turns), which the schematic's first stage reads as Zin 39.1-11.1j ohm
    output match to 650 ohm: Co 377 fF, Ld2 11.35 nH (w 12 um, s 2.1 um, d 177.96 um, 5 turns)
-   tank by hand: Ld 3.19 nH (w 14 um, s 2.1 um, d 311.31 um, 2 turns) needs 1332 fF, less M2's drain
-     1110 fF and the divider 22 fF, so Cd 200 fF
-   input refined on the first stage with its load in 3 runs: Zin 49.9+0.2j ohm, Ls 2.13 nH
-     (w 24 um, s 2.1 um, d 236.7 um, 2 turns), Lg 11.78 nH (w 12 um, s 2.1 um, d 182.46 um, 5 turns)
-   gain in 5 runs of the whole block: S21 15.93 dB at 2.44 GHz, peak at 2.440 GHz, with Cd 355 fF
-     and Cc 61.9 fF, which passes 0.62 of the tank's swing against M3's 37 fF
+   gain in 1 runs of the whole block: S21 15.57 dB at 2.44 GHz, peak at 2.440 GHz, with Cd 393 fF
+     and Cc 44.5 fF, which passes 0.54 of the tank's swing against M3's 37 fF
    bias in 3 runs of the whole block at tt: blend reference, MN1 10.0 uA with blend gm length
-     45.88 um, MN4 30.0 uA with blend threshold length 45.71 um, M1 2.412 mA, M3 1.832 mA, IDD 4.45 mA
-   ss_hot: M1 2.187 mA, M3 1.699 mA, reference 10.6 and 27.3 uA, IDD 4.08 mA
-   ff_cold: M1 2.572 mA, M3 1.900 mA, reference 9.0 and 32.3 uA, IDD 4.70 mA
-   ff_hot: M1 2.750 mA, M3 1.938 mA, reference 15.3 and 26.4 uA, IDD 4.91 mA
+     45.88 um, MN4 30.0 uA with blend threshold length 45.71 um, M1 2.404 mA, M3 1.832 mA, IDD 4.45 mA
+   ss_hot: M1 2.180 mA, M3 1.699 mA, reference 10.6 and 27.3 uA, IDD 4.07 mA
+   ff_cold: M1 2.565 mA, M3 1.900 mA, reference 9.0 and 32.3 uA, IDD 4.69 mA
+   ff_hot: M1 2.740 mA, M3 1.938 mA, reference 15.3 and 26.4 uA, IDD 4.90 mA
    source paper (0.35 um, for comparison only) against ours:
      La: paper 2.56 nH, ours 4.90 nH
-     C2: paper 3 pF, ours 0.36 pF (Cd)
+     C2: paper 3 pF, ours 0.39 pF (Cd)
      RB: paper 2 kohm, ours 20 kohm
 
-The hand step's Ls is a quarter of the refined one. With CEX from gate to
+The block departs from the sizing study's chosen point ("LNA sizing study")
+in four places, all for the retune. Lg, Ls and Cex come from the extracted
+first stage. Cex is held at 125 fF or more, RD is 1000 ohm rather than
+1200 ohm, and the design S21 is 15.5 dB with the buffer's P1dB target at
+-19.5 dBm, which keeps M3's current. The retuned input has less Ctot on the
+schematic than in the layout, where 39 fF of wiring lies beside CEX, and
+without these changes P1dB at ff_cold read -20.19 dBm on the schematic.
+
+The hand step's Ls is a quarter of the retuned one. With CEX from gate to
 source and Cgd to the grounded drain, gm Ls/Ctot overstates Re(Zin), and
 the gate resistance, the spirals' loss and the midpoint's feedback move it
-further, which is why the sizing refines Lg and Ls on the first stage. A
+further, which is why the sizing refines Lg and Ls on a first stage, now the
+extracted one. A
 test holds the hand formulas against an .ac of M1 with ideal Lg and Ls
 (Re(Zin) within 0.6 to 1.1 of 50 ohm, the resonance within 15 % of
 2.44 GHz), and another holds the committed description and
@@ -149,8 +161,8 @@ out, each row's item ``ROW/schematic`` holds the schematic, and the row's
 own item stays pending.
 
 The figures below come from ``signoff run signoff/lna.toml`` on the
-committed description (SIGNOFF OPEN, 9 min 25 s on this machine's 8 cores
-while the sizing study ran beside it). Mismatch rows take 20 samples at tt.
+committed description (SIGNOFF OPEN, 9 min 6 s on this machine's 8 cores).
+Mismatch rows take 20 samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -164,35 +176,35 @@ while the sizing study ran beside it). Mismatch rows take 20 samples at tt.
      - Margin
    * - s11_band (dB)
      - at most -10
-     - -14.78
-     - -14.48
-     - -14.04
-     - -17.52
-     - 4.04
+     - -16.40
+     - -18.00
+     - -13.92
+     - -14.99
+     - 3.92
    * - s21 (dB)
      - at least 12
-     - 16.76
-     - 15.19
-     - 17.85
-     - 14.95
-     - 2.95
+     - 16.31
+     - 14.88
+     - 17.27
+     - 14.28
+     - 2.28
    * - sp_vs_ac (dB)
      - at most 0.1
-     - 5e-07
-     - 8e-07
      - 1e-06
-     - 6e-06
+     - 2e-06
+     - 7e-07
+     - 2e-06
      - 0.1
    * - nf (dB)
      - at most 3.5
-     - 2.61
-     - 3.40
-     - 1.87
-     - 3.21
-     - 0.10
+     - 2.49
+     - 3.23
+     - 1.79
+     - 3.15
+     - 0.27
    * - nf_check (dB)
      - at most 0.1
-     - 8e-07
+     - 9e-07
      - 7e-07
      - 1e-06
      - 7e-07
@@ -200,31 +212,31 @@ while the sizing study ran beside it). Mismatch rows take 20 samples at tt.
    * - idd (mA)
      - at most 5
      - 4.45
-     - 4.08
-     - 4.70
-     - 4.91
-     - 0.09
+     - 4.07
+     - 4.69
+     - 4.90
+     - 0.10
    * - p1db (dBm)
      - at least -20
-     - -18.38
-     - -17.22
-     - -19.58
-     - -17.54
-     - 0.42
+     - -18.82
+     - -17.60
+     - -19.87
+     - -18.37
+     - 0.13
    * - iip3 (dBm)
      - at least -10
-     - -7.45
-     - -7.22
-     - -6.75
-     - -5.88
-     - 2.55
+     - -7.76
+     - -7.97
+     - -6.92
+     - -6.01
+     - 2.03
    * - im3_slope
      - 2.7 to 3.3
+     - 3.03
+     - 3.04
+     - 3.19
      - 3.07
-     - 3.11
-     - 3.15
-     - 3.06
-     - 0.15
+     - 0.11
    * - stability
      - at least 1
      - 1.0666
@@ -234,56 +246,57 @@ while the sizing study ran beside it). Mismatch rows take 20 samples at tt.
      - 0.0601, at 0.1 GHz
    * - startup (%)
      - at most 5
-     - 7e-07
+     - 2e-06
      - 1e-05
-     - 8e-07
-     - 1e-06
+     - 7e-07
+     - 6e-07
      - 5.0
    * - idd_mismatch (mA)
      - at most 5
-     - 4.17 to 4.68
-     -
-     -
-     -
-     - 0.32
+     - 4.16 to 4.67
+     - 
+     - 
+     - 
+     - 0.33
    * - s21_mismatch (dB)
      - at least 12
-     - 16.36 to 17.05
-     -
-     -
-     -
-     - 4.36
+     - 15.91 to 16.60
+     - 
+     - 
+     - 
+     - 3.91
    * - s22_band (dB), stretch
      - at most -10
-     - -11.09
-     - -12.93
-     - -8.53
-     - -9.20
-     - missed by 1.47
+     - -10.10
+     - -12.70
+     - -7.59
+     - -8.03
+     - missed by 2.41
    * - s12_band (dB), stretch
      - at most -30
-     - -41.24
-     - -42.38
-     - -39.96
-     - -41.15
-     - 9.96
+     - -41.59
+     - -42.59
+     - -40.37
+     - -41.60
+     - 10.37
    * - mirror_mismatch (%), stretch
      - at most 5
-     - 1.9 to 16.3
-     -
-     -
-     -
-     - missed by 11.3
+     - 1.9 to 16.6
+     - 
+     - 
+     - 
+     - missed by 11.6
 
 Every row that the specification locks holds on the schematic at the four
 corners, and the rows' own items stay pending until the block is laid out.
-NF at ss_hot and IDD at ff_hot are the closest, and "LNA sizing study"
-gives the sweeps and the pick behind them. The two stretch rows that miss,
-S22 at ff_cold and ff_hot and mirror_mismatch, are taken up there too
-(section Rows out of reach). "The LNA at the crossings" holds the same
-rows at six crossings of the supply, temperature and corner ranges, where
-every one holds. mu reaches its least value at 0.1 GHz, where RLOUT's loss
-sets it.
+IDD at ff_hot, the IM3 slope at ff_cold and P1dB at ff_cold are the closest.
+With the retuned input NF at ss_hot reads 3.23 dB, 0.17 dB less than the
+study's chosen point, and P1dB at ff_cold 0.29 dB less. "LNA sizing study"
+gives the sweeps behind the rest of the sizing. The two stretch rows that
+miss, S22 at ff_cold and ff_hot and mirror_mismatch, are taken up there too
+(section Rows out of reach). "The LNA at the crossings" holds the same rows
+at six crossings of the supply, temperature and corner ranges. mu reaches
+its least value at 0.1 GHz, where RLOUT's loss sets it.
 
 Bench times
 ===========

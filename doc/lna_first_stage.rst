@@ -67,7 +67,9 @@ pre_layout=0 on Magic's nodes, and the spirals from their model
 runs drc, lvs, pex, lef and the two benches at the four corners of
 ``signoff/lna.toml``, and holds the rows of the table below. They are the
 cell's own rows, the limits of the block's S11 and NF, which the first stage
-sets.
+sets. On the committed layout the run ends SIGNOFF PASS in about 45 s, of
+which the benches take about 20 s, and its pex item holds our netlist against
+Magic's 3.9 pF of wiring capacitance.
 
 .. list-table::
    :header-rows: 1
