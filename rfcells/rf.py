@@ -175,13 +175,18 @@ def im3_frequencies(first, second):
     return 2 * low - high, 2 * high - low
 
 
+def level_intercept(input_dbm, fundamental_dbm, im3_dbm):
+    """Input intercept in dBm of one side at one level, from its output fundamental and IM3 in dBm."""
+    return float(input_dbm + (fundamental_dbm - im3_dbm) / 2)
+
+
 def intercept(input_dbm, fundamental_dbm, im3_dbm):
     """Input intercept in dBm at the first of two levels, and the IM3 slope between them, for one side."""
     if len(input_dbm) != 2 or len(fundamental_dbm) != 2 or len(im3_dbm) != 2:
         raise FigureError("an intercept takes two levels, each with its fundamental and IM3")
     if input_dbm[1] <= input_dbm[0]:
         raise FigureError("the second level must lie above the first")
-    iip3 = input_dbm[0] + (fundamental_dbm[0] - im3_dbm[0]) / 2
+    iip3 = level_intercept(input_dbm[0], fundamental_dbm[0], im3_dbm[0])
     slope = (im3_dbm[1] - im3_dbm[0]) / (input_dbm[1] - input_dbm[0])
     return float(iip3), float(slope)
 

@@ -9,6 +9,7 @@ import pytest
 
 from rfcells import rf
 from test_lna_bench import Plot, signoff_like
+from test_rf import synthetic_two_tone
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "lna_first_stage"
@@ -21,8 +22,11 @@ spec.loader.exec_module(stage)
 
 # template filling
 
-@pytest.mark.parametrize("name, values", [("sp", {}), ("noise", {"DTEMP": "-68.15"})])
-def test_both_templates_fill_completely(tmp_path, name, values):
+IIP3_VALUES = {"AMPLITUDES": "0.0112468265", "STEP": "2e-12", "STOP": "3.00002e-07", "START": "1.9998e-07"}
+
+
+@pytest.mark.parametrize("name, values", [("sp", {}), ("noise", {"DTEMP": "-68.15"}), ("iip3", IIP3_VALUES)])
+def test_every_template_fills_completely(tmp_path, name, values):
     netlist = tmp_path / "cells.spice"
     netlist.write_text((CASES / "divider.spice").read_text())
     setup = stage.lna.Settings(tmp_path / "header.spice", netlist, tmp_path, 1.2, 27)
@@ -31,7 +35,8 @@ def test_both_templates_fill_completely(tmp_path, name, values):
     assert "xdut RFIN OUT VB VDD VSS lna_first_stage" in text
     assert "Ibias 0 VB dc 4e-05" in text
     assert re.search(r"^Lsup SUPPLY FEED 1n$", text, re.MULTILINE)
-    assert "$" not in text
+    # only ngspice's own loop variable keeps a dollar sign
+    assert set(re.findall(r"\$\w+", text)) <= {"$amplitude"}
     assert "\nK" not in text
 
 
@@ -165,3 +170,93 @@ def test_spirals_half_extracted_fail():
     mixed = EXTRACTED.replace("nr_r=5 shunt=0", "nr_r=5")
     with pytest.raises(stage.BenchError, match="mixes"):
         stage.lna.coupling_lines(mixed, CASES / "coupling.toml", stage.CELL)
+
+
+# the intercept at one level
+
+WINDOW = (200e-9, 300e-9)
+
+
+def test_intercepts_of_synthetic_tones_with_either_side_worse():
+    time, signal = synthetic_two_tone(-35, -7.0, -9.0)
+    figures = stage.iip3_figures(time, signal, -35, WINDOW)
+    assert figures["iip3_lower_dbm"] == pytest.approx(-7.0, abs=1e-3)
+    assert figures["iip3_upper_dbm"] == pytest.approx(-9.0, abs=1e-3)
+    assert figures["iip3_dbm"] == pytest.approx(-9.0, abs=1e-3)
+
+    time, signal = synthetic_two_tone(-35, -9.0, -7.0)
+    figures = stage.iip3_figures(time, signal, -35, WINDOW)
+    assert figures["iip3_lower_dbm"] == pytest.approx(-9.0, abs=1e-3)
+    assert figures["iip3_dbm"] == pytest.approx(-9.0, abs=1e-3)
+
+
+def test_an_im3_product_just_above_its_tone_fails():
+    # an intercept 0.1 dB under the level puts the product 0.2 dB over the tone, 0.1 dB above puts it 0.2 dB under
+    time, signal = synthetic_two_tone(-35, -34.9, -10.0)
+    assert stage.iip3_figures(time, signal, -35, WINDOW)["iip3_dbm"] == pytest.approx(-34.9, abs=1e-3)
+    time, signal = synthetic_two_tone(-35, -35.1, -10.0)
+    with pytest.raises(rf.FigureError, match="IM3 product at 2.41 GHz"):
+        stage.iip3_figures(time, signal, -35, WINDOW)
+
+
+def test_a_flat_output_or_a_window_outside_the_run_fails():
+    time, signal = synthetic_two_tone(-35, -7.0, -9.0)
+    with pytest.raises(rf.FigureError, match="no tone"):
+        stage.iip3_figures(time, np.zeros_like(signal), -35, WINDOW)
+    with pytest.raises(rf.FigureError, match="not inside the run"):
+        stage.iip3_figures(time, signal, -35, (150e-9, 250e-9))
+    with pytest.raises(rf.FigureError, match="not a whole number"):
+        stage.iip3_figures(time, signal, -35, (200e-9, 290.1e-9))
+
+
+def test_an_iip3_form_of_two_levels_or_a_broken_window_fails(tmp_path):
+    setup = stage.lna.Settings(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.2, 27)
+    with pytest.raises(stage.BenchError, match="one level, not 2"):
+        stage.iip3_bench(setup, stage.lna.Form((-40, -35), 2e-12, 300e-9, (WINDOW,)))
+    with pytest.raises(stage.BenchError, match="whole periods of 10 MHz"):
+        stage.iip3_bench(setup, stage.lna.Form((-35,), 2e-12, 300e-9, ((250e-9, 300e-9),)))
+
+
+# the cubic of cubic.spice at -35 dBm, where v^2 = 100 P with a matched input: the product is (3/4)(362) v^3 and
+# the fundamental 5 v less (9/4)(362) v^3, so the intercept at one level reads half the fundamental's loss low
+CUBIC_SQUARE = 100 * 1e-3 * 10 ** (-35 / 10)
+CUBIC_IIP3 = (10 * math.log10(4 / 3 * 5 / 362 / 100 / 1e-3)
+              + 10 * math.log10(1 - 9 / 4 * 362 / 5 * CUBIC_SQUARE))
+
+
+def test_iip3_bench_on_a_cubic_by_hand(tmp_path, kit_root):
+    figures = stage.iip3_bench(signoff_like(tmp_path, kit_root, CASES / "cubic.spice"))
+    assert figures["iip3_dbm"] == pytest.approx(CUBIC_IIP3, abs=0.02)
+    assert figures["iip3_lower_dbm"] == pytest.approx(figures["iip3_upper_dbm"], abs=0.01)
+
+
+def test_a_garbled_or_doubled_transient_fails(tmp_path, kit_root, monkeypatch):
+    setup = signoff_like(tmp_path, kit_root, CASES / "cubic.spice")
+    form = stage.lna.Form((-35,), 5e-12, 100e-9, ((0.0, 100e-9),))
+    time, signal = synthetic_two_tone(-35, -7.0, -9.0)
+    time = time - 200e-9
+
+    def returning(*plots):
+        raw = type("Raw", (), {"plots": list(plots), "get_nr_plots": lambda self: len(self.plots)})()
+        return lambda deck, setup, name, raws: [raw]
+
+    monkeypatch.setattr(stage.lna, "simulate", returning(Plot(time=time, **{"v(rfout)": signal})))
+    with pytest.raises(stage.BenchError, match="no vector v\\(out\\)"):
+        stage.iip3_bench(setup, form)
+    monkeypatch.setattr(stage.lna, "simulate", returning(*[Plot(time=time, **{"v(out)": signal})] * 2))
+    with pytest.raises(stage.BenchError, match="2 runs for one level"):
+        stage.iip3_bench(setup, form)
+    monkeypatch.setattr(stage.lna, "simulate", returning(Plot(time=time, **{"v(out)": signal})))
+    assert stage.iip3_bench(setup, form)["iip3_dbm"] == pytest.approx(-9.0, abs=1e-3)
+
+
+def test_short_on_another_bench_fails(monkeypatch, capsys):
+    assert stage.main(["noise", "--short"]) == 1
+    assert "--short applies to iip3 alone" in capsys.readouterr().err
+
+
+def test_both_iip3_forms_read_whole_periods_after_settling():
+    for form in (stage.IIP3, stage.IIP3_SHORT):
+        (start, stop), = form.windows
+        assert (stop - start) * 10e6 == pytest.approx(1)
+        assert start >= 30e-9 and stop == form.stop

@@ -240,6 +240,13 @@ def test_a_swapped_tone_or_a_sign_error_misses_the_known_intercept():
     assert abs(-40 + (product - fundamental) / 2 - (-7.0)) > 10
 
 
+def test_one_level_intercept_by_hand_and_in_the_two_level_one():
+    # 20 dB of gain and a product 60 dB under the tone at -35 dBm put the intercept 30 dB above the level
+    assert rf.level_intercept(-35, -15, -75) == pytest.approx(-5)
+    assert rf.level_intercept(-35, -75, -15) == pytest.approx(-65)
+    assert rf.intercept((-35, -30), (-15, -10), (-75, -60))[0] == rf.level_intercept(-35, -15, -75)
+
+
 def test_intercept_refuses_falling_levels():
     with pytest.raises(rf.FigureError):
         rf.intercept((-35, -40), (0, 0), (-60, -70))
