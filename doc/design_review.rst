@@ -543,10 +543,12 @@ block's own rows on its extracted netlist wait for its layout.
        finger-by-finger netlist. One extracted transient is timed before the
        bench lengths are fixed.
      - ``rfcells/pex.py`` writes one instance per drawn row, and its
-       ``--fingers`` form keeps Magic's fingers. "The first stage's rows
-       against its fingers" gives one NF point and one two-tone IIP3 point of
-       the extracted first stage in both forms with their run times, run
-       outside CI. The block's own transient timing waits for its layout.
+       ``--fingers`` form keeps Magic's fingers. "The LNA's first stage,
+       extracted rows against fingers" gives NF and S11 of the extracted
+       first stage in both forms with their run times, run outside CI. Its
+       two-tone IIP3 point did not finish in either form, which is the
+       timing D2 foresaw. The block's own transient timing waits for its
+       layout.
    * - D3
      - signoff takes a project's own extracted netlist only if it holds nothing
        but kit devices, resistors and capacitors, and only if it matches the

@@ -75,7 +75,7 @@ gm and gds from the operating point and the capacitances from an .ac at
 2.44 GHz (Im(Y)/w), and then:
 
 1. takes M3's current from the peak drain current at an input P1dB of
-   -19.5 dBm and S21 of 15.5 dB, with 0.7 of the drain's signal current in the
+   -19 dBm and S21 of 15 dB, with 0.7 of the drain's signal current in the
    load and 1.3 times the peak (review finding R5), and the output L-match
    from 50 ohm to 650 ohm against M3's drain capacitance;
 2. gives M1 the rest of a 4.4 mA budget at tt;
@@ -89,7 +89,7 @@ gm and gds from the operating point and the capacitances from an .ac at
    on the schematic's first stage instead, as the sizing study did);
 5. sizes Ld and Cd against M2's drain and the divider, then moves Cd until
    S21 of the whole block peaks at 2.44 GHz and CC until S21 there is
-   15.5 dB, with the supply fed through 1 nH and 0.5 ohm as the sp bench
+   15 dB, with the supply fed through 1 nH and 0.5 ohm as the sp bench
    feeds it;
 6. sets each reference core's resistor and each mirror's diode width by
    runs of the whole block at tt, each mirror at its device's real drain
@@ -114,28 +114,28 @@ source paper's values stand beside ours for comparison only.
      La = 4.90 nH (w 14 um, s 2.1 um, d 230.42 um, 3 turns)
    input by hand: gm 27.1 mS, Cgs 115.1 fF with Cex 150 fF gives Ctot 265 fF, Ls 0.49 nH, Lg 16.09 nH
      (Cin 8 pF in series)
-   input from the extracted first stage's retune (rfcells/sizing/lna_retune.toml): Cex 124.9 fF,
-     Ls 1.76 nH (w 19 um, s 2.1 um, d 198.64 um, 2 turns), Lg 10.94 nH (w 10 um, s 2.1 um,
-     d 177.74 um, 5 turns), which the schematic's first stage reads as Zin 39.1-11.1j ohm
+   input from the extracted first stage's retune (rfcells/sizing/lna_retune.toml): Cex 110.1 fF,
+     Ls 1.78 nH (w 19 um, s 2.1 um, d 200.36 um, 2 turns), Lg 11.22 nH (w 10 um, s 2.1 um,
+     d 180.81 um, 5 turns), which the schematic's first stage reads as Zin 38.9-12.7j ohm
    output match to 650 ohm: Co 377 fF, Ld2 11.35 nH (w 12 um, s 2.1 um, d 177.96 um, 5 turns)
-   gain in 1 runs of the whole block: S21 15.57 dB at 2.44 GHz, peak at 2.440 GHz, with Cd 393 fF
-     and Cc 44.5 fF, which passes 0.54 of the tank's swing against M3's 37 fF
+   gain in 1 runs of the whole block: S21 15.06 dB at 2.44 GHz, peak at 2.440 GHz, with Cd 398 fF
+     and Cc 39.7 fF, which passes 0.52 of the tank's swing against M3's 37 fF
    bias in 3 runs of the whole block at tt: blend reference, MN1 10.0 uA with blend gm length
-     45.88 um, MN4 30.0 uA with blend threshold length 45.71 um, M1 2.404 mA, M3 1.832 mA, IDD 4.45 mA
-   ss_hot: M1 2.180 mA, M3 1.699 mA, reference 10.6 and 27.3 uA, IDD 4.07 mA
-   ff_cold: M1 2.565 mA, M3 1.900 mA, reference 9.0 and 32.3 uA, IDD 4.69 mA
-   ff_hot: M1 2.740 mA, M3 1.938 mA, reference 15.3 and 26.4 uA, IDD 4.90 mA
+     45.88 um, MN4 30.0 uA with blend threshold length 45.71 um, M1 2.403 mA, M3 1.832 mA, IDD 4.45 mA
+   ss_hot: M1 2.179 mA, M3 1.699 mA, reference 10.6 and 27.3 uA, IDD 4.07 mA
+   ff_cold: M1 2.564 mA, M3 1.900 mA, reference 9.0 and 32.3 uA, IDD 4.69 mA
+   ff_hot: M1 2.739 mA, M3 1.938 mA, reference 15.3 and 26.4 uA, IDD 4.90 mA
    source paper (0.35 um, for comparison only) against ours:
      La: paper 2.56 nH, ours 4.90 nH
-     C2: paper 3 pF, ours 0.39 pF (Cd)
+     C2: paper 3 pF, ours 0.40 pF (Cd)
      RB: paper 2 kohm, ours 20 kohm
 
 The block departs from the sizing study's chosen point ("LNA sizing study")
 in four places, all for the retune. Lg, Ls and Cex come from the extracted
-first stage. Cex is held at 125 fF or more, RD is 1000 ohm rather than
-1200 ohm, and the design S21 is 15.5 dB with the buffer's P1dB target at
--19.5 dBm, which keeps M3's current. The retuned input has less Ctot on the
-schematic than in the layout, where 39 fF of wiring lies beside CEX, and
+first stage, with Cex held at 110 fF or more. RD is 1000 ohm rather than
+1200 ohm, and the design S21 is 15 dB with the buffer's P1dB target at
+-19 dBm, which keeps M3's current. The retuned input has less Ctot on the
+schematic than in the layout, where 40 fF of wiring lies beside CEX, and
 without these changes P1dB at ff_cold read -20.19 dBm on the schematic.
 
 The hand step's Ls is a quarter of the retuned one. With CEX from gate to
@@ -161,8 +161,8 @@ out, each row's item ``ROW/schematic`` holds the schematic, and the row's
 own item stays pending.
 
 The figures below come from ``signoff run signoff/lna.toml`` on the
-committed description (SIGNOFF OPEN, 9 min 6 s on this machine's 8 cores).
-Mismatch rows take 20 samples at tt.
+committed description (SIGNOFF OPEN, its benches 7 min 16 s on this
+machine's 8 cores). Mismatch rows take 20 samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -176,18 +176,18 @@ Mismatch rows take 20 samples at tt.
      - Margin
    * - s11_band (dB)
      - at most -10
-     - -16.40
-     - -18.00
-     - -13.92
-     - -14.99
-     - 3.92
+     - -15.54
+     - -16.61
+     - -13.41
+     - -14.23
+     - 3.41
    * - s21 (dB)
      - at least 12
-     - 16.31
-     - 14.88
-     - 17.27
-     - 14.28
-     - 2.28
+     - 15.80
+     - 14.44
+     - 16.71
+     - 13.71
+     - 1.71
    * - sp_vs_ac (dB)
      - at most 0.1
      - 1e-06
@@ -197,14 +197,14 @@ Mismatch rows take 20 samples at tt.
      - 0.1
    * - nf (dB)
      - at most 3.5
-     - 2.49
-     - 3.23
-     - 1.79
-     - 3.15
-     - 0.27
+     - 2.55
+     - 3.29
+     - 1.84
+     - 3.24
+     - 0.21
    * - nf_check (dB)
      - at most 0.1
-     - 9e-07
+     - 8e-07
      - 7e-07
      - 1e-06
      - 7e-07
@@ -218,24 +218,24 @@ Mismatch rows take 20 samples at tt.
      - 0.10
    * - p1db (dBm)
      - at least -20
-     - -18.82
-     - -17.60
-     - -19.87
-     - -18.37
-     - 0.13
+     - -18.76
+     - -17.56
+     - -19.81
+     - -18.42
+     - 0.19
    * - iip3 (dBm)
      - at least -10
-     - -7.76
-     - -7.97
-     - -6.92
-     - -6.01
-     - 2.03
+     - -7.60
+     - -7.90
+     - -6.79
+     - -5.80
+     - 2.10
    * - im3_slope
      - 2.7 to 3.3
      - 3.03
-     - 3.04
+     - 3.03
      - 3.19
-     - 3.07
+     - 3.09
      - 0.11
    * - stability
      - at least 1
@@ -246,10 +246,10 @@ Mismatch rows take 20 samples at tt.
      - 0.0601, at 0.1 GHz
    * - startup (%)
      - at most 5
-     - 2e-06
-     - 1e-05
-     - 7e-07
-     - 6e-07
+     - 5e-07
+     - 5e-06
+     - 5e-07
+     - 2e-07
      - 5.0
    * - idd_mismatch (mA)
      - at most 5
@@ -260,25 +260,25 @@ Mismatch rows take 20 samples at tt.
      - 0.33
    * - s21_mismatch (dB)
      - at least 12
-     - 15.91 to 16.60
+     - 15.41 to 16.09
      - 
      - 
      - 
-     - 3.91
+     - 3.41
    * - s22_band (dB), stretch
      - at most -10
-     - -10.10
-     - -12.70
-     - -7.59
-     - -8.03
-     - missed by 2.41
+     - -9.75
+     - -12.48
+     - -7.31
+     - -7.72
+     - missed by 2.69
    * - s12_band (dB), stretch
      - at most -30
-     - -41.59
-     - -42.59
-     - -40.37
-     - -41.60
-     - 10.37
+     - -41.63
+     - -42.60
+     - -40.43
+     - -41.67
+     - 10.43
    * - mirror_mismatch (%), stretch
      - at most 5
      - 1.9 to 16.6
@@ -290,8 +290,9 @@ Mismatch rows take 20 samples at tt.
 Every row that the specification locks holds on the schematic at the four
 corners, and the rows' own items stay pending until the block is laid out.
 IDD at ff_hot, the IM3 slope at ff_cold and P1dB at ff_cold are the closest.
-With the retuned input NF at ss_hot reads 3.23 dB, 0.17 dB less than the
-study's chosen point, and P1dB at ff_cold 0.29 dB less. "LNA sizing study"
+With the retuned input NF at ss_hot reads 3.29 dB, 0.11 dB less than the
+study's chosen point, P1dB at ff_cold 0.23 dB less and S21 at ff_hot 1.24 dB
+less. "LNA sizing study"
 gives the sweeps behind the rest of the sizing. The two stretch rows that
 miss, S22 at ff_cold and ff_hot and mirror_mismatch, are taken up there too
 (section Rows out of reach). "The LNA at the crossings" holds the same rows

@@ -113,36 +113,36 @@ which is not committed.
      - -20.48 / -13.74
      - 2.61 / 3.08
      - 10.61 / 7.84
-     - -13.32 / -21.30
-     - 2.39 / 2.77
-     - 12.19 / 9.37
+     - -12.57 / -20.94
+     - 2.40 / 2.78
+     - 12.39 / 9.42
    * - ss_hot
      - -18.28 / -12.67
      - 3.25 / 3.88
      - 10.14 / 6.97
-     - -14.71 / -22.23
-     - 2.97 / 3.48
-     - 11.69 / 8.49
+     - -13.58 / -21.78
+     - 2.98 / 3.49
+     - 11.89 / 8.57
    * - ff_cold
      - -20.52 / -14.61
      - 1.95 / 2.24
      - 11.10 / 8.79
-     - -12.23 / -20.68
-     - 1.76 / 2.02
-     - 12.76 / 10.35
+     - -11.78 / -20.78
+     - 1.77 / 2.03
+     - 12.94 / 10.37
    * - ff_hot
      - -18.69 / -15.71
      - 3.16 / 3.64
      - 9.97 / 7.41
-     - -11.34 / -16.61
-     - 2.95 / 3.36
-     - 11.43 / 8.84
+     - -10.80 / -16.55
+     - 2.96 / 3.38
+     - 11.60 / 8.87
 
 Before the retune the extracted input read 66.2 ohm at tt, so S11 fell by 3
 to 6 dB, and NF at ss_hot rose by 0.6 dB. We split what moved them by
 shorting the wiring resistance of one net at a time, or removing its
 capacitance, in copies of the extracted netlist after the retune and running
-the noise bench at ss_hot (3.48 dB with everything in).
+the noise bench at ss_hot (3.49 dB with everything in).
 
 .. list-table::
    :header-rows: 1
@@ -151,37 +151,39 @@ the noise bench at ss_hot (3.48 dB with everything in).
      - Wiring resistance shorted
      - Its capacitance removed too
    * - IN1, LG to CIN's top plates
-     - 3.38 dB
+     - 3.40 dB
      -
    * - S1, source of M1 to LS
-     - 3.39 dB
+     - 3.40 dB
      -
    * - X, midpoint
-     - 3.39 dB
-     - 3.22 dB
+     - 3.40 dB
+     - 3.23 dB
    * - G1, LG to M1's gate
      - 3.42 dB
      -
    * - VSS
-     - 3.42 dB
+     - 3.43 dB
      -
    * - D1, drain of M1 to LA
-     - 3.43 dB
+     - 3.44 dB
      -
 
 The largest single part is M2's own wiring at the midpoint. Magic puts 470 fF
 from X to VSS and 368 fF from X to OUT, beside the 526 fF of M2's source that
 the sizing set LA against, so LA no longer resonates the midpoint at 2.44 GHz.
 The gain falls mostly because OUT carries 917 fF of wiring beside RL. The
-rest is series resistance in the input, source and gate paths, and 39 fF of
-wiring from G1 to S1 beside CEX.
+rest is series resistance in the input, source and gate paths, and 40 fF of
+wiring from G1 to S1 beside CEX. Within IN1 the feed of CIN's far half round
+its side is the largest part, 2.2 ohm of the 0.66 ohm that CIN's four top
+plates see together before it was widened.
 
 The retune
 ==========
 
 ``python -m rfcells.sizing.retune --extracted build/extracted/lna_first_stage.spice``
 ran once on the extraction at the old sizes. It takes Cex less the wiring
-beside it, no less than 125 fF, and then solves Lg and Ls together from the
+beside it, no less than 110 fF, and then solves Lg and Ls together from the
 extracted input impedance at tt, each step from a Jacobian of two more runs,
 because Lg moves the extracted input's real part as much as Ls does. It
 keeps each spiral's turns, since a 4-turn Lg that the full family list picked
@@ -196,35 +198,46 @@ takes its Lg, Ls and Cex.
      - After
    * - Lg
      - 11.78 nH, 12 um, 5 turns, d 182.46 um
-     - 10.94 nH, 10 um, 5 turns, d 177.74 um
+     - 11.22 nH, 10 um, 5 turns, d 180.81 um
    * - Ls
      - 2.13 nH, 24 um, 2 turns, d 236.7 um
-     - 1.76 nH, 19 um, 2 turns, d 198.64 um
+     - 1.78 nH, 19 um, 2 turns, d 200.36 um
    * - Cex
      - 150 fF
-     - 125 fF
+     - 110 fF
    * - Extracted Zin at tt
      - 66.2-0.2j ohm
-     - 50.0-0.1j ohm
+     - 49.9-0.2j ohm
 
-The floor on Cex is the block's P1dB at ff_cold on the schematic. Cex less
-the whole wiring, 105 fF, read -20.19 dBm there against -20 dBm, because the
-schematic lacks the wiring that the layout adds to Ctot. With 125 fF the
-block's schematic still read -20.15 dBm, so the sizing also lowered the
-tank's RD from 1200 to 1000 ohm and the design S21 from 16 to 15.5 dB with the
-buffer's P1dB target at -19.5 dBm, which keeps M3's current and gave
--19.87 dBm. The extracted stage at 125 fF reads 0.04 dB more NF at ss_hot
-than at 105 fF.
+The floor on Cex is the block's P1dB at ff_cold on the schematic, which
+lacks the wiring that the layout adds to Ctot. With Cex less the whole
+wiring, 105 fF, P1dB there read -20.19 dBm against -20 dBm, and with 125 fF
+and the old tank -20.15 dBm. The sizing therefore lowered the tank's RD from
+1200 to 1000 ohm and the design S21 from 16 to 15 dB, with the buffer's P1dB
+target moved from -20 to -19 dBm so that M3 keeps its current, and with
+110 fF the block reads -19.81 dBm. Each 5 fF of Cex costs the extracted
+stage about 0.012 dB of NF at ss_hot.
 
-After the retune the stage's schematic reads S11 of -11.3 dB at ff_hot, as
+After the retune the stage's schematic reads S11 of -10.8 dB at ff_hot, as
 expected of sizes tuned for the extracted input, and the layout was widened
 further (the loop strips of CIN, the wider gate and source paths and the
 source strap's extra cuts) before the figures above were taken.
 
+Rows against fingers
+====================
+
+"The LNA's first stage, extracted rows against fingers" compares the row form
+that signoff simulates with Magic's fingers on the layout before the retune.
+The finger form read 0.19 dB less NF at tt and 0.24 dB less at ss_hot, and
+1.7 to 2.0 dB worse S11, in six to seven times the run time. Neither form's
+300 ns two-tone run finished there. Both extractions then held a node that
+only capacitors reached, which left ngspice's operating point singular, and
+pex now folds such a node into series pairs of its neighbours.
+
 Misses
 ======
 
-* NF at ss_hot on the extracted stage holds by 0.016 dB.
+* NF at ss_hot on the extracted stage holds by 0.010 dB.
 * LA was not retuned against M2's extracted wiring, which costs about
   0.26 dB of NF at ss_hot. The sizing's rule for M2 and LA on the schematic
   stands.

@@ -640,6 +640,52 @@ def coupling(placed, dbu, process):
     return "\n".join(lines)
 
 
+def farad(word, line):
+    match = VALUE.match(word.lower())
+    if not match:
+        raise ExtractionError(f"capacitor value that pex can't read: {line}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def floating_reduced(body, others, ports):
+    """Magic's capacitors with each node that only capacitors reach folded into the pairs of nets around it.
+
+    Such a node, an isolated piece of metal, leaves ngspice's operating point singular, which held a transient of the
+    first stage for over an hour, so its capacitors become the series pairs C1 C2 / (C1 + C2 + ...) between its
+    neighbours.
+    """
+    def nodes(line):
+        words = line.split()
+        if words[0][0] in "Cc" or words[0][0] in "Rr":
+            return words[1:3]
+        return [word for word in words[1:] if "=" not in word][:-1]
+
+    held = set(ports)
+    for line in others + [line for line in body if line.split()[0][0] not in "Cc"]:
+        held.update(nodes(line))
+    kept, hanging = [], {}
+    for line in body:
+        words = line.split()
+        if words[0][0] not in "Cc":
+            kept.append(line)
+            continue
+        first, second = words[1:3]
+        loose = [node for node in (first, second) if node not in held]
+        if not loose:
+            kept.append(line)
+        elif len(loose) == 2:
+            raise ExtractionError(f"Magic's capacitor joins two nodes that nothing else reaches: {line}")
+        else:
+            other = second if loose[0] == first else first
+            hanging.setdefault(loose[0], []).append((other, farad(words[3], line)))
+    for index, (node, neighbours) in enumerate(sorted(hanging.items())):
+        total = sum(value for _, value in neighbours)
+        pairs = [(a, b) for i, a in enumerate(neighbours) for b in neighbours[i + 1:] if a[0] != b[0]]
+        for count, ((a, ca), (b, cb)) in enumerate(pairs):
+            kept.append(f"Cfloat{index}_{count} {a} {b} {ca * cb / total:.6e}")
+    return kept, len(hanging)
+
+
 def extract(cell, build, ports, kit, resistance=True, fingers=False):
     """Write build/extracted/CELL.spice, or CELL.fingers.spice with Magic's own fingers, and CELL.coupling.toml."""
     build = Path(build)
@@ -694,9 +740,13 @@ def extract(cell, build, ports, kit, resistance=True, fingers=False):
     text = [f"* {cell} extracted by rfcells.pex from {gds}: Magic on the wiring{form}, "
             "spirals from models/inductor2.lib",
             f".subckt {cell} {' '.join(ports)}"]
+    spirals = spiral_lines(placed, process)
+    body, folded = floating_reduced(body, devices + spirals, ports)
+    if folded:
+        text.append(f"* {folded} nodes that only capacitors reach folded into series pairs of their neighbours")
     text += devices
     text += body
-    text += spiral_lines(placed, process)
+    text += spirals
     text += [f".ends {cell}", ""]
     written = out / f"{cell}.fingers.spice" if fingers else out / f"{cell}.spice"
     written.write_text("\n".join(text))

@@ -224,3 +224,32 @@ def test_pair_coupling_against_two_dipoles(tmp_path):
 
     netlist = (tmp_path / "extracted" / "spiral_pair.spice").read_text()
     assert netlist.count(" inductor2 ") == 2 and "shunt=0" in netlist
+
+
+# nodes that only capacitors reach
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_a_node_reached_only_by_capacitors_becomes_series_pairs(order):
+    lines = ["C0 a_1# OUT 1f", "C1 a_1# VSS 3f", "C2 VDD a_1# 2f"]
+    body = [lines[k] for k in order] + ["R0 OUT VDD 10", "C3 OUT VSS 5f"]
+    kept, folded = pex.floating_reduced(body, [], ["OUT", "VDD", "VSS"])
+    assert folded == 1 and "C3 OUT VSS 5f" in kept and not any("a_1#" in line for line in kept)
+    pairs = {frozenset(line.split()[1:3]): float(line.split()[3]) for line in kept if line.startswith("Cfloat")}
+    assert pairs == pytest.approx({frozenset(("OUT", "VSS")): 0.5e-15, frozenset(("OUT", "VDD")): 1e-15 / 3,
+                                   frozenset(("VSS", "VDD")): 1e-15})
+
+
+def test_a_node_on_a_device_is_not_folded():
+    body = ["C0 a_1# OUT 1f", "C1 a_1# VSS 3f"]
+    kept, folded = pex.floating_reduced(body, ["XM1 a_1# G S VSS sg13_lv_nmos w=1u l=0.13u"], ["OUT", "VSS"])
+    assert folded == 0 and kept == body
+
+
+def test_two_loose_nodes_on_one_capacitor_fail():
+    with pytest.raises(pex.ExtractionError, match="nothing else reaches"):
+        pex.floating_reduced(["C0 a_1# a_2# 1f"], [], ["VSS"])
+
+
+def test_a_garbled_loose_capacitor_fails():
+    with pytest.raises(pex.ExtractionError, match="can't read"):
+        pex.floating_reduced(["C0 a_1# VSS lots"], [], ["VSS"])

@@ -87,7 +87,7 @@ class Choices:
     cex: float = 0.15e-12
     # The retune draws Cex less the wiring beside it, but no less than this: at 105 fF the schematic's Ctot fell so
     # far that P1dB at ff_cold read -20.19 dBm.
-    least_cex: float = 0.125e-12
+    least_cex: float = 0.11e-12
     cc: float = 55e-15
     rd: float = 1000.0
     ld: float = 4.0e-9
@@ -99,8 +99,8 @@ class Choices:
     bias_decoupling: float = 2.0e-12
     supply_decoupling: float = 20.0e-12
     idd_budget_ma: float = 4.4  # at tt
-    p1db_in_dbm: float = -19.5
-    s21_design_db: float = 15.5
+    p1db_in_dbm: float = -19.0
+    s21_design_db: float = 15.0
     match_resistance: float = 650.0
     load_share: float = 0.7  # share of the buffer's drain signal current that reaches the load (review R5)
     buffer_margin: float = 1.3
