@@ -40,11 +40,12 @@ Layout
 
 LG stands to the left of M1 with its ports facing it, LA to the right of M2
 with its ports facing M2, and LS below M1 with its ports facing up. CIN and
-CEX sit between LG and M1, RL between M2 and LA, and RB1 and CB1 below LG.
+CEX sit between LG and M1, RL between M2 and LA, and RB1 and CB1 below LG
+and CIN.
 Every RF connection is a TopMetal1 path of the tiler. The feed from LG to M1's
 gate is 10 um wide, the source path from M1 to LS 12 um, and the drain and
 midpoint paths 8 um. Five strips of 1.64 um feed CIN's top-plate bus from LG,
-three join CIN's two halves, and three short paths put more cuts on M1's
+six join CIN's two halves, and three short paths put more cuts on M1's
 source strap beside the main one. The ring ties run as Metal2 trunks and as
 TopMetal1 and TopMetal2 paths to LG's ring, M2's ring and CB1's bottom plate.
 
@@ -92,11 +93,12 @@ Schematic against extraction
 
 The table gives each figure on the schematic and on the extracted netlist at
 the sizes before the retune and after it. The schematic before the retune had
-CIN's plates the other way round. The schematic figures come from
-``signoff sim signoff/lna_first_stage.toml sp|noise --corner C --schematic``,
-the extracted ones after the retune from ``signoff run
-signoff/lna_first_stage.toml`` on the committed layout, and the extracted
-ones before the retune from the same command on the layout at the old sizes,
+CIN's plates the other way round. The schematic figures after the retune come
+from ``signoff sim signoff/lna_first_stage.toml sp|noise --corner C
+--schematic``, and those before it from ``signoff run
+signoff/lna_first_stage.toml`` before the cell had a layout. The extracted
+figures after the retune come from ``signoff run`` on the committed layout,
+and those before it from the same command on the layout at the old sizes,
 which is not committed.
 
 .. list-table::
