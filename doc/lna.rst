@@ -296,8 +296,11 @@ less. "LNA sizing study"
 gives the sweeps behind the rest of the sizing. The two stretch rows that
 miss, S22 at ff_cold and ff_hot and mirror_mismatch, are taken up there too
 (section Rows out of reach). "The LNA at the crossings" holds the same rows
-at six crossings of the supply, temperature and corner ranges. mu reaches
-its least value at 0.1 GHz, where RLOUT's loss sets it.
+at six crossings of the supply, temperature and corner ranges, where all 78
+are met on the retuned block (``python tools/lna_crossings.py``, 45.0 min).
+The closest there is idd_mismatch at ss with fast passives, 1.14 V and 85 C,
+4.96 mA against 5 mA. mu reaches its least value at 0.1 GHz, where RLOUT's
+loss sets it.
 
 Bench times
 ===========

@@ -19,7 +19,7 @@ On a fresh machine of the project's kind, with `PDK_ROOT` pointing at the proces
 | `python -m rfcells.sizing.lna --write designs/lna.toml` | sizes the LNA from ngspice runs at tt, prints the sizing beside the source paper's values, and writes the block's description and `benches/lna_targets.toml`; both files are committed |
 | `python -m rfcells.sizing.retune --extracted build/extracted/lna_first_stage.spice` | retunes Lg, Ls and Cex once on the first stage's extracted netlist at tt and writes `rfcells/sizing/lna_retune.toml`, which the sizing then takes; the file is committed, and the run that wrote it took the extraction of the stage at the sizes before the retune |
 | `python tools/lna_study.py --sweeps --pick --la --stability --chosen --bias --document` | runs the LNA's sizing study on the schematic through `signoff sim` and writes `doc/lna_sizing.rst`; each part can run alone, the whole takes about an hour on eight cores, runs outside CI, and the document is committed |
-| `python tools/lna_crossings.py` | runs every LNA bench's short form on the schematic at the six crossings of the supply, temperature and corner ranges that signoff's corners leave out, two runs of `signoff sim` at a time, and writes `doc/lna_crossings.rst`; it takes about 35 minutes, runs outside CI, and the document is committed |
+| `python tools/lna_crossings.py` | runs every LNA bench's short form on the schematic at the six crossings of the supply, temperature and corner ranges that signoff's corners leave out, two runs of `signoff sim` at a time, and writes `doc/lna_crossings.rst`; it takes about 45 minutes, runs outside CI, and the document is committed |
 | `make models/inductor2.lib` | writes the spiral model's ngspice library with `rfcells/spiral_model.py` from the kit's ITF file; the file is committed |
 | `make check` | the test command, which builds everything from source, runs pytest, runs the layout check and the rule script, runs `signoff run` whole on every configuration, and then runs the tests in `tests/after_signoff`, which read signoff's report |
 
