@@ -163,3 +163,14 @@ directly. The transients can run on the capacitance-only extraction
 capacitance and drops the resistor network. And the transient benches can
 keep the schematic in CI and run on the extraction only outside it, with
 the small-signal rows held on the extraction.
+
+One point on the committed layout
+=================================
+
+After pex began folding the nodes that only capacitors reach, the row form
+of the committed layout (commit a327f3e, the retuned sizes) ran the 300 ns
+two-tone bench at tt once, ``python tools/first_stage_forms.py iip3 --form
+rows --corner tt``. It read IIP3 -9.42 dBm on the lower side and -9.33 dBm on
+the upper, at the one level of -35 dBm, and took 51.9 minutes on one core
+with the crossings run and CI beside it. That bears the estimate above out.
+The finger form was not run there.
