@@ -189,7 +189,8 @@ beside it, no less than 110 fF, and then solves Lg and Ls together from the
 extracted input impedance at tt, each step from a Jacobian of two more runs,
 because Lg moves the extracted input's real part as much as Ls does. It
 keeps each spiral's turns, since a 4-turn Lg that the full family list picked
-broke GFil.i. It wrote ``rfcells/sizing/lna_retune.toml``, and the sizing now
+broke GFil.i. The sizing's fill margin of 21 um is short of the PCell's nofill
+block, which stands 60 um past the outer turn of every spiral we measured. It wrote ``rfcells/sizing/lna_retune.toml``, and the sizing now
 takes its Lg, Ls and Cex.
 
 .. list-table::
@@ -244,6 +245,13 @@ Misses
   0.26 dB of NF at ss_hot. The sizing's rule for M2 and LA on the schematic
   stands.
 * The retune's deck leaves out the spirals' coupling, which the benches add.
+* The sizing's fill margin (FILL_MARGIN, 21 um) is short of the PCell's
+  nofill block, 60 um past the outer turn, so ``pick_spiral`` can choose a
+  spiral that breaks GFil.i. The block's LD (outer 371.5 um) has a nofill
+  block of 431.6 um against the 400 um limit and will break it when the
+  block is laid out. The retune works round it by keeping Lg's turns; the
+  margin itself was not changed, since that re-picks LD and re-sizes the
+  block.
 * The cell has no supply decoupling of its own. A decoupling array near M2 of
   a few pF would resonate with the bench's 1 nH supply feed near the band, so
   none was drawn.

@@ -37,11 +37,15 @@ def capacitance_fF(text):
             continue
         if len(words) < 4:
             raise ExtractionError(f"capacitor line without a value: {line}")
-        match = VALUE.match(words[3].lower())
-        if not match:
-            raise ExtractionError(f"capacitor value that pex can't read: {line}")
-        total += float(match.group(1)) * SCALE[match.group(2)] * 1e15
+        total += farad(words[3], line) * 1e15
     return total
+
+
+def farad(word, line):
+    match = VALUE.match(word.lower())
+    if not match:
+        raise ExtractionError(f"capacitor value that pex can't read: {line}")
+    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 @dataclass
@@ -638,13 +642,6 @@ def coupling(placed, dbu, process):
                       f"mutual_nh = {mutual * 1e9:.6g}",
                       f"k = {k:.6g}", ""]
     return "\n".join(lines)
-
-
-def farad(word, line):
-    match = VALUE.match(word.lower())
-    if not match:
-        raise ExtractionError(f"capacitor value that pex can't read: {line}")
-    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def floating_reduced(body, others, ports):

@@ -682,6 +682,15 @@ def load_lines(sizes):
     return lines
 
 
+# control lines that print the impedance into VIN at 2.44 GHz, which read_impedance takes back
+INPUT_IMPEDANCE = "\n".join([f"ac lin 1 {FREQUENCY} {FREQUENCY}", "let z = 1 / (-i(vin))", "let zr = real(z)",
+                             "let zi = imag(z)", 'echo "zr = $&zr"', 'echo "zi = $&zi"'])
+
+
+def read_impedance(out):
+    return complex(read_figure(out, "zr"), read_figure(out, "zi"))
+
+
 def first_stage_deck(sizes, runner, m1):
     """The input network, M1, La and M2 into the load once it is sized, else into the supply, fed at RFIN."""
     c = sizes.choices
@@ -711,12 +720,7 @@ op
 let id = 0
 {chr(10).join(f"let id = id + @n.xm1_m{k}.nsg13_lv_nmos[ids]" for k in range(c.m1_rows))}
 echo "id = $&id"
-ac lin 1 {FREQUENCY} {FREQUENCY}
-let z = 1 / (-i(vin))
-let zr = real(z)
-let zi = imag(z)
-echo "zr = $&zr"
-echo "zi = $&zi"
+{INPUT_IMPEDANCE}
 .endc
 .end
 """
@@ -741,7 +745,7 @@ def refine_input(sizes, runner, process, m1):
     if sizes.retuned:
         sizes.lg, sizes.ls, sizes.cex = sizes.retuned
         out = runner.printed("input", first_stage_deck(sizes, runner, m1))
-        z = complex(read_figure(out, "zr"), read_figure(out, "zi"))
+        z = read_impedance(out)
         sizes.figures["zin"] = z
         sizes.report.append(f"input from the extracted first stage's retune ({sizes.choices.retune}): Cex "
                             f"{sizes.cex * 1e15:.1f} fF, Ls {effective(sizes.ls, process) * 1e9:.2f} nH "
@@ -754,7 +758,7 @@ def refine_input(sizes, runner, process, m1):
         if abs(current / sizes.m1_current - 1) > 0.05:
             raise SizingError(f"M1 ran at {current * 1e3:.3f} mA in the first stage, where "
                               f"{sizes.m1_current * 1e3:.3f} mA was asked")
-        z = complex(read_figure(out, "zr"), read_figure(out, "zi"))
+        z = read_impedance(out)
         if abs(z - Z0) < MATCH_TOLERANCE:
             break
         ls = effective(sizes.ls, process) * (max(0.5, min(2.0, Z0 / z.real)) if z.real > 0 else 2.0)

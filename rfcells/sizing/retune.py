@@ -12,8 +12,7 @@ import tomllib
 from pathlib import Path
 
 from rfcells import kit as kits
-from rfcells.pex import SCALE, VALUE, model_lines
-from rfcells.spice import read_figure
+from rfcells.pex import ExtractionError, farad, model_lines
 from rfcells.spiral.process import Process
 from rfcells.sizing import lna
 
@@ -33,13 +32,6 @@ class RetuneError(RuntimeError):
 def net(node):
     """The net of one of Magic's sub-nodes, G1.t5 for instance."""
     return node.split(".")[0]
-
-
-def value(word):
-    match = VALUE.match(word.lower())
-    if not match:
-        raise RetuneError(f"a value that the retune can't read: {word}")
-    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def spiral_of(text, name):
@@ -81,7 +73,10 @@ def wiring_capacitance(text, first, second):
         if not words or words[0][0] not in "Cc" or len(words) < 4:
             continue
         if {net(words[1]), net(words[2])} == {first, second} and net(words[1]) != net(words[2]):
-            total += value(words[3])
+            try:
+                total += farad(words[3], line)
+            except ExtractionError as error:
+                raise RetuneError(str(error)) from None
     return total
 
 
@@ -128,7 +123,8 @@ def diode(description=lna.ROOT / "designs" / "lna.toml"):
 
 def kept_turns(spiral, target, process, role):
     """The same family at a new diameter, else the role's best family of the same turns, so that the layout keeps
-    its size. A 4-turn Lg of 12 um that the whole family list picked broke GFil.i in the first stage."""
+    its size. A 4-turn Lg of 12 um that the whole family list picked broke GFil.i in the first stage, because the
+    sizing's FILL_MARGIN of 21 um is short of the PCell's nofill block, which stands 60 um past the outer turn."""
     found = lna.solve_diameter((spiral.w, spiral.s, spiral.turns), target, process)
     if found is not None:
         return found
@@ -152,20 +148,14 @@ XMB1_M0 VB VB VSS VSS sg13_lv_nmos w={width:g}u l={length:g}u ng={fingers}
 VIN RFIN 0 dc 0 ac 1
 .control
 op
-ac lin 1 {lna.FREQUENCY} {lna.FREQUENCY}
-let z = 1 / (-i(vin))
-let zr = real(z)
-let zi = imag(z)
-echo "zr = $&zr"
-echo "zi = $&zi"
+{lna.INPUT_IMPEDANCE}
 .endc
 .end
 """
 
 
 def impedance(runner, netlist, choices):
-    out = runner.printed("retune", input_deck(runner, netlist, choices))
-    return complex(read_figure(out, "zr"), read_figure(out, "zi"))
+    return lna.read_impedance(runner.printed("retune", input_deck(runner, netlist, choices)))
 
 
 def retune(text, runner, choices=lna.Choices()):
