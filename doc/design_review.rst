@@ -125,6 +125,10 @@ settle it.
        OUT, detunes LA ("The LNA's first stage", section Schematic against
        extraction).
      - The LNA's layout, with LA sized against M2's extracted wiring.
+   * - Beyond the corners
+     - IDD misses 5 mA at ss or tt with fast passives and 1.26 V. The
+       extracted first stage detunes the block's tank, so S21 and NF miss.
+     - Rows ``idd``, ``s21`` and ``nf`` on the extracted block.
    * - Area
      - The spirals alone take most of the 0.6 mm2 of the area row, a stretch
        row, which the block will probably miss (R15).

@@ -32,7 +32,10 @@ Ports
      - 1.2 V, 1.14 V to 1.26 V
    * - VSS
      - ground
-     - substrate, rings and the spirals' substrate pins
+     - substrate, rings and the spirals' substrate pins. The rows hold with
+       VSS joined to the RF ports' ground with no inductance in common.
+       Inductance in a shared ground return, such as a bond wire, adds to LS,
+       fails S11 and can make the input reflect with gain
 
 The circuit
 ===========
@@ -299,8 +302,9 @@ miss, S22 at ff_cold and ff_hot and mirror_mismatch, are taken up there too
 at six crossings of the supply, temperature and corner ranges, where all 78
 are met on the retuned block (``python tools/lna_crossings.py``, 45.0 min).
 The closest there is idd_mismatch at ss with fast passives, 1.14 V and 85 C,
-4.96 mA against 5 mA. mu reaches its least value at 0.1 GHz, where RLOUT's
-loss sets it.
+4.96 mA against 5 mA. IDD misses 5 mA on the schematic with slow or typical
+transistors and fast passives at 1.26 V, a crossing that the six leave out.
+mu reaches its least value at 0.1 GHz, where RLOUT's loss sets it.
 
 Bench times
 ===========

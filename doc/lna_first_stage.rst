@@ -245,6 +245,11 @@ Misses
   0.26 dB of NF at ss_hot. The sizing's rule for M2 and LA on the schematic
   stands.
 * The retune's deck leaves out the spirals' coupling, which the benches add.
+* The block's tank (LD and CD) was tuned on the schematic's M2 drain, and
+  the stage's bench loads OUT with RL, a broadband load, so the stage's rows
+  cannot show the tank detuned by OUT's wiring. With the extracted stage in
+  the block, S21 fails 12 dB at every sign-off corner and NF fails 3.5 dB at
+  tt, ss_hot and ff_hot.
 * The sizing's fill margin (FILL_MARGIN, 21 um) is short of the PCell's
   nofill block, 60 um past the outer turn, so ``pick_spiral`` can choose a
   spiral that breaks GFil.i. The block's LD (outer 371.5 um) has a nofill
