@@ -63,9 +63,11 @@ settle it.
        corners (R2, D1). The sizing study's bias table compares four laws at
        the four corners and six crossings, and only a blend of a constant-gm
        core and a threshold core holds both NF and IDD, IDD at ff_hot by
-       0.09 mA.
+       0.09 mA. IDD misses 5 mA at ss or tt with fast passives and 1.26 V,
+       a pairing that neither the corners nor the crossings hold.
      - Rows ``idd`` and ``nf`` on the extracted block (``lna:spec:idd``,
-       ``lna:spec:nf``) and the crossings run at each corner review.
+       ``lna:spec:nf``) and the crossings run at each corner review, with
+       that pairing.
    * - Gate resistance of the RF model
      - rfmode=1 puts 40 ohm (rgo) in series with each instance's gate,
        whatever its fingers, a noisy resistor in series with the 50 ohm
@@ -123,12 +125,10 @@ settle it.
        block's own extraction waits for its layout, and the first stage
        shows that M2's wiring at the midpoint, 470 fF to VSS and 368 fF to
        OUT, detunes LA ("The LNA's first stage", section Schematic against
-       extraction).
-     - The LNA's layout, with LA sized against M2's extracted wiring.
-   * - Beyond the corners
-     - IDD misses 5 mA at ss or tt with fast passives and 1.26 V. The
-       extracted first stage detunes the block's tank, so S21 and NF miss.
-     - Rows ``idd``, ``s21`` and ``nf`` on the extracted block.
+       extraction). OUT's wiring detunes the tank, failing S21 and NF in
+       the block.
+     - The LNA's layout, with LA and the tank sized against M2's extracted
+       wiring.
    * - Area
      - The spirals alone take most of the 0.6 mm2 of the area row, a stretch
        row, which the block will probably miss (R15).
